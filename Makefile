@@ -1,0 +1,31 @@
+# RANSC: 2:1 interleaved switched-capacitor step-down converter on IHP SG13G2.
+#   make          the whole converter at the typical corner: prints its figures
+#   make test     the project's tests (measurements, trim procedure, planted faults' patches)
+#   make trim     regenerates benches/trim_codes.csv (one trim code per process corner)
+#   make sweeps   clock over supply and temperature at each process's code (design review R3)
+#   make signoff  the project's sign-off, every row at every corner (minutes; CI runs it)
+PYTHON ?= python3
+CONFIG := signoff/ransc.toml
+
+.PHONY: all setup test trim sweeps signoff clean
+
+all: setup
+	signoff sim $(CONFIG) load --corner tt --samples 0
+
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+trim: setup
+	$(PYTHON) -m ransc.trim --table
+
+sweeps: setup
+	$(PYTHON) -m ransc.trim --sweep doc/clock_sweep.csv
+
+signoff: setup
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build spec .pytest_cache

@@ -1,0 +1,42 @@
+* RANSC clock bench deck: bias + ring + non-overlap + both drivers, from an input ramp,
+* with the power switches' gates as load (the switches' own devices, terminals held
+* at the levels they sit at). Run by ransc/trim.py with the picked trim_code, at the
+* corner's own supply, temperature and mismatch sample. Writes clock.txt.
+.param trim_code=4
+VSRC vsrc 0 pwl(0 0 2u {vdd})
+RSRC vsrc vin 10
+BIB vin ibias i=50n*min(1, max(0, v(vin)/0.8))
+BT2 t2 0 v=v(vin)*floor(trim_code/4)
+BT1 t1 0 v=v(vin)*floor((trim_code-4*floor(trim_code/4))/2)
+BT0 t0 0 v=v(vin)*(trim_code-2*floor(trim_code/2))
+RT2 t2 trim2 1k
+RT1 t1 trim1 1k
+RT0 t0 trim0 1k
+* the output rail the drivers' OUTH stages sit on, held at half the input
+BVO vo 0 v=v(vin)/2
+XBIAS vin 0 ibias trim2 trim1 trim0 vn vp ransc_bias
+XRING vin 0 vn vp ck ransc_ring
+XNOV  vin 0 vn vp ck p1 p2 ransc_nov
+XDRV1 vin 0 vo p1 g1 g1b g1h ransc_drv
+XDRV2 vin 0 vo p2 g2 g2b g2h ransc_drv
+* switch gates of ransc_power, phase 1: S2 of A and S4 of B on G1, S1 of A on G1B, S3 of B on G1H
+XL2A vo  g1  vo  0   sg13_lv_nmos w=4u l=0.5u
+XL4B 0   g1  0   0   sg13_lv_nmos w=2u l=0.13u
+XL1A vin g1b vin vin sg13_lv_pmos w=4u l=0.13u
+XL3B vo  g1h vo  0   sg13_lv_nmos w=4u l=0.5u
+* phase 2: S2 of B and S4 of A on G2, S1 of B on G2B, S3 of A on G2H
+XL2B vo  g2  vo  0   sg13_lv_nmos w=4u l=0.5u
+XL4A 0   g2  0   0   sg13_lv_nmos w=2u l=0.13u
+XL1B vin g2b vin vin sg13_lv_pmos w=4u l=0.13u
+XL3A vo  g2h vo  0   sg13_lv_nmos w=4u l=0.5u
+.option num_threads=1 method=gear reltol=1e-4
+.save v(vin) v(vo) v(g1) v(g1b) v(g1h) v(g2) v(g2b) v(g2h) i(vsrc)
+.tran 1n 20u
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+run
+wrdata clock.txt v(vin) v(vo) v(g1) v(g1b) v(g1h) v(g2) v(g2b) v(g2h) i(vsrc)
+.endc
+.end

@@ -1,0 +1,30 @@
+* RANSC ring-only deck of the trim search: bias + ring, from an input ramp
+* The trim procedure (ransc/trim.py) sets trim_code and runs it at 1.2 V, 27 C on
+* nominal devices; the clock bench also runs it at code 4 at the corner's own
+* conditions for the untrimmed spread. Writes ring.txt.
+.param trim_code=4
+VSRC vsrc 0 pwl(0 0 1u {vdd})
+RSRC vsrc vin 10
+BIB vin ibias i=50n*min(1, max(0, v(vin)/0.8))
+BT2 t2 0 v=v(vin)*floor(trim_code/4)
+BT1 t1 0 v=v(vin)*floor((trim_code-4*floor(trim_code/4))/2)
+BT0 t0 0 v=v(vin)*(trim_code-2*floor(trim_code/2))
+RT2 t2 trim2 1k
+RT1 t1 trim1 1k
+RT0 t0 trim0 1k
+XBIAS vin 0 ibias trim2 trim1 trim0 vn vp ransc_bias
+XRING vin 0 vn vp ck ransc_ring
+* the ring's next stage: the non-overlap generator's input (its CK inverter)
+XLDN ckb ck 0 0 sg13_lv_nmos w=0.15u l=0.5u
+XLDP ckb ck vin vin sg13_lv_pmos w=0.3u l=0.5u
+.option num_threads=1 method=gear reltol=1e-4
+.save v(vin) v(ck)
+.tran 2n 16u
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+run
+wrdata ring.txt v(vin) v(ck)
+.endc
+.end

@@ -1,0 +1,186 @@
+"""Runs one of the whole-converter benches (load, noload, startup) at the
+trim code picked for the corner's process, and prints its figures.
+
+signoff calls it as a command bench, `python3 -m ransc.bench BENCH`, with
+SIGNOFF_DIR, SIGNOFF_HEADER (models, temperature, seed, vdd), SIGNOFF_NETLIST
+(the leaf cells) and SIGNOFF_PROCESS set. The deck benches/BENCH.sp is a
+plain ngspice deck; this module puts the header, the leaves, the top cell and
+`.param trim_code=N` in front of it, runs ngspice in SIGNOFF_DIR, and turns
+the waveform it wrote into figures with ransc.measure. The code comes from
+benches/trim_codes.csv, the table that the clock bench checks (second review
+of the plan, case 2): the part is measured as it would be trimmed.
+
+Every failure exits non-zero with its reason; no figure is printed from a run
+that failed or never settled (design review R2).
+"""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+from ransc import measure
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CODES = ROOT / "benches" / "trim_codes.csv"
+TOP = ROOT / "cells" / "ransc.spice"
+
+
+class BenchError(Exception):
+    """A bench could not run or its waveform gave no figure."""
+
+
+def trim_code(process, table=CODES):
+    """The trim code picked for a process corner (tt, ss, ff, ...), from the
+    generated table of the trim procedure."""
+    if not table.is_file():
+        raise BenchError(f"no trim table {table}: run `make trim`")
+    codes = {}
+    for number, line in enumerate(table.read_text().splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line or line.startswith("process"):
+            continue
+        parts = [part.strip() for part in line.split(",")]
+        if len(parts) < 2 or not parts[1].isdigit() or not 0 <= int(parts[1]) <= 7:
+            raise BenchError(f"{table}:{number}: not 'process,code[,...]' with a code 0-7: {line!r}")
+        codes[parts[0]] = int(parts[1])
+    if process not in codes:
+        raise BenchError(f"{table} has no trim code for process {process!r} (has {sorted(codes)})")
+    return codes[process]
+
+
+def environment():
+    need = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_PROCESS", "SIGNOFF_VDD")
+    missing = [name for name in need if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+    return {name: os.environ[name] for name in need}
+
+
+def deck_body(path):
+    """The deck less its title line, .end and its default trim code, so that it
+    can follow the header and take the code given here."""
+    lines = pathlib.Path(path).read_text().splitlines()
+    return "\n".join(line for line in lines[1:]
+                     if line.strip().lower() != ".end" and not line.lower().startswith(".param trim_code"))
+
+
+KIT_SPICEINIT = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+# Lines of an ngspice log that make its results worthless.
+NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|no such command|"
+                           r"^undefined parameter|unable to open input file|too (few|many) parameters for subcircuit|"
+                           r"unknown model type", re.I)
+
+
+def ngspice_environment(folder):
+    """signoff hands its runs a start-up file that loads the kit's OSDI models; a run
+    outside signoff gets the kit's own one in its folder."""
+    env = dict(os.environ)
+    if "SPICE_USERINIT_DIR" not in env:
+        if not KIT_SPICEINIT.is_file():
+            raise BenchError(f"no ngspice start-up file of the kit at {KIT_SPICEINIT}: is PDK_ROOT set?")
+        (pathlib.Path(folder) / ".spiceinit").write_text(KIT_SPICEINIT.read_text())
+        env.update(SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2")
+    return env
+
+
+def run_ngspice(folder, name, text):
+    """Write NAME.sp into the folder, run ngspice in batch there, fail on any error."""
+    folder = pathlib.Path(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                              env=ngspice_environment(folder))
+    bad = [line.strip() for line in log.read_text(errors="replace").splitlines() if NGSPICE_ERROR.search(line)]
+    if done.returncode or bad:
+        raise BenchError(f"ngspice failed on {deck} (exit {done.returncode}): {bad[:2]}; see {log}")
+
+
+def compose(env, deck, code, extra=""):
+    return "\n".join([
+        f"* {deck.stem} bench, process {env['SIGNOFF_PROCESS']}, trim code {code} (composed by ransc/bench.py)",
+        f".include \"{env['SIGNOFF_HEADER']}\"",
+        f".include \"{env['SIGNOFF_NETLIST']}\"",
+        f".include \"{TOP}\"",
+        deck_body(deck),
+        f".param trim_code={code}",
+        extra,
+        ".end",
+    ])
+
+
+def steady(w):
+    """Whole clock periods of the steady state: phase-1 rising edges at half the
+    input, from the first window where the output mean has settled (R2)."""
+    t = w["time"]
+    vin = float(np.median(w["v(vin)"][t > t[-1] / 2]))
+    rises = measure.edges(t, w["v(xdut.g1)"], vin / 2, rising=True)
+    start = measure.settled_start(t, w["v(vout)"], rises)
+    return rises[start:]
+
+
+def load_figures(w):
+    t, periods = w["time"], steady(w)
+    t0, t1 = periods[0], periods[-1]
+    vin = measure.mean_between(t, w["v(vin)"], t0, t1)
+    vout = measure.mean_between(t, w["v(vout)"], t0, t1)
+    iload = measure.mean_between(t, w["i(vsink)"], t0, t1)
+    return {
+        "vout_v": vout,
+        "vout_ratio": vout / (vin / 2),
+        "efficiency_pct": measure.efficiency(t, w["v(vin)"], -w["i(vsrc)"], w["v(vout)"], w["i(vsink)"], t0, t1),
+        "ripple_mv": 1e3 * measure.ripple_pp(t, w["v(vout)"], periods),
+        "freq_mhz": 1e-6 * measure.frequency(periods),
+        "iload_ua": 1e6 * iload,
+    }
+
+
+def noload_figures(w):
+    t, periods = w["time"], steady(w)
+    return {"iin_ua": 1e6 * measure.mean_between(t, -w["i(vsrc)"], periods[0], periods[-1])}
+
+
+def startup_figures(w):
+    t, periods = w["time"], steady(w)
+    final = measure.mean_between(t, w["v(vout)"], periods[0], periods[-1])
+    cb_min, ct_over = [], []
+    for branch in "ab":
+        low, over = measure.stress(t, w[f"v(xdut.xpwr.cb{branch})"], w[f"v(xdut.xpwr.ct{branch})"], w["v(vin)"])
+        cb_min.append(low)
+        ct_over.append(over)
+    return {
+        "t90_us": 1e6 * measure.t90(t, w["v(vout)"], 0.0, final),
+        "vout_final_v": final,
+        "cb_min_v": min(cb_min),
+        "ct_over_vin_v": max(ct_over),
+    }
+
+
+FIGURES = {"load": load_figures, "noload": noload_figures, "startup": startup_figures}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in FIGURES:
+        raise BenchError(f"usage: python3 -m ransc.bench {{{','.join(FIGURES)}}}")
+    name = argv[1]
+    env = environment()
+    code = trim_code(env["SIGNOFF_PROCESS"])
+    folder = pathlib.Path(env["SIGNOFF_DIR"])
+    run_ngspice(folder, name, compose(env, ROOT / "benches" / f"{name}.sp", code))
+    figures = FIGURES[name](measure.read_wrdata(folder / f"{name}.txt"))
+    print(f"trim_code = {code}")
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except (BenchError, measure.MeasureError) as error:
+        print(f"ransc.bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,247 @@
+"""The RANSC trim procedure and the clock bench.
+
+The procedure picks one 3-bit bias trim code per process corner: at 1.2 V
+and 27 C, on nominal devices, the code whose clock lies nearest the target.
+The code then holds across supply and temperature (the ring's starving ratio
+is chosen for that, design review R3). It searches by successive
+approximation on a short bias + ring deck (benches/ring.sp): three runs find
+the highest code whose clock is at or below the target, a fourth its upper
+neighbour, and the nearer of the two wins (four runs, not eight).
+
+    python3 -m ransc.trim              the clock bench, as signoff runs it
+    python3 -m ransc.trim --table      writes benches/trim_codes.csv (make trim)
+    python3 -m ransc.trim --sweep      f over 1.08/1.2/1.32 V x 0/27/70 C at each
+                                       process's code (make sweeps; R3)
+
+The clock bench (signoff's environment) searches with the header's process
+on nominal devices, then runs bias + ring + non-overlap + both drivers with
+the switch gates as load (benches/clock.sp) at the corner's own supply,
+temperature and mismatch sample. It prints freq_mhz (trimmed),
+freq_untrimmed_mhz (code 4, same conditions), nonoverlap_ns (shortest gap at
+the switch gates at half swing between a series-phase and a parallel-phase
+switch of one branch, both edges) and trim_code. It fails when the search
+picks another code than the table that the other benches read (second
+review of the plan, case 2).
+"""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+from ransc import measure
+from ransc.bench import CODES, ROOT, BenchError, deck_body, run_ngspice, trim_code
+
+TARGET_HZ = 1.0e6          # trim target at 1.2 V, 27 C: the middle of the 0.8-1.2 MHz window
+SEARCH_VDD, SEARCH_TEMP = 1.2, 27
+PROCESSES = ("tt", "ss", "ff")
+KIT = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
+CELLS = ("ransc_bias", "ransc_ring", "ransc_nov", "ransc_drv")
+
+
+def nominal(header, vdd=SEARCH_VDD, temp=SEARCH_TEMP):
+    """The header with mismatch libraries replaced by nominal ones and the search
+    conditions in place of the corner's supply and temperature."""
+    out = []
+    for line in header.splitlines():
+        line = re.sub(r"(?i)(\.lib\s+\S+\s+\w+?)_mismatch\b", r"\1", line)
+        if re.match(r"(?i)\s*\.temp\b", line):
+            line = f".temp {temp}"
+        elif re.match(r"(?i)\s*\.param\s+vdd\s*=", line):
+            line = f".param vdd={vdd}"
+        out.append(line)
+    return "\n".join(out)
+
+
+def own_header(process, vdd=SEARCH_VDD, temp=SEARCH_TEMP):
+    """A header for runs outside signoff (the table and the sweep): the kit's
+    typical resistor and capacitor corners with the process's MOS corner."""
+    kit = os.path.expandvars(KIT)
+    return "\n".join([
+        f'.lib "{kit}/cornerMOSlv.lib" mos_{process}',
+        f'.lib "{kit}/cornerRES.lib" res_typ',
+        f'.lib "{kit}/cornerCAP.lib" cap_typ',
+        ".option seed=1",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+    ])
+
+
+def ring_frequency(folder, header_text, netlist, code, name):
+    """Clock of the bias + ring deck at one code, in Hz."""
+    folder = pathlib.Path(folder)
+    (folder / f"{name}.header.spice").write_text(header_text + "\n")
+    text = "\n".join([
+        f"* ring-only trim run, code {code} (composed by ransc/trim.py)",
+        f'.include "{folder / (name + ".header.spice")}"',
+        f'.include "{netlist}"',
+        deck_body(ROOT / "benches" / "ring.sp").replace("ring.txt", f"{name}.txt"),
+        f".param trim_code={code}",
+        ".end",
+    ])
+    run_ngspice(folder, name, text)
+    w = measure.read_wrdata(folder / f"{name}.txt")
+    t, vin = w["time"], w["v(vin)"]
+    rises = measure.edges(t, w["v(ck)"], float(vin[-1]) / 2, rising=True)
+    start = measure.settled_start(t, w["v(ck)"], rises, n=3, tol=0.02)
+    return measure.frequency(rises[start:])
+
+
+def search(measure_at, target=TARGET_HZ):
+    """Successive approximation over the 3-bit code, f rising with the code.
+    measure_at(code) -> Hz. Returns (code, {code: Hz})."""
+    seen = {}
+
+    def f(code):
+        if code not in seen:
+            seen[code] = measure_at(code)
+        return seen[code]
+
+    code = 0
+    for bit in (4, 2, 1):
+        if f(code | bit) <= target:
+            code |= bit
+    # code is now the highest with f <= target, or 0 if even code 0 is above it
+    candidates = [code] + ([code + 1] if code < 7 else [])
+    best = min(candidates, key=lambda c: abs(f(c) - target))
+    return best, seen
+
+
+def check_monotonic(seen):
+    codes = sorted(seen)
+    for low, high in zip(codes, codes[1:]):
+        if not seen[high] > seen[low]:
+            raise BenchError(f"clock does not rise with the trim code: f({low}) = {seen[low]:.4g} Hz, "
+                             f"f({high}) = {seen[high]:.4g} Hz (design review R4)")
+
+
+def clock_figures(w):
+    """Figures of the clock deck's waveform (after the clock has settled)."""
+    t = w["time"]
+    vin = float(np.median(w["v(vin)"][t > t[-1] / 2]))
+    vout = float(np.median(w["v(vo)"][t > t[-1] / 2]))
+    rises = measure.edges(t, w["v(g1)"], vin / 2, rising=True)
+    start = measure.settled_start(t, w["v(g1)"], rises, n=3, tol=0.02)
+    t0 = rises[start]
+    keep = t >= t0
+    t = t[keep]
+
+    def gate(name, level, active_high):
+        return measure.switch_on(t, w[name][keep], level, active_high)
+
+    half, high_half = vin / 2, (vin + vout) / 2
+    gaps = []
+    for series_phase, parallel_phase in (("1", "2"), ("2", "1")):
+        series = [gate(f"v(g{series_phase}b)", half, False), gate(f"v(g{series_phase})", half, True)]
+        parallel = [gate(f"v(g{parallel_phase}h)", high_half, True), gate(f"v(g{parallel_phase})", half, True)]
+        gaps += [measure.nonoverlap(t, a, b) for a in series for b in parallel]
+    on = measure.switch_on(w["time"], w["v(g1)"], half, True)
+    periods = rises[start:]
+    high = [np.clip(on[:, 1], a, b).sum() - np.clip(on[:, 0], a, b).sum() for a, b in zip(periods, periods[1:])]
+    duty = np.array(high) / np.diff(periods)
+    return {
+        "freq": measure.frequency(rises[start:]),
+        "nonoverlap": min(gaps),
+        "duty": float(np.mean(duty)),
+    }
+
+
+def clock_bench():
+    env = {name: os.environ.get(name, "") for name in
+           ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_PROCESS")}
+    missing = [name for name, value in env.items() if not value]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+    folder = pathlib.Path(env["SIGNOFF_DIR"])
+    header = pathlib.Path(env["SIGNOFF_HEADER"]).read_text()
+    netlist = env["SIGNOFF_NETLIST"]
+    code, seen = search(lambda c: ring_frequency(folder, nominal(header), netlist, c, f"search{c}"))
+    check_monotonic(seen)
+    for c in sorted(seen):
+        print(f"search: code {c} -> {seen[c] / 1e6:.4f} MHz at {SEARCH_VDD} V, {SEARCH_TEMP} C, nominal devices")
+    table = trim_code(env["SIGNOFF_PROCESS"])
+    untrimmed = ring_frequency(folder, header, netlist, 4, "untrimmed")
+    text = "\n".join([
+        f"* clock bench, trim code {code} (composed by ransc/trim.py)",
+        f'.include "{env["SIGNOFF_HEADER"]}"',
+        f'.include "{netlist}"',
+        deck_body(ROOT / "benches" / "clock.sp"),
+        f".param trim_code={code}",
+        ".end",
+    ])
+    run_ngspice(folder, "clock", text)
+    figures = clock_figures(measure.read_wrdata(folder / "clock.txt"))
+    print(f"trim_code = {code}")
+    print(f"freq_mhz = {figures['freq'] / 1e6:.6g}")
+    print(f"freq_untrimmed_mhz = {untrimmed / 1e6:.6g}")
+    print(f"nonoverlap_ns = {figures['nonoverlap'] * 1e9:.6g}")
+    print(f"duty_pct = {figures['duty'] * 100:.4g}")
+    if code != table:
+        raise BenchError(f"the search picked code {code} for process {env['SIGNOFF_PROCESS']}, "
+                         f"but {CODES.name} holds {table}: the other benches ran at another code; run `make trim`")
+
+
+def netlist_of(folder, names=CELLS):
+    path = pathlib.Path(folder) / "cells.spice"
+    path.write_text("\n".join((ROOT / "cells" / f"{name}.spice").read_text() for name in names))
+    return path
+
+
+def table(folder):
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = netlist_of(folder)
+    rows = []
+    for process in PROCESSES:
+        code, seen = search(lambda c: ring_frequency(folder, own_header(process), netlist, c, f"{process}{c}"))
+        check_monotonic(seen)
+        rows.append(f"{process},{code},{seen[code] / 1e6:.4f}")
+        print(f"{process}: code {code}, " + ", ".join(f"{c}: {seen[c] / 1e6:.4f}" for c in sorted(seen)) + " MHz")
+    CODES.write_text("\n".join([
+        "# generated by `python3 -m ransc.trim --table` (make trim); do not edit, run it again.",
+        f"# One trim code per process corner, picked at {SEARCH_VDD} V, {SEARCH_TEMP} C on nominal devices,",
+        f"# nearest {TARGET_HZ / 1e6:g} MHz. The load, noload and startup benches run at these codes;",
+        "# the clock bench fails when its own search picks another.",
+        "process,code,freq_mhz_at_search",
+        *rows,
+    ]) + "\n")
+
+
+def sweep(folder):
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = netlist_of(folder)
+    lines = ["process,code,vdd,temp,freq_mhz,change_pct"]
+    for process in PROCESSES:
+        code = trim_code(process)
+        ref = ring_frequency(folder, own_header(process), netlist, code, f"sw_{process}_ref")
+        for vdd in (1.08, 1.2, 1.32):
+            for temp in (0, 27, 70):
+                f = ring_frequency(folder, own_header(process, vdd, temp), netlist, code, f"sw_{process}_{vdd}_{temp}")
+                lines.append(f"{process},{code},{vdd},{temp},{f / 1e6:.4f},{100 * (f / ref - 1):+.1f}")
+                print(lines[-1], flush=True)
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    if argv[1:] == []:
+        clock_bench()
+    elif argv[1:] == ["--table"]:
+        table(ROOT / "build" / "trim")
+    elif argv[1:2] == ["--sweep"] and len(argv) == 3:
+        pathlib.Path(argv[2]).write_text(
+            "# generated by `python3 -m ransc.trim --sweep` (make sweeps): ring-only deck, nominal devices\n"
+            + sweep(ROOT / "build" / "sweep"))
+    else:
+        raise BenchError("usage: python3 -m ransc.trim [--table | --sweep OUT.csv]")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except (BenchError, measure.MeasureError) as error:
+        print(f"ransc.trim: {error}", file=sys.stderr)
+        sys.exit(1)

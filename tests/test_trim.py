@@ -1,0 +1,96 @@
+"""Tests of the trim procedure's search and of the trim table reader, on known answers."""
+
+import pytest
+
+from ransc import bench, trim
+
+
+def linear(f0, step):
+    """A clock that rises by `step` Hz per code from f0 at code 0."""
+    return lambda code: f0 + step * code
+
+
+@pytest.mark.parametrize("f0, step, expected", [
+    (0.80e6, 0.05e6, 4),   # 1.00 MHz exactly at code 4
+    (0.83e6, 0.05e6, 3),   # 0.98 (3) against 1.03 (4): 3 is nearer
+    (0.84e6, 0.05e6, 3),   # 0.99 (3) against 1.04 (4): 3 is nearer
+    (0.86e6, 0.05e6, 3),   # 1.01 (3) against 0.96 (2): 3 is nearer
+    (0.70e6, 0.03e6, 7),   # the target lies above code 7: the top code
+    (1.10e6, 0.05e6, 0),   # the target lies below code 0: the bottom code
+])
+def test_search_picks_the_nearest_code(f0, step, expected):
+    f = linear(f0, step)
+    nearest = min(range(8), key=lambda c: abs(f(c) - 1e6))
+    code, seen = trim.search(f)
+    assert code == nearest
+    assert len(seen) <= 4, "the search takes four runs at most, not eight"
+
+
+def test_search_expected_codes():
+    assert trim.search(linear(0.80e6, 0.05e6))[0] == 4
+    assert trim.search(linear(0.84e6, 0.05e6))[0] == 3     # 0.99 beats 1.04
+    assert trim.search(linear(0.86e6, 0.05e6))[0] == 3     # 1.01 beats 0.96
+    assert trim.search(linear(0.70e6, 0.03e6))[0] == 7
+    assert trim.search(linear(1.10e6, 0.05e6))[0] == 0
+
+
+def test_search_follows_an_uneven_law():
+    law = {0: 0.70e6, 1: 0.74e6, 2: 0.79e6, 3: 0.85e6, 4: 0.92e6, 5: 1.03e6, 6: 1.12e6, 7: 1.20e6}
+    assert trim.search(law.__getitem__)[0] == 5
+    law[5] = 1.09e6                                       # now 0.92 is nearer than 1.09
+    assert trim.search(law.__getitem__)[0] == 4
+
+
+def test_a_clock_that_falls_with_the_code_is_refused():
+    with pytest.raises(bench.BenchError, match="does not rise"):
+        trim.check_monotonic({0: 1.0e6, 4: 0.9e6})
+    with pytest.raises(bench.BenchError, match="does not rise"):
+        trim.check_monotonic({2: 1.0e6, 3: 1.0e6})
+    trim.check_monotonic({0: 0.8e6, 4: 1.0e6, 6: 1.1e6})
+
+
+def test_nominal_header_takes_search_conditions():
+    header = "\n".join([
+        '.lib "/k/cornerMOSlv.lib" mos_ss_mismatch',
+        '.lib "/k/cornerCAP.lib" cap_bcs',
+        ".option seed=7",
+        ".temp 0",
+        ".param vdd=1.08",
+    ])
+    out = trim.nominal(header)
+    assert "mos_ss\n" in out + "\n" and "mismatch" not in out
+    assert ".temp 27" in out and ".temp 0" not in out
+    assert ".param vdd=1.2" in out and "1.08" not in out
+    assert "cap_bcs" in out
+
+
+def test_trim_table_is_read(tmp_path):
+    table = tmp_path / "codes.csv"
+    table.write_text("# generated\nprocess,code,freq_mhz_at_search\ntt,4,1.0\nss,1,0.99\nff,6,1.01\n")
+    assert bench.trim_code("tt", table) == 4
+    assert bench.trim_code("ss", table) == 1
+    assert bench.trim_code("ff", table) == 6
+
+
+@pytest.mark.parametrize("text, message", [
+    ("process,code\ntt,4\n", "no trim code for process 'ss'"),
+    ("process,code\nss,9\n", "code 0-7"),
+    ("process,code\nss,four\n", "code 0-7"),
+    ("process,code\nss\n", "code 0-7"),
+    ("", "no trim code"),
+])
+def test_a_bad_trim_table_fails(tmp_path, text, message):
+    table = tmp_path / "codes.csv"
+    table.write_text(text)
+    with pytest.raises(bench.BenchError, match=message):
+        bench.trim_code("ss", table)
+
+
+def test_a_missing_trim_table_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="no trim table"):
+        bench.trim_code("tt", tmp_path / "absent.csv")
+
+
+def test_the_committed_table_has_every_process():
+    for process in trim.PROCESSES:
+        assert 0 <= bench.trim_code(process) <= 7
