@@ -20,15 +20,15 @@ XNOV  vin 0 vn vp ck p1 p2 ransc_nov
 XDRV1 vin 0 vo p1 g1 g1b g1h ransc_drv
 XDRV2 vin 0 vo p2 g2 g2b g2h ransc_drv
 * switch gates of ransc_power, phase 1: S2 of A and S4 of B on G1, S1 of A on G1B, S3 of B on G1H
-XL2A vo  g1  vo  0   sg13_lv_nmos w=4u l=0.5u
-XL4B 0   g1  0   0   sg13_lv_nmos w=2u l=0.13u
-XL1A vin g1b vin vin sg13_lv_pmos w=4u l=0.13u
-XL3B vo  g1h vo  0   sg13_lv_nmos w=4u l=0.5u
+XL2A vo  g1  vo  0   sg13_lv_nmos w=3u l=0.5u
+XL4B 0   g1  0   0   sg13_lv_nmos w=1.5u l=0.13u
+XL1A vin g1b vin vin sg13_lv_pmos w=3u l=0.13u
+XL3B vo  g1h vo  0   sg13_lv_nmos w=3u l=0.5u
 * phase 2: S2 of B and S4 of A on G2, S1 of B on G2B, S3 of A on G2H
-XL2B vo  g2  vo  0   sg13_lv_nmos w=4u l=0.5u
-XL4A 0   g2  0   0   sg13_lv_nmos w=2u l=0.13u
-XL1B vin g2b vin vin sg13_lv_pmos w=4u l=0.13u
-XL3A vo  g2h vo  0   sg13_lv_nmos w=4u l=0.5u
+XL2B vo  g2  vo  0   sg13_lv_nmos w=3u l=0.5u
+XL4A 0   g2  0   0   sg13_lv_nmos w=1.5u l=0.13u
+XL1B vin g2b vin vin sg13_lv_pmos w=3u l=0.13u
+XL3A vo  g2h vo  0   sg13_lv_nmos w=3u l=0.5u
 .option num_threads=1 method=gear reltol=1e-4
 .save v(vin) v(vo) v(g1) v(g1b) v(g1h) v(g2) v(g2b) v(g2h) i(vsrc)
 .tran 1n 20u

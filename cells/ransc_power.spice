@@ -19,17 +19,17 @@
 *   mid-rail NMOS 0.13 um: 4.2k / 10.1k         mid-rail NMOS 0.5 um: 4.5k / 5.8k
 * The mid-rail switches take L = 0.5 um: the kit's reverse short-channel effect lowers
 * their threshold, so they hold at slow where 0.13 um ones fall into subthreshold.
-* The series loop (S1 + S2 = 16k at tt) against Cfly in series with the output (17 pF)
-* settles in 270 ns of the 480 ns phase: the output resistance is mostly the
-* slow-switching 1/(8 Cfly f), so the switches stay small and their gate charge with
+* The series loop (S1 + S2 = 22k at tt) against Cfly in series with the output (17 pF)
+* has a time constant of 370 ns against the 460 ns phase: the output resistance is mostly the
+* slow-switching 1/(8 Cfly f) with a modest fast-switching part, so the switches stay small and their gate charge with
 * them (stiff-drive sizing runs: 4/4/5/2 um gave 0.960 of VIN/2 at tt and 0.949 at ss,
 * 0 C, 1.08 V, cap bcs; 3/3/3/1.5 um gave 0.958 and 0.945).
 .subckt ransc_power VIN VSS VOUT G1 G1B G1H G2 G2B G2H
 * ---- branch A: series in phase 1 (S1, S2), parallel in phase 2 (S3, S4)
-XS1A  CTA G1B VIN  VIN sg13_lv_pmos w=4u l=0.13u    ; S1: VIN-CT, full Vsg: 5k at tt, 7k at slow
-XS2A  CBA G1  VOUT VSS sg13_lv_nmos w=4u l=0.5u     ; S2: CB-VOUT, Vgs ~ VIN/2: 11k at tt, 15k at slow; long L for a lower Vt (R7)
-XS3A  CTA G2H VOUT VSS sg13_lv_nmos w=4u l=0.5u     ; S3: CT-VOUT, Vgs ~ VIN/2, gate VOUT..VIN (R6); 11k at tt, 15k at slow
-XS4A  CBA G2  VSS  VSS sg13_lv_nmos w=2u l=0.13u    ; S4: CB-VSS, full Vgs, 3k: out-pulls S3 (11k) at start-up (R8)
+XS1A  CTA G1B VIN  VIN sg13_lv_pmos w=3u l=0.13u    ; S1: VIN-CT, full Vsg: 7k at tt, 9k at slow
+XS2A  CBA G1  VOUT VSS sg13_lv_nmos w=3u l=0.5u     ; S2: CB-VOUT, Vgs ~ VIN/2: 15k at tt, 19k at slow; long L for a lower Vt (R7)
+XS3A  CTA G2H VOUT VSS sg13_lv_nmos w=3u l=0.5u     ; S3: CT-VOUT, Vgs ~ VIN/2, gate VOUT..VIN (R6); 15k at tt, 19k at slow
+XS4A  CBA G2  VSS  VSS sg13_lv_nmos w=1.5u l=0.13u  ; S4: CB-VSS, full Vgs, 4k: out-pulls S3 (15k) at start-up (R8)
 XCFA1 CTA CBA cap_cmim w=60u l=60u                  ; Cfly A, 4 x 5.41 pF = 21.6 pF: R_SSL = 1/(8 Cfly f) ~ 5.8k
 XCFA2 CTA CBA cap_cmim w=60u l=60u
 XCFA3 CTA CBA cap_cmim w=60u l=60u
@@ -38,10 +38,10 @@ CPBA  CBA VSS 128f   ; estimate: MIM bottom plate (Metal5) on CB, 7.1 aF/um2 x 1
 CWTA  CTA VSS 20f    ; estimate: wire, switches to Cfly top plate
 CWBA  CBA VSS 20f    ; estimate: wire, switches to Cfly bottom plate
 * ---- branch B: series in phase 2, parallel in phase 1
-XS1B  CTB G2B VIN  VIN sg13_lv_pmos w=4u l=0.13u    ; S1 as in A
-XS2B  CBB G2  VOUT VSS sg13_lv_nmos w=4u l=0.5u     ; S2 as in A
-XS3B  CTB G1H VOUT VSS sg13_lv_nmos w=4u l=0.5u     ; S3 as in A
-XS4B  CBB G1  VSS  VSS sg13_lv_nmos w=2u l=0.13u    ; S4 as in A
+XS1B  CTB G2B VIN  VIN sg13_lv_pmos w=3u l=0.13u    ; S1 as in A
+XS2B  CBB G2  VOUT VSS sg13_lv_nmos w=3u l=0.5u     ; S2 as in A
+XS3B  CTB G1H VOUT VSS sg13_lv_nmos w=3u l=0.5u     ; S3 as in A
+XS4B  CBB G1  VSS  VSS sg13_lv_nmos w=1.5u l=0.13u  ; S4 as in A
 XCFB1 CTB CBB cap_cmim w=60u l=60u                  ; Cfly B, as A
 XCFB2 CTB CBB cap_cmim w=60u l=60u
 XCFB3 CTB CBB cap_cmim w=60u l=60u

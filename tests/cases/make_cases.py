@@ -59,6 +59,13 @@ SETTLE_FINAL = 0.6
 SETTLE_RIPPLE = 4e-3                   # p-p of the zero-mean triangle on top
 RAMP_START, RAMP_END = 0.05, 0.65      # never-settling ramp over the record
 
+# Whole-converter bench record (ransc/bench.py): names as the decks write them.
+BENCH_NPER = 30
+BENCH_VIN, BENCH_IIN, BENCH_ILOAD = 1.2, 3.0e-6, 5.0e-6
+BENCH_VOUT, BENCH_TAU = 0.57, 1 * US       # output rises to BENCH_VOUT, ripple as settle
+BENCH_CB_DIP = {"a": (4.3 * US, -0.15), "b": (12.6 * US, -0.20)}   # (centre, lowest) of CB
+BENCH_CT_PEAK = {"a": (5.1 * US, 0.05), "b": (14.2 * US, 0.02)}    # (centre, height over VIN) of CT
+
 
 # ---- helpers -----------------------------------------------------------------
 
@@ -102,7 +109,7 @@ def write(outdir, name, cols, head=True):
     n = len(cols[0][1])
     assert all(len(v) == n for _, v in cols)
     lines = [HEAD] if head else []
-    lines.append(" " + "".join(f"{c:<15}" for c, _ in cols).rstrip())
+    lines.append(" " + "".join(f"{c:<14} " for c, _ in cols).rstrip())   # as ngspice: a space after a long name
     for i in range(n):
         lines.append(" ".join(fnum(v[i]) for _, v in cols))
     with open(os.path.join(outdir, name), "w", encoding="ascii", newline="\n") as f:
@@ -260,6 +267,34 @@ def case_settle(outdir):
         ("v(settle)", [settle(x) for x in t]), ("v(ramp)", [ramp(x) for x in t])])
 
 
+def case_bench(outdir):
+    """A whole-converter record as the load, noload and startup decks write it."""
+    t_end = EDGE0 + BENCH_NPER * T_CLK + 0.2 * US
+    ph, ph_corners = phase(t_end)
+    per = [EDGE0 + k * T_CLK + f * US for k in range(-1, BENCH_NPER + 1)
+           for f in (0.0, 0.25, 0.75)]
+    fill = [k * T_CLK + (f + g) * US for k in range(BENCH_NPER + 1)
+            for f in FILL for g in (0.0, 0.045)]
+    marks = [c + d * US for c, _ in [*BENCH_CB_DIP.values(), *BENCH_CT_PEAK.values()]
+             for d in (-0.05, 0.0, 0.05)]
+    t = [x for x in grid(ph_corners, per, fill, marks, [0.0, t_end]) if 0.0 <= x <= t_end]
+
+    def vout(x):
+        return BENCH_VOUT * (1.0 - math.exp(-x / BENCH_TAU)) + settle_ripple(x)
+
+    def bump(centre, height, base):
+        return pwl([(centre - 0.05 * US, base), (centre, base + height), (centre + 0.05 * US, base)])
+
+    cols = [("time", t), ("v(vin)", [BENCH_VIN] * len(t)), ("v(vout)", [vout(x) for x in t]),
+            ("i(vsrc)", [-BENCH_IIN] * len(t)), ("i(vsink)", [BENCH_ILOAD] * len(t)),
+            ("v(xdut.g1)", [ph(x) for x in t])]
+    for b in "ab":
+        ct = bump(BENCH_CT_PEAK[b][0], BENCH_CT_PEAK[b][1] + BENCH_VIN / 2, BENCH_VIN / 2)
+        cb = bump(BENCH_CB_DIP[b][0], BENCH_CB_DIP[b][1], 0.0)
+        cols += [(f"v(xdut.xpwr.ct{b})", [ct(x) for x in t]), (f"v(xdut.xpwr.cb{b})", [cb(x) for x in t])]
+    return write(outdir, "bench.txt", cols)
+
+
 def case_bad(outdir):
     """Files that read_wrdata must refuse, one flaw each."""
     names = []
@@ -298,7 +333,7 @@ def case_bad(outdir):
 def main(outdir):
     os.makedirs(outdir, exist_ok=True)
     written = [case_ripple(outdir), case_efficiency(outdir), case_gates(outdir),
-               case_t90(outdir), case_settle(outdir)]
+               case_t90(outdir), case_settle(outdir), case_bench(outdir)]
     written += case_bad(outdir)
     return written
 

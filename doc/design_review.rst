@@ -1,0 +1,157 @@
+Design review of the plan
+=========================
+
+The architecture plan was reviewed once before design work by reviewers who
+had no part in it (findings R1-R12), and a second time from the plan and the
+specification alone (cases S1 and S2). Each finding is kept here with its
+failing case, the fix taken in this design, the test or run that covers it,
+and its status. Statuses name the run that gave them; RUN below is the
+sign-off run named in the README's results table.
+
+First review (R1-R12)
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 6 22 24 18 26
+
+   * - id
+     - severity
+     - failing case
+     - fix taken here
+     - covered by
+     - status
+   * - R1
+     - serious
+     - Mirror diodes sized for 1.5% sigma load VN with 3-4 pF; at 12.5 nA it
+       charges for 80-110 us.
+     - Matching area in the few diodes (2 x 2 composites of the starving unit);
+       starving devices stay small. VN carries about 0.5 pF by gate-area
+       estimate, VP 0.3 pF.
+     - clock_mismatch row (10 samples, tt); startup bench at slow.
+     - STATUS_R1
+   * - R2
+     - serious
+     - A window that opens while VN still rises measures a slow clock and a
+       low no-load current: a false pass.
+     - ``measure.settled_start``: windows start only after two successive
+       5-period means agree within 0.5%; a run that never settles raises and
+       prints no figure (ransc/bench.py exits non-zero).
+     - tests/test_measure.py (a ramp that never settles must fail); load,
+       noload rows.
+     - Test passes (make test). STATUS_R2
+   * - R3
+     - serious
+     - Equal P/N starving gives f ~ Is / (C (VIN - Vx)): +25% at slow, -17% at
+       fast on one code; the linear trim's 9% step uses up the window.
+     - Ring starving ratio k = 3 (PMOS side weak); trim Is = Iu (14 + code),
+       step 7.1%; target 1 MHz at 1.2 V, 27 C. The sweep at a fixed code gave
+       -8.5% to +13.4% at tt (clock-path scaffold), outside +-10%.
+     - clock_freq row, three corners; ``make sweeps`` (doc/clock_sweep.csv);
+       crossings run.
+     - STATUS_R3
+   * - R4
+     - serious
+     - Wide starving devices make the node between starving device and
+       inverter larger than the output node: charge sharing speeds every
+       code to 1.3-1.7 MHz.
+     - Starving devices 0.3-0.9 um wide at L = 4 um; inverter devices minimum;
+       f follows the code.
+     - The trim search checks that f rises with the code (ransc/trim.py,
+       ``check_monotonic``, tested); clock_untrimmed row.
+     - STATUS_R4
+   * - R5
+     - minor
+     - NOV gates at the ring's current give about 210 ns of dead time.
+     - NOV gates on their own starving ratio (about 13 Is, feedback stage 26 Is).
+     - nonoverlap_mismatch row; the clock bench prints nonoverlap_ns at every
+       corner.
+     - STATUS_R5
+   * - R6
+     - serious
+     - The no-load sum has no room for driver crowbar, inner stages or the
+       flying capacitors' plates; realistic total 355-410 nA.
+     - S3's gate swings VOUT..VIN (OUTH net); weak first driver stage; small
+       switches; Cfly 21.6 pF with its bottom plate on CB, Cres with its bottom
+       plate on VSS. Per-block currents from a transient below.
+     - noload_current row (tt).
+     - STATUS_R6
+   * - R7
+     - serious
+     - At slow the mid-rail switches see about 0.59 V of gate drive against a
+       threshold of 0.58 V plus body effect.
+     - On-resistance bench first; S2 and S3 are NMOS at L = 0.5 um (lower
+       threshold): 5.8 kOhm per 10 um at ss, 0 C against 10.1 at 0.13 um.
+       A PMOS S2 was 16 times worse there (doc/failures/03-s2-device.rst).
+     - vout_low_input and function_corners at slow.
+     - STATUS_R7
+   * - R8
+     - serious
+     - At the first parallel phase a strong S3 and a weak S4 drag CB below
+       ground into the substrate.
+     - S4 (1.5 um at 0.13 um, full drive, ~4 kOhm) out-pulls S3 (3 um at
+       0.5 um, ~15 kOhm). Guard ring round CB's N+ when drawn.
+     - The project's rows startup_cb_min (>= -0.3 V) and startup_ct_over_vin
+       (<= 0.3 V), every corner.
+     - STATUS_R8
+   * - R9
+     - minor
+     - Ripple at 0.8 MHz, 0.9x C and 150 ns dead time is 32.8 mV.
+     - Dead time 20-60 ns; Cres 76 pF, more than planned, because the plan's
+       ripple formula counted Cres twice (doc/failures/02-ripple-estimate.rst).
+     - ripple row, three corners.
+     - STATUS_R9
+   * - R10
+     - minor
+     - An ideal 50 nA into IBIAS at VIN = 0 forward-biases the bias and never
+       exercises its start-up.
+     - Every bench hangs IBIAS on the ramping input node: zero at 0 V, full
+       from 0.8 V.
+     - startup row (t90) at every corner.
+     - STATUS_R10
+   * - R11
+     - minor
+     - The runs the plan implies take 115-200 CPU-minutes.
+     - Short ring-only trim search (four runs), clock bench without the power
+       stage, the fault aimed at a tt-only row.
+     - CI wall time, stated in the README.
+     - STATUS_R11
+   * - R12
+     - minor
+     - A single-branch model update gives VIN/2 - I/(4 Cf f), 26 mV off the
+       interleaved circuit.
+     - Not built yet: the model is listed in signoff/pending.
+     - model_vout row; a model test against the closed form.
+     - Not built yet (signoff/pending: model).
+
+Second review (S1, S2)
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 30 16 24
+
+   * - id
+     - failing case
+     - fix taken here
+     - covered by
+     - status
+   * - S1
+     - With one true and one complement net per phase, S3 and S2 can't take a
+       reduced swing, and full swing costs 180 nA of gate charge.
+     - Each phase has three nets: G (0..VIN) for S2 and the other branch's S4,
+       GB (VIN..0) for S1, GH (VOUT..VIN) for S3. S2 stays on full swing as an
+       NMOS, since a PMOS on 0..VOUT fails at slow (doc/failures/03-s2-device.rst).
+       ransc_drv and ransc_power carry these ports.
+     - noload_current row; function rows at slow.
+     - STATUS_S1
+   * - S2
+     - The load, noload and start-up benches ran at code 4 while the part as
+       trimmed runs at the process's code: a slow process trimmed down has
+       more ripple than the bench shows.
+     - The whole-converter benches are command benches (ransc/bench.py) that
+       take the code of the corner's process from benches/trim_codes.csv,
+       generated by the trim procedure (``make trim``); the clock bench fails
+       when its own search picks another code.
+     - tests/test_trim.py (table reader, search); clock bench at every corner.
+     - STATUS_S2

@@ -1,0 +1,85 @@
+"""Tests of the whole-converter figures (ransc/bench.py) on a self-made record with
+known answers (tests/cases/bench.txt, written by tests/cases/make_cases.py)."""
+
+import math
+import pathlib
+import sys
+
+import pytest
+
+from ransc import bench, measure
+
+CASES = pathlib.Path(__file__).parent / "cases"
+sys.path.insert(0, str(CASES))
+import make_cases as K  # noqa: E402
+
+
+@pytest.fixture
+def record():
+    return measure.read_wrdata(CASES / "bench.txt")
+
+
+def test_load_figures_have_known_values(record):
+    f = bench.load_figures(record)
+    assert f["vout_v"] == pytest.approx(K.BENCH_VOUT, abs=1e-5)
+    assert f["vout_ratio"] == pytest.approx(K.BENCH_VOUT / (K.BENCH_VIN / 2), abs=2e-5)
+    expected = 100 * K.BENCH_VOUT * K.BENCH_ILOAD / (K.BENCH_VIN * K.BENCH_IIN)
+    assert f["efficiency_pct"] == pytest.approx(expected, abs=2e-3)
+    # the triangle's 4 mV plus what is left of the exponential rise in the first
+    # settled period (under 20 uV)
+    assert f["ripple_mv"] == pytest.approx(1e3 * K.SETTLE_RIPPLE, abs=0.02)
+    assert f["freq_mhz"] == pytest.approx(1.0, abs=1e-6)
+    assert f["iload_ua"] == pytest.approx(1e6 * K.BENCH_ILOAD, abs=1e-9)
+
+
+def test_efficiency_refuses_a_source_current_of_the_wrong_sign(record):
+    record["i(vsrc)"] = -record["i(vsrc)"]
+    with pytest.raises(measure.MeasureError):
+        bench.load_figures(record)
+
+
+def test_noload_current_is_the_input_current(record):
+    assert bench.noload_figures(record)["iin_ua"] == pytest.approx(1e6 * K.BENCH_IIN, abs=1e-9)
+
+
+def test_startup_figures_pick_the_worse_branch_in_either_order(record):
+    f = bench.startup_figures(record)
+    # the deeper CB dip is branch B's, the higher CT peak is branch A's
+    assert f["cb_min_v"] == pytest.approx(min(v for _, v in K.BENCH_CB_DIP.values()), abs=1e-9)
+    assert f["ct_over_vin_v"] == pytest.approx(max(v for _, v in K.BENCH_CT_PEAK.values()), abs=1e-9)
+    assert K.BENCH_CB_DIP["b"][1] < K.BENCH_CB_DIP["a"][1] and K.BENCH_CT_PEAK["a"][1] > K.BENCH_CT_PEAK["b"][1]
+    # the same record with the branches swapped gives the same worst figures
+    swapped = dict(record)
+    for node in ("ct", "cb"):
+        swapped[f"v(xdut.xpwr.{node}a)"], swapped[f"v(xdut.xpwr.{node}b)"] = (
+            record[f"v(xdut.xpwr.{node}b)"], record[f"v(xdut.xpwr.{node}a)"])
+    g = bench.startup_figures(swapped)
+    assert (g["cb_min_v"], g["ct_over_vin_v"]) == (f["cb_min_v"], f["ct_over_vin_v"])
+
+
+def test_t90_is_tau_ln10_from_the_ramp_start(record):
+    f = bench.startup_figures(record)
+    assert f["t90_us"] == pytest.approx(1e6 * K.BENCH_TAU * math.log(10), abs=0.1)
+
+
+def test_a_record_that_never_settles_gives_no_figure(record):
+    t = record["time"]
+    record["v(vout)"] = 0.05 + 0.6 * t / t[-1]
+    for figures in (bench.load_figures, bench.noload_figures, bench.startup_figures):
+        with pytest.raises(measure.MeasureError, match="never settled"):
+            figures(record)
+
+
+def test_a_record_missing_a_vector_fails(record):
+    del record["i(vsink)"]
+    with pytest.raises(KeyError):
+        bench.load_figures(record)
+
+
+def test_bench_outside_signoff_fails(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_PROCESS", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(bench.BenchError, match="not run by signoff"):
+        bench.main(["ransc.bench", "load"])
+    with pytest.raises(bench.BenchError, match="usage"):
+        bench.main(["ransc.bench", "nothing"])

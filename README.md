@@ -1,0 +1,66 @@
+# RANSC: 2:1 interleaved switched-capacitor step-down converter, IHP SG13G2
+
+RANSC turns a 1.08-1.32 V rail into a near-half supply (about 0.57 V at 1.2 V
+and 5 uA) for the subthreshold logic domain of a low-power microcontroller. Two
+series-parallel 2:1 branches run in anti-phase, so the input feeds the output in
+both clock phases (T. Hirose, T. Asai, Y. Amemiya, "Switched-Capacitor DC-DC
+Voltage Converter for Subthreshold MOS LSIs", sections 3.1-3.4). The clock is a
+seven-stage current-starved ring with a current-starved NAND non-overlap
+generator, both biased by a mirror of a 50 nA bench current with a 3-bit trim on
+pins; plain inverter buffers drive the switch gates. Everything is hand-written
+SPICE in sg13_lv devices and cap_cmim.
+
+```
+ IBIAS (50 nA in)   TRIM[2:0] (static pins)
+      |               |
+  +---v---------------v--+ VN,VP +------------+ CK +-------------+ P1,P2 +------------+
+  | ransc_bias           |------>| ransc_ring |--->| ransc_nov   |------>| ransc_drv  |x2
+  | mirror, 3-bit trim   |------>| 7 starved  |    | starved NAND|       | inverter   |
+  +----------------------+  VN,VP| inverters  |    | + 2-inv dly |       | buffers    |
+                          +----->+------------+    +-------------+       +-----+------+
+                          |  (VN,VP also bias ransc_nov)   G1 G1B G1H G2 G2B G2H |
+                          |                                                     v
+ VIN --------------------------------------------------------> +----------------------+
+                                                                | ransc_power          |--> VOUT
+ VSS --------------------------------------------------------> | branch A: ser P1,par P2
+                                                                | branch B: ser P2,par P1
+                                                                +----------------------+
+```
+
+Top cell `ransc VIN VSS VOUT IBIAS TRIM2 TRIM1 TRIM0` (cells/ransc.spice). Each
+phase has three gate nets: G (0..VIN) for the series branch's S2 and the other
+branch's S4, GB (VIN..0) for the series branch's S1, GH (VOUT..VIN) for the
+parallel branch's S3.
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+On a fresh machine with the kit, ngspice and `signoff` installed (the project's
+CI image has them), each of these does its own set-up (`pip install` of
+requirements.txt):
+
+    make          # the whole converter at the typical corner: prints its figures
+    make test     # the project's tests
+
+Also `make trim` (regenerates benches/trim_codes.csv, one trim code per process
+corner), `make sweeps` (the clock over supply and temperature at each process's
+code) and `make signoff` (every row at every corner; 15-20 minutes on 8 cores).
+
+The project needs `signoff` (version 1.6c), the sign-off command of this
+machine, which runs the benches at the specification's corners and judges each
+figure against the locked limits. Its last line is its verdict: only
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed
+is on the pending list, signoff/pending.
+
+## Layout of the repository
+
+    cells/      one block a file: ransc_bias, ransc_ring, ransc_nov, ransc_drv, ransc_power; ransc (top)
+    benches/    plain ngspice decks (load, noload, startup, clock, ring) and the trim table
+    ransc/      product Python: measure.py (figures from waveforms), bench.py (runs a deck at the
+                process's trim code), trim.py (the trim procedure and the clock bench)
+    signoff/    ransc.toml (the configuration), ransc.limits.toml (copy of the locked limits), pending
+    tests/      tests; cases/ (self-made waveforms and their generator); faults/ (planted-bug patches)
+    doc/        design_review.rst, failures/ (design-failure notes)
