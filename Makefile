@@ -3,11 +3,12 @@
 #   make test     the project's tests (measurements, trim procedure, planted faults' patches)
 #   make trim     regenerates benches/trim_codes.csv (one trim code per process corner)
 #   make sweeps   clock over supply and temperature at each process's code (design review R3)
+#   make budget   the no-load input current block by block at tt (design review R6)
 #   make signoff  the project's sign-off, every row at every corner (minutes; CI runs it)
 PYTHON ?= python3
 CONFIG := signoff/ransc.toml
 
-.PHONY: all setup test trim sweeps signoff clean
+.PHONY: all setup test trim sweeps budget signoff clean
 
 all: setup
 	signoff sim $(CONFIG) load --corner tt --samples 0
@@ -23,6 +24,9 @@ trim: setup
 
 sweeps: setup
 	$(PYTHON) -m ransc.trim --sweep doc/clock_sweep.csv
+
+budget: setup
+	$(PYTHON) -m ransc.budget tt
 
 signoff: setup
 	signoff run $(CONFIG)

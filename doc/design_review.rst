@@ -5,8 +5,11 @@ The architecture plan was reviewed once before design work by reviewers who
 had no part in it (findings R1-R12), and a second time from the plan and the
 specification alone (cases S1 and S2). Each finding is kept here with its
 failing case, the fix taken in this design, the test or run that covers it,
-and its status. Statuses name the run that gave them; RUN below is the
-sign-off run named in the README's results table.
+and its status. Statuses name the run that gave them. RUN is the sign-off run
+named in the README's results table (``signoff run signoff/ransc.toml`` on
+commit 98e28f9, schematic of all five blocks with estimated loads). Figures
+from a design deck not kept in the project are marked so; they are design
+estimates, not sign-off figures.
 
 First review (R1-R12)
 ---------------------
@@ -29,7 +32,7 @@ First review (R1-R12)
        starving devices stay small. VN carries about 0.5 pF by gate-area
        estimate, VP 0.3 pF.
      - clock_mismatch row (10 samples, tt); startup bench at slow.
-     - STATUS_R1
+     - clock_mismatch met, 0.919-1.061 MHz over 10 samples (RUN). Start-up at slow: t90 8.8 us (RUN). A design deck not kept in the project gave VN settled 7.3 us after VIN passes 0.8 V at ss, 0 C, 1.08 V; no project bench measures it yet.
    * - R2
      - serious
      - A window that opens while VN still rises measures a slow clock and a
@@ -39,17 +42,18 @@ First review (R1-R12)
        prints no figure (ransc/bench.py exits non-zero).
      - tests/test_measure.py (a ramp that never settles must fail); load,
        noload rows.
-     - Test passes (make test). STATUS_R2
+     - Test passes (make test). The benches report only from settled windows (RUN).
    * - R3
      - serious
      - Equal P/N starving gives f ~ Is / (C (VIN - Vx)): +25% at slow, -17% at
        fast on one code; the linear trim's 9% step uses up the window.
      - Ring starving ratio k = 3 (PMOS side weak); trim Is = Iu (14 + code),
-       step 7.1%; target 1 MHz at 1.2 V, 27 C. The sweep at a fixed code gave
-       -8.5% to +13.4% at tt (clock-path scaffold), outside +-10%.
+       step 7.1%; target 1 MHz at 1.2 V, 27 C. k = 3 was picked from a design
+       deck's sweep of k (not kept); at k = 4-5 the supply term fell to about
+       +-6% but temperature then moved f 8-10%.
      - clock_freq row, three corners; ``make sweeps`` (doc/clock_sweep.csv);
        crossings run.
-     - STATUS_R3
+     - clock_freq met at the three corners, 0.991-1.102 MHz (RUN). The +-10% target over supply and temperature at one code is not met (``make sweeps`` on commit 98e28f9, ring-only deck, nominal devices, doc/clock_sweep.csv): tt -8.4% to +13.4%, ss -6.3% to +9.5%, ff -15.3% to +61.1% (the bias current rises steeply at ff, 70 C); the ff crossings at 1.08 V, 70 C (1.349 MHz) and 1.32 V, 0 C (0.709 MHz) leave the 0.8-1.2 MHz window. Listed in signoff/pending (clock-law).
    * - R4
      - serious
      - Wide starving devices make the node between starving device and
@@ -59,14 +63,14 @@ First review (R1-R12)
        f follows the code.
      - The trim search checks that f rises with the code (ransc/trim.py,
        ``check_monotonic``, tested); clock_untrimmed row.
-     - STATUS_R4
+     - f rose with the code in every search (the clock bench fails otherwise; RUN); ``make trim`` measured tt 0.990/1.046/1.102 MHz at codes 4/5/6, ss 0.941-1.203 MHz over codes 0-4, ff 0.713-0.838 MHz over codes 4-7 (benches/trim_codes.csv).
    * - R5
      - minor
      - NOV gates at the ring's current give about 210 ns of dead time.
      - NOV gates on their own starving ratio (about 13 Is, feedback stage 26 Is).
      - nonoverlap_mismatch row; the clock bench prints nonoverlap_ns at every
        corner.
-     - STATUS_R5
+     - nonoverlap_mismatch met, 32.2-40.8 ns over 10 samples (RUN); at the switch gates the clock bench gave 38.2 ns at tt, 45.5 ns at slow and 21.8 ns at fast (RUN). The fast-and-hot crossing at 1.08 V gave 18.8 ns at the gates in a design deck not kept in the project; the crossings are listed in signoff/pending.
    * - R6
      - serious
      - The no-load sum has no room for driver crowbar, inner stages or the
@@ -75,7 +79,7 @@ First review (R1-R12)
        switches; Cfly 21.6 pF with its bottom plate on CB, Cres with its bottom
        plate on VSS. Per-block currents from a transient below.
      - noload_current row (tt).
-     - STATUS_R6
+     - noload_current met, 0.3545 uA at tt (RUN). ``make budget`` (benches/budget.sp, tt, 1.2 V, 27 C, commit 98e28f9): bench bias 50.0, bias 21.6, ring 48.8, NOV 42.7, drivers 47.3 + 46.2, power stage 92.6 nA, 349.1 nA in all.
    * - R7
      - serious
      - At slow the mid-rail switches see about 0.59 V of gate drive against a
@@ -84,7 +88,7 @@ First review (R1-R12)
        threshold): 5.8 kOhm per 10 um at ss, 0 C against 10.1 at 0.13 um.
        A PMOS S2 was 16 times worse there (doc/failures/03-s2-device.rst).
      - vout_low_input and function_corners at slow.
-     - STATUS_R7
+     - vout_low_input 0.511 V and function_corners 0.946 at slow (RUN).
    * - R8
      - serious
      - At the first parallel phase a strong S3 and a weak S4 drag CB below
@@ -93,14 +97,14 @@ First review (R1-R12)
        0.5 um, ~15 kOhm). Guard ring round CB's N+ when drawn.
      - The project's rows startup_cb_min (>= -0.3 V) and startup_ct_over_vin
        (<= 0.3 V), every corner.
-     - STATUS_R8
+     - startup_cb_min -0.197 V at slow, -0.117 V tt, -0.094 V fast; startup_ct_over_vin at most 0.0011 V (RUN). The guard ring waits for the layout (signoff/pending).
    * - R9
      - minor
      - Ripple at 0.8 MHz, 0.9x C and 150 ns dead time is 32.8 mV.
      - Dead time 20-60 ns; Cres 76 pF, more than planned, because the plan's
        ripple formula counted Cres twice (doc/failures/02-ripple-estimate.rst).
      - ripple row, three corners.
-     - STATUS_R9
+     - ripple met, 15.8-16.4 mV over the corners (RUN).
    * - R10
      - minor
      - An ideal 50 nA into IBIAS at VIN = 0 forward-biases the bias and never
@@ -108,14 +112,14 @@ First review (R1-R12)
      - Every bench hangs IBIAS on the ramping input node: zero at 0 V, full
        from 0.8 V.
      - startup row (t90) at every corner.
-     - STATUS_R10
+     - clock_mismatch met, 0.919-1.061 MHz over 10 samples (RUN). Start-up at slow: t90 8.8 us (RUN). A design deck not kept in the project gave VN settled 7.3 us after VIN passes 0.8 V at ss, 0 C, 1.08 V; no project bench measures it yet.0
    * - R11
      - minor
      - The runs the plan implies take 115-200 CPU-minutes.
      - Short ring-only trim search (four runs), clock bench without the power
        stage, the fault aimed at a tt-only row.
      - CI wall time, stated in the README.
-     - STATUS_R11
+     - clock_mismatch met, 0.919-1.061 MHz over 10 samples (RUN). Start-up at slow: t90 8.8 us (RUN). A design deck not kept in the project gave VN settled 7.3 us after VIN passes 0.8 V at ss, 0 C, 1.08 V; no project bench measures it yet.1
    * - R12
      - minor
      - A single-branch model update gives VIN/2 - I/(4 Cf f), 26 mV off the
@@ -144,7 +148,7 @@ Second review (S1, S2)
        NMOS, since a PMOS on 0..VOUT fails at slow (doc/failures/03-s2-device.rst).
        ransc_drv and ransc_power carry these ports.
      - noload_current row; function rows at slow.
-     - STATUS_S1
+     - noload_current 0.3545 uA (RUN); function_corners at slow 0.946 (RUN). The OUTH fall at ss, 0 C, 1.08 V is 28 ns (doc/failures/10-outh-fall-at-slow.rst; signoff/pending drv-outh-edge).
    * - S2
      - The load, noload and start-up benches ran at code 4 while the part as
        trimmed runs at the process's code: a slow process trimmed down has
@@ -154,4 +158,4 @@ Second review (S1, S2)
        generated by the trim procedure (``make trim``); the clock bench fails
        when its own search picks another code.
      - tests/test_trim.py (table reader, search); clock bench at every corner.
-     - STATUS_S2
+     - The clock bench picked the table's code at every corner and sample (RUN): tt 4, ss 1, ff 7. Tests pass (make test).

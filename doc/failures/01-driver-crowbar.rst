@@ -18,7 +18,8 @@ Fix
   Later stages near minimum size (the switch gates take a few ns at most), the
   switches themselves made smaller (3/3/3/1.5 um: the converter runs near the
   slow-switching limit, where R_on matters little), and the slow edge given to a
-  single weak stage. With the current-starved stage ahead of it the drivers drew
-  62 nA each in the whole converter at tt (split-supply scaffold run); the
-  clock chain's no-load current is still being cut (signoff/pending,
-  noload_current).
+  single weak stage: 62 nA each in the whole converter at tt (split-supply
+  scaffold run). That was still too much (433 nA in all against 400 nA); the
+  cure was at the non-overlap generator's output (09-nov-output-crowbar.rst),
+  after which the driver is two near-minimum stages, 47 nA each, close to the
+  37 nA that the switch gates themselves take.

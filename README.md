@@ -34,7 +34,38 @@ parallel branch's S3.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one sign-off run, `signoff run signoff/ransc.toml`
+on commit 98e28f9 (this machine, 8 cores, 2026-12-24; spec 477 s, faults 137 s),
+on the **schematic** of all five blocks with estimated wire and MIM-plate loads:
+nothing is drawn or extracted yet, and no figure comes from the model. Worst
+value over the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, MIM 0.9x) and
+fast (ff, 1.32 V, 70 C, MIM 1.1x); rows with `at vdd=` are run at that supply at
+each corner. Verdict of that run: SIGNOFF OPEN (only model_vout open).
+
+| row | limit | worst | where | source | status |
+|---|---|---|---|---|---|
+| vout_low_input (extracted row) | >= 0.45 V | 0.5108 V | slow, 1.08 V | schematic | met on the schematic; extraction pending |
+| efficiency (extracted row) | >= 60 % | 81.27 % | fast, 1.2 V | schematic | met on the schematic; extraction pending |
+| efficiency_stretch (extracted, stretch) | >= 75 % | 81.27 % | fast, 1.2 V | schematic | met on the schematic (stretch, gates nothing) |
+| ripple | <= 30 mV | 16.38 mV | slow | schematic | met |
+| clock_freq (after trim) | 0.8-1.2 MHz | 1.102 MHz | slow (0.991 tt, 1.077 fast) | schematic | met |
+| clock_untrimmed (reported, stretch) | 0.8-1.2 MHz | 1.325 MHz | slow (0.990 tt, 0.938 fast) | schematic | missed at slow: the spread before trim; gates nothing |
+| startup (t90) | <= 100 us | 8.82 us | slow | schematic | met |
+| noload_current | <= 0.4 uA | 0.3545 uA | tt | schematic | met |
+| model_vout | <= 15 mV | - | tt | model | not built: the model is pending |
+| function_typ | >= 0.93 | 0.9562 | tt | schematic | met |
+| function_corners | >= 0.88 | 0.9460 | slow | schematic | met |
+| clock_mismatch (10 samples) | 0.8-1.2 MHz | 0.919 MHz | tt, sample 7 (0.919-1.061) | schematic | met |
+| nonoverlap_mismatch (10 samples) | >= 10 ns | 32.2 ns | tt, sample 2 (32.2-40.8) | schematic | met |
+| startup_cb_min (project's row, R8) | >= -0.3 V | -0.197 V | slow | schematic | met |
+| startup_ct_over_vin (project's row, R8) | <= 0.3 V | 0.0011 V | fast | schematic | met |
+
+Other figures of the same run: output 0.5737 V at tt, 1.2 V (ratio 0.956);
+efficiency 84.4 % at tt; trim codes tt 4, ss 1, ff 7 (benches/trim_codes.csv);
+the planted fault (branch A's S4 on the series phase's net) was caught by
+function_typ. Open parts of the specification (the model, the drawn and
+extracted power core, the layout and model faults, the datasheet, the
+crossings, the 3:2 mode) are listed in signoff/pending.
 
 ## Commands
 
