@@ -101,17 +101,23 @@ def run_ngspice(folder, name, text):
         raise BenchError(f"ngspice failed on {deck} (exit {done.returncode}): {bad[:2]}; see {log}")
 
 
-def compose(env, deck, code, extra=""):
-    return "\n".join([
-        f"* {deck.stem} bench, process {env['SIGNOFF_PROCESS']}, trim code {code} (composed by ransc/bench.py)",
-        f".include \"{env['SIGNOFF_HEADER']}\"",
-        f".include \"{env['SIGNOFF_NETLIST']}\"",
-        f".include \"{TOP}\"",
-        deck_body(deck),
-        f".param trim_code={code}",
-        extra,
-        ".end",
-    ])
+def compose(title, includes, deck, code, wave=None):
+    """A runnable deck: title, the included files (header, cells), the deck's body
+    at the given trim code, and .end. `wave` renames the waveform file the deck writes."""
+    body = deck_body(deck)
+    if wave:
+        body = body.replace(f"{pathlib.Path(deck).stem}.txt", wave)
+    return "\n".join([f"* {title} (composed by ransc)", *(f'.include "{path}"' for path in includes),
+                      body, f".param trim_code={code}", ".end"])
+
+
+def command(main, argv, errors=()):
+    """Run a command-line entry point; any failure exits 1 with its reason."""
+    try:
+        main(argv)
+    except (BenchError, measure.MeasureError, *errors) as error:
+        print(f"{pathlib.Path(argv[0]).stem}: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 def steady(w):
@@ -171,7 +177,9 @@ def main(argv):
     env = environment()
     code = trim_code(env["SIGNOFF_PROCESS"])
     folder = pathlib.Path(env["SIGNOFF_DIR"])
-    run_ngspice(folder, name, compose(env, ROOT / "benches" / f"{name}.sp", code))
+    deck = ROOT / "benches" / f"{name}.sp"
+    run_ngspice(folder, name, compose(f"{name} bench, process {env['SIGNOFF_PROCESS']}, trim code {code}",
+                                      [env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], TOP], deck, code))
     figures = FIGURES[name](measure.read_wrdata(folder / f"{name}.txt"))
     print(f"trim_code = {code}")
     for key, value in figures.items():
@@ -179,8 +187,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv)
-    except (BenchError, measure.MeasureError) as error:
-        print(f"ransc.bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    command(main, sys.argv)

@@ -8,7 +8,7 @@ resistor and capacitor corners and prints each block's mean input current.
 
 import sys
 
-from ransc.bench import ROOT, BenchError, deck_body, run_ngspice, trim_code
+from ransc.bench import ROOT, BenchError, command, compose, run_ngspice, trim_code
 from ransc.trim import netlist_of, own_header
 
 CELLS = ("ransc_bias", "ransc_ring", "ransc_nov", "ransc_drv", "ransc_power")
@@ -21,15 +21,10 @@ def main(argv):
     folder = ROOT / "build" / "budget" / process
     folder.mkdir(parents=True, exist_ok=True)
     code = trim_code(process)
-    text = "\n".join([
-        f"* no-load budget, process {process}, trim code {code} (composed by ransc/budget.py)",
-        own_header(process),
-        f'.include "{netlist_of(folder, CELLS)}"',
-        deck_body(ROOT / "benches" / "budget.sp"),
-        f".param trim_code={code}",
-        ".end",
-    ])
-    run_ngspice(folder, "budget", text)
+    header = folder / "header.spice"
+    header.write_text(own_header(process) + "\n")
+    run_ngspice(folder, "budget", compose(f"no-load budget, process {process}, trim code {code}",
+                                          [header, netlist_of(folder, CELLS)], ROOT / "benches" / "budget.sp", code))
     log = (folder / "budget.log").read_text()
     lines = log.split("\nbudget,", 1)[-1].splitlines()[:len(NAMES) + 1]
     lines[0] = "budget," + lines[0]
@@ -39,8 +34,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv)
-    except BenchError as error:
-        print(f"ransc.budget: {error}", file=sys.stderr)
-        sys.exit(1)
+    command(main, sys.argv)

@@ -33,7 +33,7 @@ import sys
 import numpy as np
 
 from ransc import measure
-from ransc.bench import CODES, ROOT, BenchError, deck_body, run_ngspice, trim_code
+from ransc.bench import CODES, ROOT, BenchError, command, compose, run_ngspice, trim_code
 
 TARGET_HZ = 1.0e6          # trim target at 1.2 V, 27 C: the middle of the 0.8-1.2 MHz window
 SEARCH_VDD, SEARCH_TEMP = 1.2, 27
@@ -74,15 +74,8 @@ def ring_frequency(folder, header_text, netlist, code, name):
     """Clock of the bias + ring deck at one code, in Hz."""
     folder = pathlib.Path(folder)
     (folder / f"{name}.header.spice").write_text(header_text + "\n")
-    text = "\n".join([
-        f"* ring-only trim run, code {code} (composed by ransc/trim.py)",
-        f'.include "{folder / (name + ".header.spice")}"',
-        f'.include "{netlist}"',
-        deck_body(ROOT / "benches" / "ring.sp").replace("ring.txt", f"{name}.txt"),
-        f".param trim_code={code}",
-        ".end",
-    ])
-    run_ngspice(folder, name, text)
+    run_ngspice(folder, name, compose(f"ring-only trim run, code {code}", [folder / f"{name}.header.spice", netlist],
+                                      ROOT / "benches" / "ring.sp", code, wave=f"{name}.txt"))
     w = measure.read_wrdata(folder / f"{name}.txt")
     t, vin = w["time"], w["v(vin)"]
     rises = measure.edges(t, w["v(ck)"], float(vin[-1]) / 2, rising=True)
@@ -164,15 +157,8 @@ def clock_bench():
         print(f"search: code {c} -> {seen[c] / 1e6:.4f} MHz at {SEARCH_VDD} V, {SEARCH_TEMP} C, nominal devices")
     table = trim_code(env["SIGNOFF_PROCESS"])
     untrimmed = ring_frequency(folder, header, netlist, 4, "untrimmed")
-    text = "\n".join([
-        f"* clock bench, trim code {code} (composed by ransc/trim.py)",
-        f'.include "{env["SIGNOFF_HEADER"]}"',
-        f'.include "{netlist}"',
-        deck_body(ROOT / "benches" / "clock.sp"),
-        f".param trim_code={code}",
-        ".end",
-    ])
-    run_ngspice(folder, "clock", text)
+    run_ngspice(folder, "clock", compose(f"clock bench, trim code {code}", [env["SIGNOFF_HEADER"], netlist],
+                                         ROOT / "benches" / "clock.sp", code))
     figures = clock_figures(measure.read_wrdata(folder / "clock.txt"))
     print(f"trim_code = {code}")
     print(f"freq_mhz = {figures['freq'] / 1e6:.6g}")
@@ -240,8 +226,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv)
-    except (BenchError, measure.MeasureError) as error:
-        print(f"ransc.trim: {error}", file=sys.stderr)
-        sys.exit(1)
+    command(main, sys.argv)

@@ -247,14 +247,21 @@ def settle_ripple(t):
     return a / 2 * (1.0 - (x - 0.75) / 0.25)
 
 
-def case_settle(outdir):
-    t_end = EDGE0 + SETTLE_NPER * T_CLK + 0.2 * US
+def clocked(nper, marks=()):
+    """Record end, phase and time grid of nper clock periods carrying the settle
+    triangle: its corners, uneven filler and the given extra times."""
+    t_end = EDGE0 + nper * T_CLK + 0.2 * US
     ph, ph_corners = phase(t_end)
-    per = [EDGE0 + k * T_CLK + f * US for k in range(-1, SETTLE_NPER + 1)
+    per = [EDGE0 + k * T_CLK + f * US for k in range(-1, nper + 1)
            for f in (0.0, 0.25, 0.75)]
-    fill = [k * T_CLK + (f + g) * US for k in range(SETTLE_NPER + 1)
+    fill = [k * T_CLK + (f + g) * US for k in range(nper + 1)
             for f in FILL for g in (0.0, 0.045)]
-    t = [x for x in grid(ph_corners, per, fill, [0.0, t_end]) if 0.0 <= x <= t_end]
+    t = [x for x in grid(ph_corners, per, fill, marks, [0.0, t_end]) if 0.0 <= x <= t_end]
+    return t_end, ph, t
+
+
+def case_settle(outdir):
+    t_end, ph, t = clocked(SETTLE_NPER)
 
     def settle(x):
         return SETTLE_FINAL * (1.0 - math.exp(-x / SETTLE_TAU)) + settle_ripple(x)
@@ -269,15 +276,9 @@ def case_settle(outdir):
 
 def case_bench(outdir):
     """A whole-converter record as the load, noload and startup decks write it."""
-    t_end = EDGE0 + BENCH_NPER * T_CLK + 0.2 * US
-    ph, ph_corners = phase(t_end)
-    per = [EDGE0 + k * T_CLK + f * US for k in range(-1, BENCH_NPER + 1)
-           for f in (0.0, 0.25, 0.75)]
-    fill = [k * T_CLK + (f + g) * US for k in range(BENCH_NPER + 1)
-            for f in FILL for g in (0.0, 0.045)]
     marks = [c + d * US for c, _ in [*BENCH_CB_DIP.values(), *BENCH_CT_PEAK.values()]
              for d in (-0.05, 0.0, 0.05)]
-    t = [x for x in grid(ph_corners, per, fill, marks, [0.0, t_end]) if 0.0 <= x <= t_end]
+    _, ph, t = clocked(BENCH_NPER, marks)
 
     def vout(x):
         return BENCH_VOUT * (1.0 - math.exp(-x / BENCH_TAU)) + settle_ripple(x)
