@@ -78,7 +78,8 @@ requirements.txt):
 
 Also `make trim` (regenerates benches/trim_codes.csv, one trim code per process
 corner), `make sweeps` (the clock over supply and temperature at each process's
-code) and `make signoff` (every row at every corner; 15-20 minutes on 8 cores).
+code) `make budget` (the no-load current block by block) and `make signoff` (every row
+at every corner; about 11 minutes on 8 cores in the run named above).
 
 The project needs `signoff` (version 1.6c), the sign-off command of this
 machine, which runs the benches at the specification's corners and judges each
