@@ -1,0 +1,42 @@
+ransc_power: the two anti-phase branches
+========================================
+
+Each branch is the series-parallel 2:1 cell of the reference (T. Hirose,
+T. Asai, Y. Amemiya, "Switched-Capacitor DC-DC Voltage Converter for
+Subthreshold MOS LSIs", sections 3.1 and 3.3): S1 (PMOS, VIN to CT) and S2
+(NMOS, CB to VOUT) on in the series phase, S3 (NMOS, CT to VOUT) and S4 (NMOS,
+CB to VSS) in the parallel phase. Branch B runs the other way round (section
+3.4), so the input draws charge in both phases.
+
+Sizes
+-----
+
+===========  ====================  ======================================
+element      size                  reason
+===========  ====================  ======================================
+S1           PMOS 3/0.13 um        full Vsg; ~7 kOhm at tt
+S2, S3       NMOS 3/0.5 um         mid-rail: L = 0.5 um for the lower
+                                   threshold (reverse short-channel
+                                   effect), 5.8 kOhm per 10 um at ss, 0 C
+S4           NMOS 1.5/0.13 um      full Vgs; out-pulls S3 at start-up (R8)
+Cfly         4 x 60 x 60 um MIM    21.6 pF a branch; bottom plate on CB
+Cres         9 x 75 x 75 um MIM    76 pF; bottom plate on VSS
+===========  ====================  ======================================
+
+Output resistance is mostly the slow-switching 1/(8 Cfly f) = 5.8 kOhm; the
+ripple is I T / (2 (Cres + 2 Cfly + Cload)), since in each phase VOUT is the
+one free node and holds all four capacitors (doc/failures/02-ripple-estimate.rst).
+The mid-rail switch choices are in doc/failures/03-s2-device.rst.
+
+What the interleaving buys here
+-------------------------------
+
+In this series-parallel cell each flying capacitor is on the output in both of
+its phases, so wiring both branches to the same phase changes the output
+little: a stiff-drive design deck of the power stage alone (tt, 1.2 V, 1 MHz,
+5 uA; not kept in the project) gave an output ratio of 0.9583 either way and a
+ripple of 15.3 mV interleaved against 16.3 mV on one phase. What the
+anti-phase branches change is the input: charge is drawn in both phases
+rather than one. No row of the specification measures the input current's
+ripple, so a fault that puts both branches on one phase would not be caught;
+the planted circuit fault is another slip (tests/faults/s4_on_series_phase.patch).

@@ -40,7 +40,9 @@ on the **schematic** of all five blocks with estimated wire and MIM-plate loads:
 nothing is drawn or extracted yet, and no figure comes from the model. Worst
 value over the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, MIM 0.9x) and
 fast (ff, 1.32 V, 70 C, MIM 1.1x); rows with `at vdd=` are run at that supply at
-each corner. Verdict of that run: SIGNOFF OPEN (only model_vout open).
+each corner. Verdict of that run: SIGNOFF OPEN (only model_vout open). CI's
+script, `bash .ci/run`, run in a fresh clone of commit cb680f8 with an empty
+HOME, gave the same figures and verdict (spec 490 s, faults 134 s).
 
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
@@ -95,4 +97,4 @@ is on the pending list, signoff/pending.
                 process's trim code), trim.py (the trim procedure and the clock bench)
     signoff/    ransc.toml (the configuration), ransc.limits.toml (copy of the locked limits), pending
     tests/      tests; cases/ (self-made waveforms and their generator); faults/ (planted-bug patches)
-    doc/        design_review.rst, failures/ (design-failure notes)
+    doc/        design_review.rst, power.rst, clock_sweep.csv (generated), failures/ (design-failure notes)
