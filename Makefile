@@ -1,6 +1,6 @@
 # RANSC: 2:1 interleaved switched-capacitor step-down converter on IHP SG13G2.
 #   make          the whole converter at the typical corner: prints its figures
-#   make test     the project's tests (measurements, trim procedure, planted faults' patches)
+#   make test     the project's tests (measurements, bench figures, trim procedure, clock-bench loads)
 #   make trim     regenerates benches/trim_codes.csv (one trim code per process corner)
 #   make sweeps   clock over supply and temperature at each process's code (design review R3)
 #   make budget   the no-load input current block by block at tt (design review R6)

@@ -111,11 +111,11 @@ def compose(title, includes, deck, code, wave=None):
                       body, f".param trim_code={code}", ".end"])
 
 
-def command(main, argv, errors=()):
+def command(main, argv):
     """Run a command-line entry point; any failure exits 1 with its reason."""
     try:
         main(argv)
-    except (BenchError, measure.MeasureError, *errors) as error:
+    except (BenchError, measure.MeasureError) as error:
         print(f"{pathlib.Path(argv[0]).stem}: {error}", file=sys.stderr)
         sys.exit(1)
 

@@ -1,5 +1,7 @@
 """Tests of the trim procedure's search and of the trim table reader, on known answers."""
 
+import re
+
 import pytest
 
 from ransc import bench, trim
@@ -94,3 +96,19 @@ def test_a_missing_trim_table_fails(tmp_path):
 def test_the_committed_table_has_every_process():
     for process in trim.PROCESSES:
         assert 0 <= bench.trim_code(process) <= 7
+
+
+def _switches(text, pattern):
+    return {m[0]: (m[1], m[2]) for m in re.findall(pattern, text, re.M)}
+
+
+def test_clock_bench_loads_are_the_power_switches():
+    """benches/clock.sp loads the drivers with copies of ransc_power's switch gates;
+    the copies must keep the switches' sizes."""
+    from ransc.bench import ROOT
+    power = _switches((ROOT / "cells" / "ransc_power.spice").read_text(),
+                      r"^XS(\d[AB])\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_lv_\w+\s+w=(\S+)\s+l=(\S+)")
+    loads = _switches((ROOT / "benches" / "clock.sp").read_text(),
+                      r"^XL(\d[AB])\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_lv_\w+\s+w=(\S+)\s+l=(\S+)")
+    assert len(power) == 8
+    assert loads == power
