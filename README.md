@@ -41,8 +41,8 @@ nothing is drawn or extracted yet, and no figure comes from the model. Worst
 value over the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, MIM 0.9x) and
 fast (ff, 1.32 V, 70 C, MIM 1.1x); rows with `at vdd=` are run at that supply at
 each corner. Verdict of that run: SIGNOFF OPEN (only model_vout open). CI's
-script, `bash .ci/run`, run in a fresh clone of commit cb680f8 with an empty
-HOME, gave the same figures and verdict (spec 490 s, faults 134 s).
+script, `bash .ci/run`, run in a fresh clone of commit 54509d2 with an empty
+HOME, gave the same figures and verdict (spec 453 s, faults 114 s).
 
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
