@@ -1,8 +1,4 @@
 * RANSC no-load bench: the whole converter from an input ramp, 10 pF and no sink
-* Figure (ransc/bench.py, from noload.txt): iin_ua, the mean input current over whole
-* settled periods, 50 nA bias included, from a transient (not .op). The trim code is
-* the one picked for the process corner (benches/trim_codes.csv), set by ransc/bench.py
-* as trim_code; 4 by default.
 .param trim_code=4
 .param tramp=5u tstop=70u
 * input: ramp from 0 through 10 Ohm of source resistance

@@ -1,9 +1,4 @@
 * RANSC start-up bench: the whole converter from an input ramp, 5 uA transistor sink + 10 pF
-* Figures (ransc/bench.py, from startup.txt): t90_us from the start of the ramp to 90% of
-* the settled mean, and the stress figures of design review R8: cb_min_v, the lowest
-* bottom-plate node of either branch, and ct_over_vin_v, the highest top-plate node above
-* the input. The trim code is the one picked for the process corner
-* (benches/trim_codes.csv), set by ransc/bench.py as trim_code; 4 by default.
 .param trim_code=4
 .param tramp=5u tstop=100u iload=5u
 * input: ramp from 0 through 10 Ohm of source resistance
@@ -28,13 +23,13 @@ XMLO sink nref 0 0 sg13_lv_nmos w=2u l=2u
 VSINK vout sink 0
 CLOAD vout 0 10p
 .option num_threads=1 method=gear reltol=1e-4
-.save v(vin) v(vout) v(xdut.g1) v(xdut.xpwr.cta) v(xdut.xpwr.cba) v(xdut.xpwr.ctb) v(xdut.xpwr.cbb)
+.save v(vin) v(vout) v(xdut.g1) v(xdut.g1b) v(xdut.g1h) v(xdut.g2) v(xdut.g2b) v(xdut.g2h) v(xdut.xpwr.cta) v(xdut.xpwr.cba) v(xdut.xpwr.ctb) v(xdut.xpwr.cbb)
 .tran 2n {tstop}
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 run
-wrdata startup.txt v(vin) v(vout) v(xdut.g1) v(xdut.xpwr.cta) v(xdut.xpwr.cba) v(xdut.xpwr.ctb) v(xdut.xpwr.cbb)
+wrdata startup.txt v(vin) v(vout) v(xdut.g1) v(xdut.g1b) v(xdut.g1h) v(xdut.g2) v(xdut.g2b) v(xdut.g2h) v(xdut.xpwr.cta) v(xdut.xpwr.cba) v(xdut.xpwr.ctb) v(xdut.xpwr.cbb)
 .endc
 .end

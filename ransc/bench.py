@@ -1,17 +1,9 @@
-"""Runs one of the whole-converter benches (load, noload, startup) at the
-trim code picked for the corner's process, and prints its figures.
+"""The whole-converter benches (load, noload, startup), run by signoff as
+`python3 -m ransc.bench BENCH` at the trim code of the corner's process.
 
-signoff calls it as a command bench, `python3 -m ransc.bench BENCH`, with
-SIGNOFF_DIR, SIGNOFF_HEADER (models, temperature, seed, vdd), SIGNOFF_NETLIST
-(the leaf cells) and SIGNOFF_PROCESS set. The deck benches/BENCH.sp is a
-plain ngspice deck; this module puts the header, the leaves, the top cell and
-`.param trim_code=N` in front of it, runs ngspice in SIGNOFF_DIR, and turns
-the waveform it wrote into figures with ransc.measure. The code comes from
-benches/trim_codes.csv, the table that the clock bench checks (second review
-of the plan, case 2): the part is measured as it would be trimmed.
-
-Every failure exits non-zero with its reason; no figure is printed from a run
-that failed or never settled (design review R2).
+The code comes from benches/trim_codes.csv, the table that the clock bench
+checks, so the part is measured as it would be trimmed. No figure is printed
+from a run that failed or never settled (design review R2).
 """
 
 import os
@@ -130,19 +122,27 @@ def steady(w):
     return rises[start:]
 
 
+GATE_PREFIX = "xdut."
+
+
 def load_figures(w):
     t, periods = w["time"], steady(w)
     t0, t1 = periods[0], periods[-1]
     vin = measure.mean_between(t, w["v(vin)"], t0, t1)
     vout = measure.mean_between(t, w["v(vout)"], t0, t1)
     iload = measure.mean_between(t, w["i(vsink)"], t0, t1)
+    keep = t >= t0
+    p2_rises = measure.edges(t[keep], w["v(xdut.g2)"][keep], vin / 2, rising=True)
+    clock = measure.clock_figures(t, w, GATE_PREFIX, vin, vout, periods)
     return {
         "vout_v": vout,
         "vout_ratio": vout / (vin / 2),
         "efficiency_pct": measure.efficiency(t, w["v(vin)"], -w["i(vsrc)"], w["v(vout)"], w["i(vsink)"], t0, t1),
         "ripple_mv": 1e3 * measure.ripple_pp(t, w["v(vout)"], periods),
-        "freq_mhz": 1e-6 * measure.frequency(periods),
+        "freq_mhz": 1e-6 * clock["freq"],
         "iload_ua": 1e6 * iload,
+        "phase_charge_ratio": measure.phase_charge_ratio(t, -w["i(vsrc)"], periods, p2_rises),
+        "nonoverlap_ns": 1e9 * clock["dead_time"],
     }
 
 
@@ -164,6 +164,7 @@ def startup_figures(w):
         "vout_final_v": final,
         "cb_min_v": min(cb_min),
         "ct_over_vin_v": max(ct_over),
+        "phase_overlap_ns": 1e9 * measure.phase_overlap(t, w, GATE_PREFIX, w["v(vin)"], w["v(vout)"]),
     }
 
 

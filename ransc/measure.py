@@ -1,6 +1,6 @@
-"""Measurements on ngspice transient waveforms for the RANSC 2:1 converter.
+"""Figures of the RANSC benches from ngspice transient waveforms.
 
-Input is the text that ngspice writes with
+The input is the text that ngspice writes with
 
     set wr_singlescale
     set wr_vecnames
@@ -40,6 +40,13 @@ __all__ = [
     "nonoverlap",
     "nonoverlap_gap",
     "stress",
+    "GATES",
+    "BRANCHES",
+    "gate_drive",
+    "dead_time",
+    "phase_overlap",
+    "phase_charge_ratio",
+    "clock_figures",
 ]
 
 
@@ -47,7 +54,6 @@ class MeasureError(Exception):
     """A measurement could not be made; the message says why."""
 
 
-# --------------------------------------------------------------------------
 # Reading
 
 
@@ -109,7 +115,6 @@ def read_wrdata(path):
     return {n: data[:, i].copy() for i, n in enumerate(names)}
 
 
-# --------------------------------------------------------------------------
 # Checks shared by the measurements
 
 
@@ -156,7 +161,6 @@ def _slice(t, y, t0, t1):
     return ts, ys
 
 
-# --------------------------------------------------------------------------
 # Measurements
 
 
@@ -269,8 +273,9 @@ def efficiency(t, vin, iin, vout, iload, t0, t1):
 
 def t90(t, y, t_start, final):
     """Time (s) from t_start until y reaches 0.9*final for good: the last
-    upward crossing of 0.9*final after t_start.  0.0 if y is already at or
-    above it from t_start on.  Raises if final <= 0 or y ends below it."""
+    upward crossing of 0.9*final after t_start.  Raises if final <= 0, if y
+    ends below it, or if y is already at or above it from t_start on (a
+    record that starts settled has no start-up to time)."""
     t = _time(t)
     y = _wave(t, y)
     if not final > 0.0:
@@ -281,7 +286,8 @@ def t90(t, y, t_start, final):
     ts, ys = _slice(t, y, t_start, t[-1])
     below = np.nonzero(ys < level)[0]
     if below.size == 0:
-        return 0.0
+        raise MeasureError(f"already at or above 90% of {final:g} from t_start on: "
+                           "no start-up to time")
     i = below[-1]
     if i == ys.size - 1:
         raise MeasureError(f"never reaches 90% of {final:g} for good "
@@ -368,3 +374,140 @@ def stress(t, vcb, vct, vin):
     vcb = _wave(t, vcb, "vcb")
     d = _wave(t, vct, "vct") - _wave(t, vin, "vin")
     return float(vcb.min()), float(d.max())
+
+
+# The power core's switches and their gate nets
+
+# switch: (gate net, on when the gate is high, swing).  A full-swing net runs
+# 0..VIN and is past half swing at VIN/2; an "h" net runs VOUT..VIN (S3, whose
+# terminals never fall below VOUT) and is past half swing at (VIN + VOUT)/2.
+GATES = {
+    "s1a": ("g1b", False, "full"), "s2a": ("g1", True, "full"),
+    "s3a": ("g2h", True, "h"), "s4a": ("g2", True, "full"),
+    "s1b": ("g2b", False, "full"), "s2b": ("g2", True, "full"),
+    "s3b": ("g1h", True, "h"), "s4b": ("g1", True, "full"),
+}
+# branch: (its series-phase switches, its parallel-phase switches)
+BRANCHES = {"a": (("s1a", "s2a"), ("s3a", "s4a")), "b": (("s1b", "s2b"), ("s3b", "s4b"))}
+
+
+def _gate(w, prefix, net):
+    name = f"v({prefix}{net})"
+    if name not in w:
+        raise MeasureError(f"the record has no gate vector {name}")
+    return w[name]
+
+
+def gate_drive(t, w, prefix, vin, vout):
+    """How far each switch is driven past half swing (V), positive while on:
+    {switch: array}.  vin and vout are arrays (levels that move, as in a
+    start-up) or scalars."""
+    t = _time(t)
+    vin, vout = _wave(t, vin, "vin"), _wave(t, vout, "vout")
+    drive = {}
+    for switch, (net, active_high, swing) in GATES.items():
+        v = _wave(t, _gate(w, prefix, net), net)
+        level = vin / 2 if swing == "full" else (vin + vout) / 2
+        drive[switch] = v - level if active_high else level - v
+    return drive
+
+
+def dead_time(t, w, prefix, vin, vout):
+    """Shortest dead time (s) between a series-phase and a parallel-phase switch
+    of one branch, at half swing, over both edges; negative for an overlap.
+    vin and vout are the steady levels (scalars)."""
+    t = _time(t)
+    on = {}
+    for switch, (net, active_high, swing) in GATES.items():
+        level = vin / 2 if swing == "full" else (vin + vout) / 2
+        on[switch] = switch_on(t, _gate(w, prefix, net), level, active_high)
+    return min(nonoverlap(t, on[a], on[b])
+               for series, parallel in BRANCHES.values() for a in series for b in parallel)
+
+
+def phase_overlap(t, w, prefix, vin, vout, vin_from=0.4):
+    """Total time (s), once vin first reaches vin_from, in which a series-phase
+    and a parallel-phase switch of one branch are both driven past half swing
+    (levels follow vin and vout as they ramp).  The signals are taken as linear
+    between samples, and every zero crossing of a drive is a breakpoint, so the
+    sum is exact for the piecewise-linear record."""
+    t = _time(t)
+    vin = _wave(t, vin, "vin")
+    drive = gate_drive(t, w, prefix, vin, vout)
+    start = edges(t, vin, vin_from, rising=True)
+    if vin[0] >= vin_from:
+        start = np.concatenate(([t[0]], start))
+    if start.size == 0:
+        raise MeasureError(f"the input never reaches {vin_from} V")
+    cuts = [t, start[:1]]
+    for d in drive.values():
+        cuts += [edges(t, d, 0.0, rising=True), edges(t, d, 0.0, rising=False)]
+    grid = np.unique(np.concatenate(cuts))
+    grid = grid[grid >= start[0]]
+    if grid.size < 2:
+        raise MeasureError("the record ends where the input reaches its level")
+    mid = 0.5 * (grid[1:] + grid[:-1])
+    on = {s: np.interp(mid, t, d) > 0.0 for s, d in drive.items()}
+    both = np.zeros(mid.shape, dtype=bool)
+    for series, parallel in BRANCHES.values():
+        both |= (on[series[0]] | on[series[1]]) & (on[parallel[0]] | on[parallel[1]])
+    return float(np.sum(np.diff(grid)[both]))
+
+
+def _integral(t, y, t0, t1):
+    return mean_between(t, y, t0, t1) * (t1 - t0)
+
+
+def phase_charge_ratio(t, iin, p1_rises, p2_rises):
+    """Input charge drawn in phase 1 over that drawn in phase 2, over whole
+    periods.  Phase 1 runs from a rise of its gate to the next rise of phase
+    2's, phase 2 from there to the next rise of phase 1's, so the dead times
+    split evenly.  iin is the current taken from the input, positive."""
+    t = _time(t)
+    iin = _wave(t, iin, "iin")
+    e1 = _periods(p1_rises, t)
+    e2 = np.asarray(p2_rises, dtype=float)
+    q1 = q2 = 0.0
+    for a, b in zip(e1[:-1], e1[1:]):
+        mid = e2[(e2 > a) & (e2 < b)]
+        if mid.size != 1:
+            raise MeasureError(f"phase 2 rises {mid.size} times in the phase-1 period "
+                               f"from {a:.4e} s: the phases do not alternate")
+        q1 += _integral(t, iin, a, mid[0])
+        q2 += _integral(t, iin, mid[0], b)
+    if not (q1 > 0.0 and q2 > 0.0):
+        raise MeasureError(f"input charge per phase is not positive ({q1:.3e}, {q2:.3e} C): "
+                           "was the source current negated?")
+    return q1 / q2
+
+
+def _high_times(t, on, periods):
+    """Time (s) a switch is on within each period."""
+    return np.array([float(np.sum(np.clip(on[:, 1], a, b) - np.clip(on[:, 0], a, b)))
+                     for a, b in zip(periods[:-1], periods[1:])])
+
+
+def clock_figures(t, w, prefix, vin, vout, periods):
+    """Figures of the two phases at the switch gates over the given whole
+    periods (rises of g1 at half swing): frequency (Hz), dead time (s, see
+    dead_time), duty of phase 1 (mean share of the period that g1 is past half
+    swing) and phase balance, the worst difference of the two phases' high
+    times in one period as a share of that period."""
+    t = _time(t)
+    e = _periods(periods, t)
+    keep = (t >= e[0]) & (t <= e[-1])
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError("no samples inside the given periods")
+    tk = t[keep]
+    wk = {name: np.asarray(v)[keep] for name, v in w.items() if name.startswith("v(")}
+    h1 = _high_times(tk, switch_on(tk, _gate(wk, prefix, "g1"), vin / 2), e)
+    h2 = _high_times(tk, switch_on(tk, _gate(wk, prefix, "g2"), vin / 2), e)
+    if not (np.all(h1 > 0) and np.all(h2 > 0)):
+        raise MeasureError("a phase stays low for a whole period")
+    period = np.diff(e)
+    return {
+        "freq": frequency(e),
+        "dead_time": dead_time(tk, wk, prefix, vin, vout),
+        "duty": float(np.mean(h1 / period)),
+        "balance": float(np.max(np.abs(h1 - h2) / period)),
+    }

@@ -1,27 +1,8 @@
-"""The RANSC trim procedure and the clock bench.
+"""The RANSC trim procedure and the clock bench (design review R3, R14, R18, R21).
 
-The procedure picks one 3-bit bias trim code per process corner: at 1.2 V
-and 27 C, on nominal devices, the code whose clock lies nearest the target.
-The code then holds across supply and temperature (the ring's starving ratio
-is chosen for that, design review R3). It searches by successive
-approximation on a short bias + ring deck (benches/ring.sp): three runs find
-the highest code whose clock is at or below the target, a fourth its upper
-neighbour, and the nearer of the two wins (four runs, not eight).
-
-    python3 -m ransc.trim              the clock bench, as signoff runs it
-    python3 -m ransc.trim --table      writes benches/trim_codes.csv (make trim)
-    python3 -m ransc.trim --sweep      f over 1.08/1.2/1.32 V x 0/27/70 C at each
-                                       process's code (make sweeps; R3)
-
-The clock bench (signoff's environment) searches with the header's process
-on nominal devices, then runs bias + ring + non-overlap + both drivers with
-the switch gates as load (benches/clock.sp) at the corner's own supply,
-temperature and mismatch sample. It prints freq_mhz (trimmed),
-freq_untrimmed_mhz (code 4, same conditions), nonoverlap_ns (shortest gap at
-the switch gates at half swing between a series-phase and a parallel-phase
-switch of one branch, both edges) and trim_code. It fails when the search
-picks another code than the table that the other benches read (second
-review of the plan, case 2).
+One 3-bit bias trim code per process corner: the code whose clock lies
+nearest the target at 1.2 V and 27 C on nominal devices, found by successive
+approximation on the short bias + ring deck (benches/ring.sp) in four runs.
 """
 
 import os
@@ -56,14 +37,14 @@ def nominal(header, vdd=SEARCH_VDD, temp=SEARCH_TEMP):
     return "\n".join(out)
 
 
-def own_header(process, vdd=SEARCH_VDD, temp=SEARCH_TEMP):
-    """A header for runs outside signoff (the table and the sweep): the kit's
-    typical resistor and capacitor corners with the process's MOS corner."""
+def own_header(process, vdd=SEARCH_VDD, temp=SEARCH_TEMP, cap="typ", res="typ"):
+    """A header for runs outside signoff (the table, the sweep, the crossings):
+    the process's MOS corner with the given resistor and capacitor corners."""
     kit = os.path.expandvars(KIT)
     return "\n".join([
         f'.lib "{kit}/cornerMOSlv.lib" mos_{process}',
-        f'.lib "{kit}/cornerRES.lib" res_typ',
-        f'.lib "{kit}/cornerCAP.lib" cap_typ',
+        f'.lib "{kit}/cornerRES.lib" res_{res}',
+        f'.lib "{kit}/cornerCAP.lib" cap_{cap}',
         ".option seed=1",
         f".temp {temp}",
         f".param vdd={vdd}",
@@ -112,34 +93,14 @@ def check_monotonic(seen):
 
 
 def clock_figures(w):
-    """Figures of the clock deck's waveform (after the clock has settled)."""
+    """Figures of the clock deck's waveform (gates named v(g1) ..., the drivers'
+    output rail v(vo)), over whole periods once the clock has settled."""
     t = w["time"]
     vin = float(np.median(w["v(vin)"][t > t[-1] / 2]))
     vout = float(np.median(w["v(vo)"][t > t[-1] / 2]))
     rises = measure.edges(t, w["v(g1)"], vin / 2, rising=True)
     start = measure.settled_start(t, w["v(g1)"], rises, n=3, tol=0.02)
-    t0 = rises[start]
-    keep = t >= t0
-    t = t[keep]
-
-    def gate(name, level, active_high):
-        return measure.switch_on(t, w[name][keep], level, active_high)
-
-    half, high_half = vin / 2, (vin + vout) / 2
-    gaps = []
-    for series_phase, parallel_phase in (("1", "2"), ("2", "1")):
-        series = [gate(f"v(g{series_phase}b)", half, False), gate(f"v(g{series_phase})", half, True)]
-        parallel = [gate(f"v(g{parallel_phase}h)", high_half, True), gate(f"v(g{parallel_phase})", half, True)]
-        gaps += [measure.nonoverlap(t, a, b) for a in series for b in parallel]
-    on = measure.switch_on(w["time"], w["v(g1)"], half, True)
-    periods = rises[start:]
-    high = [np.clip(on[:, 1], a, b).sum() - np.clip(on[:, 0], a, b).sum() for a, b in zip(periods, periods[1:])]
-    duty = np.array(high) / np.diff(periods)
-    return {
-        "freq": measure.frequency(rises[start:]),
-        "nonoverlap": min(gaps),
-        "duty": float(np.mean(duty)),
-    }
+    return measure.clock_figures(t, w, "", vin, vout, rises[start:])
 
 
 def clock_bench():
@@ -151,11 +112,8 @@ def clock_bench():
     folder = pathlib.Path(env["SIGNOFF_DIR"])
     header = pathlib.Path(env["SIGNOFF_HEADER"]).read_text()
     netlist = env["SIGNOFF_NETLIST"]
-    code, seen = search(lambda c: ring_frequency(folder, nominal(header), netlist, c, f"search{c}"))
-    check_monotonic(seen)
-    for c in sorted(seen):
-        print(f"search: code {c} -> {seen[c] / 1e6:.4f} MHz at {SEARCH_VDD} V, {SEARCH_TEMP} C, nominal devices")
-    table = trim_code(env["SIGNOFF_PROCESS"])
+    code = checked_code(env["SIGNOFF_PROCESS"], lambda c: ring_frequency(folder, nominal(header), netlist, c,
+                                                                         f"search{c}"))
     untrimmed = ring_frequency(folder, header, netlist, 4, "untrimmed")
     run_ngspice(folder, "clock", compose(f"clock bench, trim code {code}", [env["SIGNOFF_HEADER"], netlist],
                                          ROOT / "benches" / "clock.sp", code))
@@ -163,11 +121,23 @@ def clock_bench():
     print(f"trim_code = {code}")
     print(f"freq_mhz = {figures['freq'] / 1e6:.6g}")
     print(f"freq_untrimmed_mhz = {untrimmed / 1e6:.6g}")
-    print(f"nonoverlap_ns = {figures['nonoverlap'] * 1e9:.6g}")
+    print(f"nonoverlap_ns = {figures['dead_time'] * 1e9:.6g}")
     print(f"duty_pct = {figures['duty'] * 100:.4g}")
+    print(f"phase_balance_pct = {figures['balance'] * 100:.4g}")
+
+
+def checked_code(process, measure_at):
+    """The search's code for the process, refused (before any figure is made)
+    when it differs from the table that the other benches read."""
+    code, seen = search(measure_at)
+    check_monotonic(seen)
+    for c in sorted(seen):
+        print(f"search: code {c} -> {seen[c] / 1e6:.4f} MHz at {SEARCH_VDD} V, {SEARCH_TEMP} C, nominal devices")
+    table = trim_code(process)
     if code != table:
-        raise BenchError(f"the search picked code {code} for process {env['SIGNOFF_PROCESS']}, "
-                         f"but {CODES.name} holds {table}: the other benches ran at another code; run `make trim`")
+        raise BenchError(f"the search picked code {code} for process {process}, but {CODES.name} holds {table}: "
+                         "the other benches ran at another code; run `make trim`")
+    return code
 
 
 def netlist_of(folder, names=CELLS):

@@ -32,6 +32,20 @@ def test_load_figures_have_known_values(record):
     assert f["iload_ua"] == pytest.approx(1e6 * K.BENCH_ILOAD, abs=1e-9)
 
 
+def test_load_figures_interleave_and_dead_time(record):
+    f = bench.load_figures(record)
+    up, down = K.BENCH_G2
+    # phase 1 runs from its rise to phase 2's, at a constant input current
+    assert f["phase_charge_ratio"] == pytest.approx(up / (K.T_CLK - up), rel=1e-4)
+    # phase 1 falls 0.5 us after its rise; phase 2 rises 50 ns later and falls 50 ns
+    # before the next phase-1 rise
+    assert f["nonoverlap_ns"] == pytest.approx(50.0, abs=0.01)
+
+
+def test_startup_overlap_is_zero_for_exclusive_phases(record):
+    assert bench.startup_figures(record)["phase_overlap_ns"] == 0.0
+
+
 def test_efficiency_refuses_a_source_current_of_the_wrong_sign(record):
     record["i(vsrc)"] = -record["i(vsrc)"]
     with pytest.raises(measure.MeasureError):

@@ -34,7 +34,7 @@ def case(name):
     return m.read_wrdata(CASES / name)
 
 
-# ---- reading -------------------------------------------------------------------
+# reading
 
 def test_read_names_lower_case_and_time_first():
     d = case("gates.txt")
@@ -90,7 +90,7 @@ def test_read_refuses_binary(tmp_path):
         m.read_wrdata(p)
 
 
-# ---- edges, frequency, ripple ---------------------------------------------------------
+# edges, frequency, ripple
 
 def test_edges_rising_and_falling():
     d = case("ripple.txt")
@@ -129,6 +129,15 @@ def test_ripple_worst_period_late_and_early():
     assert m.ripple_pp(t, d["v(out_early)"], e) == pytest.approx(mc.RIPPLE_EARLY[1], abs=1e-6)
 
 
+def test_ripple_ends_are_interpolated():
+    # a straight rise sampled every us: the period ends at 0.5 and 2.5 us fall
+    # between samples, so the peak-to-peak is 2 mV, not the 1 mV between samples
+    t = np.array([0.0, 1.0, 2.0, 3.0]) * 1e-6
+    y = np.array([0.0, 1.0, 2.0, 3.0]) * 1e-3
+    assert m.ripple_pp(t, y, [0.5e-6, 2.5e-6]) == pytest.approx(2e-3)
+    assert m.ripple_pp(t, y, [0.5e-6, 1.5e-6, 2.5e-6]) == pytest.approx(1e-3)
+
+
 def test_ripple_only_given_periods_count():
     d = case("ripple.txt")
     t = d["time"]
@@ -142,7 +151,7 @@ def test_ripple_only_given_periods_count():
         m.ripple_pp(t, d["v(out_late)"], [t[0] - 1e-6, e[0]])
 
 
-# ---- means and efficiency ---------------------------------------------------------------
+# means and efficiency
 
 EFF_WINDOW = (2.05e-6, 7.95e-6)       # not on samples; midpoint 5 us
 
@@ -181,6 +190,17 @@ def test_efficiency_time_weighted_on_uneven_steps():
     assert m.efficiency(d["time"], 1.2, 3e-6, 0.55, 5e-6, *EFF_WINDOW) == pytest.approx(want)
 
 
+def test_efficiency_is_the_mean_of_instantaneous_power():
+    # input voltage and current high together in the first half of each period:
+    # mean(v i) = (1.3 x 4 + 1.1 x 2) / 2 = 3.7 uW, against 1.2 V x 3 uA = 3.6 uW
+    t = np.arange(0, 4001) * 1e-9
+    high = (t % 1e-6) < 0.5e-6
+    vin, iin = np.where(high, 1.3, 1.1), np.where(high, 4e-6, 2e-6)
+    got = m.efficiency(t, vin, iin, 0.6, 5e-6, 0.0, 4e-6)
+    assert got == pytest.approx(100 * 3e-6 / 3.7e-6, rel=2e-3)
+    assert abs(got - 100 * 3e-6 / 3.6e-6) > 2.0
+
+
 def test_efficiency_refuses_non_positive_input_power():
     d = case("efficiency.txt")
     with pytest.raises(MeasureError, match="not positive"):   # i(vin) not negated
@@ -190,7 +210,7 @@ def test_efficiency_refuses_non_positive_input_power():
         m.efficiency(d["time"], 1.2, 0.0, 0.55, 5e-6, *EFF_WINDOW)
 
 
-# ---- t90 --------------------------------------------------------------------------------
+# t90
 
 def _dip_crossing():
     """Last upward crossing of 0.9*final by the deep dip, by bisection on the formula."""
@@ -225,6 +245,13 @@ def test_t90_dip_that_stays_above_does_not_count():
     d = case("t90.txt")
     want = mc.T90_TAU * math.log(10.0)
     assert m.t90(d["time"], d["v(shallow)"], mc.T90_START, mc.T90_FINAL) == pytest.approx(want, abs=1e-9)
+
+
+def test_t90_refuses_a_record_that_starts_settled():
+    d = case("t90.txt")
+    t = d["time"]
+    with pytest.raises(MeasureError, match="no start-up"):
+        m.t90(t, np.full(t.shape, mc.T90_FINAL), mc.T90_START, mc.T90_FINAL)
 
 
 def test_t90_refuses():
@@ -285,7 +312,7 @@ def test_nonoverlap_refuses_a_stuck_switch():
         _gap(d, "v(stuck)", False, "v(xdut.gb1)", True)
 
 
-# ---- settling ---------------------------------------------------------------------------
+# settling
 
 def _settle_window_mean(a, b):
     """Mean of FINAL*(1-exp(-t/tau)) over [a, b]; the ripple has zero mean per period."""
@@ -333,7 +360,7 @@ def test_settled_start_record_too_short():
         m.settled_start(t, d["v(settle)"], e[:10])     # 9 periods < 2 windows of 5
 
 
-# ---- stress -----------------------------------------------------------------------------
+# stress
 
 def test_stress():
     t = np.array([0.0, 1e-6, 2e-6, 3e-6])
@@ -346,7 +373,123 @@ def test_stress():
         m.stress(t, vcb[:3], vct, 1.2)
 
 
-# ---- the committed cases are the generator's output ---------------------------------------
+def test_stress_follows_the_input_as_it_ramps():
+    # CT at 0.5 V while the input is still at 0.3 V is 0.2 V over it, although it
+    # stays far below the final input
+    t = np.array([0.0, 1e-6, 2e-6, 3e-6])
+    vin = np.array([0.0, 0.3, 0.9, 1.2])
+    vct = np.array([0.0, 0.5, 0.6, 0.6])
+    assert m.stress(t, np.zeros(4), vct, vin) == pytest.approx((0.0, 0.2))
+
+
+# clock figures at the switch gates
+
+def _clock(name):
+    d = case(name)
+    periods = m.edges(d["time"], d["v(g1)"], mc.VDD / 2)
+    return m.clock_figures(d["time"], d, "", mc.VDD, mc.CLK_VOUT, periods), d, periods
+
+
+@pytest.mark.parametrize("name", sorted(mc.CLOCK_CASES))
+def test_clock_figures_known_answers(name):
+    want = mc.CLOCK_CASES[name]
+    f, _, _ = _clock(name)
+    assert f["freq"] == pytest.approx(1 / mc.T_CLK, rel=1e-9)
+    assert f["dead_time"] == pytest.approx(want["dead_ns"] * 1e-9, abs=1e-12)
+    h1, h2 = (x * 1e-9 for x in want["high_ns"])
+    assert f["duty"] == pytest.approx(h1 / mc.T_CLK, abs=1e-9)
+    assert f["balance"] == pytest.approx(abs(h1 - h2) / mc.T_CLK, abs=1e-9)
+
+
+def test_clock_worst_gap_is_found_in_either_branch_and_direction():
+    # clock_a: branch B, a parallel switch off -> a series switch on;
+    # clock_b: branch A, a series switch off -> a parallel switch on
+    a, b = _clock("clock_a.txt")[0]["dead_time"], _clock("clock_b.txt")[0]["dead_time"]
+    assert a != b and min(a, b) == pytest.approx(30e-9, abs=1e-12)
+
+
+def test_clock_dead_time_takes_the_vout_to_vin_nets_at_their_own_half_swing():
+    f, d, periods = _clock("clock_a.txt")
+    # judged at VIN/2, g1h's slow fall would end 25 ns later: a dead time of 8 ns
+    wrong = m.clock_figures(d["time"], d, "", mc.VDD, 0.0, periods)
+    assert f["dead_time"] == pytest.approx(33e-9, abs=1e-12)
+    assert wrong["dead_time"] == pytest.approx(8e-9, abs=1e-12)
+
+
+def test_clock_dead_time_refuses_a_swapped_polarity():
+    _, d, periods = _clock("clock_a.txt")
+    swapped = dict(d)
+    swapped["v(g1b)"] = mc.VDD - d["v(g1b)"]
+    assert m.clock_figures(d["time"], swapped, "", mc.VDD, mc.CLK_VOUT, periods)["dead_time"] < 0
+
+
+def test_clock_figures_refuse_a_missing_gate_and_a_stuck_phase():
+    _, d, periods = _clock("clock_b.txt")
+    gone = {k: v for k, v in d.items() if k != "v(g2h)"}
+    with pytest.raises(MeasureError, match="g2h"):
+        m.clock_figures(d["time"], gone, "", mc.VDD, mc.CLK_VOUT, periods)
+    stuck = dict(d, **{"v(g2)": np.zeros(d["time"].shape)})
+    with pytest.raises(MeasureError):
+        m.clock_figures(d["time"], stuck, "", mc.VDD, mc.CLK_VOUT, periods)
+
+
+# phase overlap from the input ramp on
+
+def _ramp_crossing(t_mid, a, b, level):
+    """Where a 2 ns ramp from a to b centred on t_mid crosses a constant level."""
+    return t_mid - mc.OVL_EDGE / 2 + (level - a) / (b - a) * mc.OVL_EDGE
+
+
+def test_phase_overlap_known_answer():
+    d = case("overlap.txt")
+    us = 1e-6
+    # g1 and g2 both high until 5.5 us, counted from VIN = 0.4 V (at 5/3 us)
+    first = 5.5 * us - 0.4 / mc.VDD * mc.OVL_RAMP
+    # S3A (g2h, judged at (1.2 + 0.6) / 2 = 0.9 V once VOUT has settled) with S1A (g1b low)
+    second = _ramp_crossing(12.3 * us, mc.VDD, 0.0, 0.9) - 12.2 * us
+    # S4B (g1) with S1B (g2b low): both full swing, 100 ns
+    third = 0.1 * us
+    got = m.phase_overlap(d["time"], d, "xdut.", d["v(vin)"], d["v(vout)"])
+    assert got == pytest.approx(first + second + third, abs=1e-12)
+
+
+def test_phase_overlap_counts_from_the_given_input_level():
+    d = case("overlap.txt")
+    late = m.phase_overlap(d["time"], d, "xdut.", d["v(vin)"], d["v(vout)"], vin_from=0.8)
+    early = m.phase_overlap(d["time"], d, "xdut.", d["v(vin)"], d["v(vout)"])
+    assert early - late == pytest.approx(0.4 / mc.VDD * mc.OVL_RAMP, abs=1e-12)
+    with pytest.raises(MeasureError, match="never reaches"):
+        m.phase_overlap(d["time"], d, "xdut.", d["v(vin)"], d["v(vout)"], vin_from=1.3)
+
+
+def test_phase_overlap_is_zero_for_exclusive_phases():
+    d = case("clock_a.txt")
+    assert m.phase_overlap(d["time"], d, "", d["v(vin)"], d["v(vo)"]) == 0.0
+
+
+# input charge per phase
+
+def test_phase_charge_ratio_known_answer_in_both_orders():
+    t = np.arange(0, 5001) * 1e-9
+    x = t % 1e-6
+    iin = np.where(x < 0.6e-6, 3e-6, 2e-6)           # phase 1 from 0 to 0.6 us in each period
+    p1, p2 = np.arange(5) * 1e-6, np.arange(5) * 1e-6 + 0.6e-6
+    want = (3 * 0.6) / (2 * 0.4)
+    assert m.phase_charge_ratio(t, iin, p1, p2) == pytest.approx(want, rel=1e-3)
+    iin2 = np.where(x < 0.6e-6, 2e-6, 3e-6)
+    assert m.phase_charge_ratio(t, iin2, p1, p2) == pytest.approx((2 * 0.6) / (3 * 0.4), rel=1e-3)
+
+
+def test_phase_charge_ratio_refuses():
+    t = np.arange(0, 5001) * 1e-9
+    p1 = np.arange(5) * 1e-6
+    with pytest.raises(MeasureError, match="alternate"):
+        m.phase_charge_ratio(t, np.full(t.shape, 3e-6), p1, p1[:2] + 0.5e-6)
+    with pytest.raises(MeasureError, match="negated"):
+        m.phase_charge_ratio(t, np.full(t.shape, -3e-6), p1, p1[:4] + 0.5e-6)
+
+
+# the committed cases are the generator's output
 
 def test_cases_match_generator(tmp_path):
     written = mc.main(str(tmp_path))

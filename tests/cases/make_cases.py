@@ -21,7 +21,7 @@ US = 1e-6
 NS = 1e-9
 PS = 1e-12
 
-# ---- shared numbers (the tests import these) ------------------------------
+# shared numbers (the tests import these)
 
 T_CLK = 1 * US           # clock period of every clocked case
 EDGE0 = 0.25 * US        # first rising phi crossing of 0.6 V, then every T_CLK
@@ -65,9 +65,44 @@ BENCH_VIN, BENCH_IIN, BENCH_ILOAD = 1.2, 3.0e-6, 5.0e-6
 BENCH_VOUT, BENCH_TAU = 0.57, 1 * US       # output rises to BENCH_VOUT, ripple as settle
 BENCH_CB_DIP = {"a": (4.3 * US, -0.15), "b": (12.6 * US, -0.20)}   # (centre, lowest) of CB
 BENCH_CT_PEAK = {"a": (5.1 * US, 0.05), "b": (14.2 * US, 0.02)}    # (centre, height over VIN) of CT
+BENCH_G2 = (0.55 * US, 0.95 * US)          # phase 2's rise and fall after each phase-1 rise
+
+# Clock records (ransc.measure.clock_figures): gate crossing times within each
+# period, in ns; "h" nets swing CLK_VOUT..VDD and cross at (VDD + CLK_VOUT)/2,
+# full-swing nets at VDD/2.  A slow edge is a 70 ns ramp from its start time.
+CLK_NPER = 8
+CLK_VOUT = 0.5
+SLOW = 70 * NS
+CLOCK_CASES = {
+    # the worst gap is branch B's S3 (g1h) turning off before its S1 (g2b) turns on
+    "clock_a.txt": {"g1": (100, 450), "g1b": (98, 452), "g1h": (101, ("slow", 450)),
+                    "g2": (520, 950), "g2b": (518, 952), "g2h": (521, 951),
+                    "dead_ns": 33.0, "high_ns": (350, 430)},
+    # the worst gap is branch A's S1 (g1b) turning off before its S4 (g2) turns on
+    "clock_b.txt": {"g1": (100, 530), "g1b": (98, ("slow", 525)), "g1h": (101, 531),
+                    "g2": (590, 940), "g2b": (588, 942), "g2h": (591, 941),
+                    "dead_ns": 30.0, "high_ns": (430, 350)},
+}
+
+# Start-up overlap record (ransc.measure.phase_overlap): VIN ramps 0..VDD over
+# OVL_RAMP, VOUT 0..VDD/2 over twice that.  Each gate is given as its pulses
+# (start, end, level) in us on top of its idle level; edges are 2 ns ramps
+# centred on the times given.
+OVL_RAMP = 5 * US
+OVL_END = 20 * US
+OVL_PULSES = {
+    "g1": [(1.0, 6.0, VDD), (14.1, 14.4, VDD), (18.0, 18.2, VDD)],
+    "g2": [(1.2, 5.5, VDD), (16.1, 16.4, VDD)],
+    "g1b": [(12.2, 12.5, 0.0), (16.0, 16.3, 0.7)],      # idle high (S1A off); 0.7 V leaves it off
+    "g2b": [(18.1, 18.3, 0.0)],
+    "g2h": [(12.0, 12.3, VDD), (14.0, 14.3, 0.75)],     # 0.75 V: past VDD/2 but not past (VIN + VOUT)/2
+    "g1h": [],
+}
+OVL_IDLE = {"g1": 0.0, "g2": 0.0, "g1b": VDD, "g2b": VDD, "g1h": 0.0, "g2h": 0.0}
+OVL_EDGE = 2 * NS
 
 
-# ---- helpers -----------------------------------------------------------------
+# helpers
 
 def ps(x):
     """Time in s -> whole picoseconds."""
@@ -133,7 +168,7 @@ def phase(t_end):
 FILL = (0.03, 0.11, 0.17, 0.38, 0.52, 0.61, 0.66, 0.77, 0.86, 0.91)
 
 
-# ---- cases ---------------------------------------------------------------------
+# cases
 
 def case_ripple(outdir):
     t_end = EDGE0 + RIPPLE_NPER * T_CLK + 0.25 * US
@@ -286,14 +321,88 @@ def case_bench(outdir):
     def bump(centre, height, base):
         return pwl([(centre - 0.05 * US, base), (centre, base + height), (centre + 0.05 * US, base)])
 
+    g2 = phase2(t[-1])
+    h = BENCH_VIN - BENCH_VOUT
+
     cols = [("time", t), ("v(vin)", [BENCH_VIN] * len(t)), ("v(vout)", [vout(x) for x in t]),
             ("i(vsrc)", [-BENCH_IIN] * len(t)), ("i(vsink)", [BENCH_ILOAD] * len(t)),
-            ("v(xdut.g1)", [ph(x) for x in t])]
+            ("v(xdut.g1)", [ph(x) for x in t]), ("v(xdut.g1b)", [VDD - ph(x) for x in t]),
+            ("v(xdut.g1h)", [BENCH_VOUT + h * ph(x) / VDD for x in t]),
+            ("v(xdut.g2)", [g2(x) for x in t]), ("v(xdut.g2b)", [VDD - g2(x) for x in t]),
+            ("v(xdut.g2h)", [BENCH_VOUT + h * g2(x) / VDD for x in t])]
     for b in "ab":
         ct = bump(BENCH_CT_PEAK[b][0], BENCH_CT_PEAK[b][1] + BENCH_VIN / 2, BENCH_VIN / 2)
         cb = bump(BENCH_CB_DIP[b][0], BENCH_CB_DIP[b][1], 0.0)
         cols += [(f"v(xdut.xpwr.ct{b})", [ct(x) for x in t]), (f"v(xdut.xpwr.cb{b})", [cb(x) for x in t])]
     return write(outdir, "bench.txt", cols)
+
+
+def phase2(t_end):
+    """Phase 2, 0..VDD, crossing VDD/2 BENCH_G2 after each phase-1 rise, 100 ns ramps."""
+    up, down = BENCH_G2
+    pts = [(0.0, 0.0)]
+    k = 0
+    while EDGE0 + k * T_CLK < t_end:
+        c = EDGE0 + k * T_CLK
+        pts += [(c + up - 50 * NS, 0.0), (c + up + 50 * NS, VDD),
+                (c + down - 50 * NS, VDD), (c + down + 50 * NS, 0.0)]
+        k += 1
+    return pwl(pts)
+
+
+def clock_net(rise, fall, lo, hi, level, rising_first=True):
+    """Corner points of one gate over CLK_NPER + 1 periods.  rise and fall are
+    the times (ns) the net crosses `level` going to its active side and back,
+    or ("slow", start) for a SLOW ramp; the other edges are 2 ns ramps centred
+    on the crossing.  rising_first: the net idles low (active-high)."""
+    idle, active = (lo, hi) if rising_first else (hi, lo)
+    pts = [(0.0, idle)]
+    for k in range(CLK_NPER + 1):
+        s = k * T_CLK
+        for when, a, b in ((rise, idle, active), (fall, active, idle)):
+            if isinstance(when, tuple):
+                t0 = s + when[1] * NS
+                pts += [(t0, a), (t0 + SLOW, b)]
+            else:
+                c = s + when * NS
+                frac = (level - a) / (b - a)                     # where the ramp crosses
+                pts += [(c - frac * OVL_EDGE, a), (c + (1 - frac) * OVL_EDGE, b)]
+    return pts
+
+
+def case_clock(outdir):
+    names = []
+    half, high = VDD / 2, (VDD + CLK_VOUT) / 2
+    for name, c in CLOCK_CASES.items():
+        nets = {}
+        for net in ("g1", "g1b", "g1h", "g2", "g2b", "g2h"):
+            lo = CLK_VOUT if net.endswith("h") else 0.0
+            level = high if net.endswith("h") else half
+            nets[net] = clock_net(*c[net], lo, VDD, level, rising_first=not net.endswith("b"))
+        t_end = CLK_NPER * T_CLK + 50 * NS
+        coarse = [i * 50 * NS for i in range(int(t_end / (50 * NS)) + 1)]
+        t = [x for x in grid(coarse, *([p[0] for p in pts] for pts in nets.values()), [t_end]) if x <= t_end]
+        names.append(write(outdir, name, [("time", t), ("v(vin)", [VDD] * len(t)), ("v(vo)", [CLK_VOUT] * len(t))]
+                           + [(f"v({n})", [pwl(pts)(x) for x in t]) for n, pts in nets.items()]))
+    return names
+
+
+def case_overlap(outdir):
+    h = OVL_EDGE / 2
+    vin = pwl([(0.0, 0.0), (OVL_RAMP, VDD)])
+    vout = pwl([(0.0, 0.0), (2 * OVL_RAMP, VDD / 2)])
+    cols, marks = [], [0.0, OVL_RAMP, 2 * OVL_RAMP, OVL_END]
+    for net, pulses in OVL_PULSES.items():
+        idle = OVL_IDLE[net]
+        pts = [(0.0, idle)]
+        for start, end, level in pulses:
+            pts += [(start * US - h, idle), (start * US + h, level), (end * US - h, level), (end * US + h, idle)]
+        marks += [p[0] for p in pts]
+        cols.append((f"v(xdut.{net})", pwl(pts)))
+    coarse = [i * 0.25 * US for i in range(int(OVL_END / (0.25 * US)) + 1)]
+    t = [x for x in grid(coarse, marks) if x <= OVL_END]
+    return write(outdir, "overlap.txt", [("time", t), ("v(vin)", [vin(x) for x in t]), ("v(vout)", [vout(x) for x in t])]
+                 + [(n, [f(x) for x in t]) for n, f in cols])
 
 
 def case_bad(outdir):
@@ -334,7 +443,8 @@ def case_bad(outdir):
 def main(outdir):
     os.makedirs(outdir, exist_ok=True)
     written = [case_ripple(outdir), case_efficiency(outdir), case_gates(outdir),
-               case_t90(outdir), case_settle(outdir), case_bench(outdir)]
+               case_t90(outdir), case_settle(outdir), case_bench(outdir), *case_clock(outdir),
+               case_overlap(outdir)]
     written += case_bad(outdir)
     return written
 
