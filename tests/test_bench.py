@@ -2,6 +2,7 @@
 known answers (tests/cases/bench.txt, written by tests/cases/make_cases.py)."""
 
 import math
+import os
 import pathlib
 import sys
 
@@ -97,3 +98,34 @@ def test_bench_outside_signoff_fails(monkeypatch):
         bench.main(["ransc.bench", "load"])
     with pytest.raises(bench.BenchError, match="usage"):
         bench.main(["ransc.bench", "nothing"])
+
+
+def _fake_ngspice(tmp_path, monkeypatch, log, code=0):
+    """An ngspice on PATH that prints the given log and exits with the given code."""
+    tool = tmp_path / "bin" / "ngspice"
+    tool.parent.mkdir()
+    tool.write_text(f"#!/bin/sh\ncat <<'LOG'\n{log}\nLOG\nexit {code}\n")
+    tool.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tool.parent}:{os.environ['PATH']}")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+
+
+@pytest.mark.parametrize("log", [
+    "Error: unknown subckt: xdut ransc",
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-06, timestep = 1e-21: trouble with node vout",
+    "Error: no such vector v(xdut.g1)",
+    "run simulation(s) aborted",
+])
+def test_an_ngspice_error_in_the_log_fails_the_run(tmp_path, monkeypatch, log):
+    _fake_ngspice(tmp_path, monkeypatch, "Circuit: fake\n" + log + "\nDone.")
+    with pytest.raises(bench.BenchError, match="ngspice failed"):
+        bench.run_ngspice(tmp_path, "deck", "* fake\n.end\n")
+
+
+def test_a_clean_log_and_a_non_zero_exit(tmp_path, monkeypatch):
+    _fake_ngspice(tmp_path, monkeypatch, "Circuit: fake\nNo. of Data Rows : 10\nreltol = 1e-4")
+    bench.run_ngspice(tmp_path, "deck", "* fake\n.end\n")
+    tool = tmp_path / "bin" / "ngspice"
+    tool.write_text("#!/bin/sh\necho 'Circuit: fake'\nexit 1\n")
+    with pytest.raises(bench.BenchError, match="exit 1"):
+        bench.run_ngspice(tmp_path, "deck", "* fake\n.end\n")

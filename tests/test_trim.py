@@ -112,3 +112,13 @@ def test_clock_bench_loads_are_the_power_switches():
                       r"^XL(\d[AB])\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_lv_\w+\s+w=(\S+)\s+l=(\S+)")
     assert len(power) == 8
     assert loads == power
+
+
+def test_a_code_off_the_table_is_refused_before_any_figure(tmp_path, monkeypatch, capsys):
+    table = tmp_path / "codes.csv"
+    table.write_text("process,code\ntt,4\n")
+    monkeypatch.setattr(trim, "trim_code", lambda process: bench.trim_code(process, table))
+    assert trim.checked_code("tt", linear(0.80e6, 0.05e6)) == 4
+    with pytest.raises(bench.BenchError, match="picked code 3 for process tt, but"):
+        trim.checked_code("tt", linear(0.84e6, 0.05e6))
+    assert "freq_mhz" not in capsys.readouterr().out
