@@ -1,15 +1,10 @@
-# RANSC: 2:1 interleaved switched-capacitor step-down converter on IHP SG13G2.
-#   make          the whole converter at the typical corner: prints its figures
-#   make test     the project's tests (measurements, bench figures, trim procedure, clock-bench loads)
-#   make trim     regenerates benches/trim_codes.csv (one trim code per process corner)
-#   make sweeps   clock over supply and temperature at each process's code (design review R3)
-#   make budget   the no-load input current block by block at tt (design review R6)
-#   make signoff  the project's sign-off, every row at every corner (minutes; CI runs it)
+# RANSC: 2:1 interleaved switched-capacitor step-down converter on IHP SG13G2
 PYTHON ?= python3
 CONFIG := signoff/ransc.toml
 
-.PHONY: all setup test trim sweeps budget signoff clean
+.PHONY: all setup test trim sweeps budget crossings ibias-open signoff clean
 
+# the whole converter at the typical corner
 all: setup
 	signoff sim $(CONFIG) load --corner tt --samples 0
 
@@ -19,15 +14,27 @@ setup:
 test: setup
 	$(PYTHON) -m pytest -q tests
 
+# one trim code per process corner (benches/trim_codes.csv)
 trim: setup
 	$(PYTHON) -m ransc.trim --table
 
+# the clock over supply and temperature at each process's code (design review R3)
 sweeps: setup
 	$(PYTHON) -m ransc.trim --sweep doc/clock_sweep.csv
 
+# the no-load input current block by block at tt (design review R6)
 budget: setup
 	$(PYTHON) -m ransc.budget tt
 
+# the specification's crossings, once, outside CI
+crossings: setup
+	$(PYTHON) -m ransc.crossings cells/ransc_power.spice doc/crossings.csv
+
+# the converter with its bias pin open (design review R15, R20)
+ibias-open: setup
+	$(PYTHON) -m ransc.bench --outside ibias_open tt
+
+# every row at every corner (minutes; CI runs it)
 signoff: setup
 	signoff run $(CONFIG)
 

@@ -168,12 +168,60 @@ def startup_figures(w):
     }
 
 
+def ibias_open_figures(w):
+    """The converter with its bias pin open: the phases must stay exclusive and
+    the input draw no more than leakage and the bias legs (R15, R20)."""
+    t = w["time"]
+    t0 = t[-1] - 20e-6
+    return {
+        "phase_overlap_ns": 1e9 * measure.phase_overlap(t, w, GATE_PREFIX, w["v(vin)"], w["v(vout)"]),
+        "iin_ua": 1e6 * measure.mean_between(t, -w["i(vsrc)"], t0, t[-1]),
+        "vout_v": measure.mean_between(t, w["v(vout)"], t0, t[-1]),
+    }
+
+
 FIGURES = {"load": load_figures, "noload": noload_figures, "startup": startup_figures}
+OUTSIDE = {"ibias_open": ibias_open_figures}
+CELLS = ("ransc_bias", "ransc_ring", "ransc_nov", "ransc_drv", "ransc_power")
+
+
+def outside_run(folder, name, deck, process, vdd=1.2, temp=27, cap="typ", cells=CELLS, core=None, top=True):
+    """Run a deck outside signoff (make targets): the kit's corner libraries, the
+    project's cells (the power core from `core` when given, e.g. its extracted
+    netlist), the top cell, at the process's trim code. Returns the code."""
+    from ransc.trim import own_header
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    code = trim_code(process)
+    header = folder / "header.spice"
+    header.write_text(own_header(process, vdd, temp, cap=cap) + "\n")
+    netlist = folder / "cells.spice"
+    netlist.write_text("\n".join((ROOT / "cells" / f"{c}.spice").read_text() for c in cells
+                                 if not (core and c == "ransc_power")))
+    includes = [header, netlist] + ([pathlib.Path(core).resolve()] if core else []) + ([TOP] if top else [])
+    run_ngspice(folder, name, compose(f"{name}, process {process}, {vdd} V, {temp} C, MIM {cap}, trim code {code}",
+                                      includes, deck, code))
+    return code
+
+
+def outside(argv):
+    """python3 -m ransc.bench --outside NAME [PROCESS]: a deck of OUTSIDE at 1.2 V, 27 C."""
+    if len(argv) not in (3, 4) or argv[2] not in OUTSIDE:
+        raise BenchError(f"usage: python3 -m ransc.bench --outside {{{','.join(OUTSIDE)}}} [PROCESS]")
+    name, process = argv[2], (argv[3] if len(argv) == 4 else "tt")
+    folder = ROOT / "build" / name / process
+    code = outside_run(folder, name, ROOT / "benches" / f"{name}.sp", process)
+    figures = OUTSIDE[name](measure.read_wrdata(folder / f"{name}.txt"))
+    print(f"{name}: schematic of every block, process {process}, 1.2 V, 27 C, trim code {code}")
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
 
 
 def main(argv):
+    if argv[1:2] == ["--outside"]:
+        return outside(argv)
     if len(argv) != 2 or argv[1] not in FIGURES:
-        raise BenchError(f"usage: python3 -m ransc.bench {{{','.join(FIGURES)}}}")
+        raise BenchError(f"usage: python3 -m ransc.bench {{{','.join(FIGURES)}}} | --outside NAME [PROCESS]")
     name = argv[1]
     env = environment()
     code = trim_code(env["SIGNOFF_PROCESS"])

@@ -13,8 +13,8 @@ import subprocess
 import sys
 
 from ransc import measure
-from ransc.bench import ROOT, BenchError, command, compose, load_figures, run_ngspice, trim_code, TOP
-from ransc.trim import clock_figures, own_header
+from ransc.bench import ROOT, BenchError, command, load_figures, outside_run
+from ransc.trim import clock_figures
 
 # name: (process, vdd, temp, MIM corner); bcs is the smaller MIM
 CASES = {
@@ -41,18 +41,11 @@ def revision():
 
 def run_case(folder, name, case, core):
     process, vdd, temp, mim = case
-    code = trim_code(process)
     folder = pathlib.Path(folder) / name
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(own_header(process, vdd, temp, cap=mim) + "\n")
-    cells = folder / "cells.spice"
-    cells.write_text("\n".join((ROOT / "cells" / f"{c}.spice").read_text() for c in CLOCK_CELLS))
-    run_ngspice(folder, "clock", compose(f"crossing {name}: clock deck, trim code {code}", [header, cells],
-                                         ROOT / "benches" / "clock.sp", code))
+    code = outside_run(folder, "clock", ROOT / "benches" / "clock.sp", process, vdd, temp, mim, cells=CLOCK_CELLS,
+                       top=False)
     clock = clock_figures(measure.read_wrdata(folder / "clock.txt"))
-    run_ngspice(folder, "load", compose(f"crossing {name}: load deck, trim code {code}", [header, cells, core, TOP],
-                                        ROOT / "benches" / "load.sp", code))
+    outside_run(folder, "load", ROOT / "benches" / "load.sp", process, vdd, temp, mim, core=core)
     load = load_figures(measure.read_wrdata(folder / "load.txt"))
     return [name, process, vdd, temp, mim, code, f"{clock['freq'] / 1e6:.4f}", f"{clock['dead_time'] * 1e9:.1f}",
             f"{clock['balance'] * 100:.1f}", f"{load['vout_v']:.4f}", f"{load['vout_ratio']:.4f}",

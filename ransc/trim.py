@@ -8,7 +8,6 @@ approximation on the short bias + ring deck (benches/ring.sp) in four runs.
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy as np
