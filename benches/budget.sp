@@ -1,8 +1,4 @@
-* RANSC no-load budget: the whole converter with no load, each block fed from the
-* input through its own 0 V source, so that each block's mean input current is read
-* from one transient (design review R6: each term from a transient, not .op).
-* Run by `make budget` (ransc/budget.py) at the process's trim code. Prints each
-* block's mean current in nA (i_BLOCK*1e9) and the mean output (vout_v).
+* RANSC no-load budget: the whole converter with no load, each block fed through its own 0 V source
 .param trim_code=4
 VSRC vsrc 0 pwl(0 0 5u {vdd})
 RSRC vsrc vin 10
