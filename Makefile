@@ -5,10 +5,12 @@
 #   make sweeps   clock over supply and temperature at each process's code (design review R3)
 #   make budget   the no-load input current block by block at tt (design review R6)
 #   make signoff  the project's sign-off, every row at every corner (minutes; CI runs it)
+#   make layout   draws the power core into build/gds/ransc_power.gds (KLayout, the kit's PCells)
+#   make layout-png  doc/layout.png from that GDS
 PYTHON ?= python3
 CONFIG := signoff/ransc.toml
 
-.PHONY: all setup test trim sweeps budget signoff clean
+.PHONY: all setup test trim sweeps budget signoff layout layout-png clean
 
 all: setup
 	signoff sim $(CONFIG) load --corner tt --samples 0
@@ -30,6 +32,14 @@ budget: setup
 
 signoff: setup
 	signoff run $(CONFIG)
+
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout:
+	$(KLAYOUT) -r layout/ransc_power.py
+
+layout-png: layout
+	$(KLAYOUT) -r layout/png.py
 
 clean:
 	rm -rf build spec .pytest_cache
