@@ -139,11 +139,8 @@ def guard_ring(x1, y1, x2, y2, w=0.6):
     """P+ ring on VSS round the NMOS switches (the N+ on CB, design review R8)."""
     for bx in ((x1, y1, x2, y1 + w), (x1, y2 - w, x2, y2), (x1, y1, x1 + w, y2), (x2 - w, y1, x2, y2)):
         box("Activ", *bx)
+        box("pSD", bx[0] - 0.03, bx[1] - 0.03, bx[2] + 0.03, bx[3] + 0.03)
         box("Metal1", *bx)
-    box("pSD", x1 - 0.03, y1 - 0.03, x2 + 0.03, y1 + w + 0.03)
-    box("pSD", x1 - 0.03, y2 - w - 0.03, x2 + 0.03, y2 + 0.03)
-    box("pSD", x1 - 0.03, y1 - 0.03, x1 + w + 0.03, y2 + 0.03)
-    box("pSD", x2 - w - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
     c = w / 2
     n = int((x2 - x1 - 0.16) / 0.5)
     for i in range(n + 1):
@@ -161,14 +158,15 @@ def gates(pads):
     """Each gate net on its own Metal3 track, then up to its port at the top edge (Metal2)."""
     for net, y in TRACK_Y.items():
         xs = [pads[s][0] for s, g in GATES.items() if g == net] + [PORT_X[net]]
-        box("Metal3", min(xs) - 0.145, y - 0.15, max(xs) + 0.145, y + 0.15)
+        if len(xs) > 1:
+            box("Metal3", min(xs) - 0.145, y - 0.15, max(xs) + 0.145, y + 0.15)
+            via("Metal2", "Metal3", PORT_X[net], y)
         for s, g in GATES.items():
             if g == net:
                 x, y0 = pads[s]
                 box("Metal2", x - 0.145, y0 - 0.1, x + 0.145, y + 0.1)
                 via("Metal2", "Metal3", x, y)
         box("Metal2", PORT_X[net] - 0.15, y - 0.1, PORT_X[net] + 0.15, TOP)
-        via("Metal2", "Metal3", PORT_X[net], y)
         label("Metal2", net, PORT_X[net], TOP - 0.3)
 
 
