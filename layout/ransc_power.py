@@ -24,10 +24,11 @@ SWITCHES = {
 # gate ports at the top edge, their M3 tracks above the guard ring
 PORT_X = {"G1B": -12.8, "G2H": -9.9, "G1": -4.4, "G2": 4.4, "G1H": 9.9, "G2B": 12.8}
 TRACK_Y = {"G1B": 7.4, "G2H": 8.2, "G1": 9.0, "G2": 9.8, "G1H": 10.6, "G2B": 11.4}
-TOP = 29.5
+TOP = 12.5
 
-# straps in the band above the devices: VOUT on TopMetal2, VSS on Metal5, VIN on Metal4
-VOUT_Y, VSS_Y, VIN_Y = (10.5 + 1.9, 14.5 + 1.9), (16.0 + 1.9, 20.0 + 1.9), (21.5 + 1.9, 25.5 + 1.9)
+# supply straps below the switches, so the gate nets reach the top edge in a few um (R24):
+# VOUT on TopMetal2, VSS on Metal5, VIN on TopMetal1
+VOUT_Y, VSS_Y, VIN_Y = (-11.0, -7.5), (-15.5, -12.5), (-20.0, -17.0)
 # channel straps, narrow and thin, the two branches' more than Magic's 8 um side halo apart:
 # CT on Metal3, CB on Metal4 (a TopMetal1 CT strap crossed by the other branch's stubs gave
 # 22 fF from CTA to CTB)
@@ -37,7 +38,7 @@ CT_W, CB_W = 0.6, 0.6
 # flying capacitors: 2 columns x 4 rows beside the channel, ABBA down the left column
 FLY_ROWS = 4
 FLY_LEFT, FLY_RIGHT = "ABBA", "BAAB"
-FLY_PITCH, FLY_TOP, CHANNEL = 69.4, -9.0, 12.0   # rows 8.2 um apart: beyond the 8 um side halo
+FLY_PITCH, FLY_TOP, CHANNEL = 69.4, -22.0, 12.0   # rows 8.2 um apart: beyond the 8 um side halo
 # reservoir: 3 x 3 to the right, one Metal5 sheet on VSS, TopMetal2 columns on VOUT
 RES_X0, RES_PITCH, RES_N = 80.0, 78.2, 3
 
@@ -112,13 +113,13 @@ def switches(branch, f):
     pcell("ntap1", {"w": "1u", "l": "1u"}, -16.0, 1.0, f)
     box("Metal1", -15.92, 1.3, -13.57, 1.7, f)                 # VIN: tie to S1 source
     via("Metal1", "Metal2", f * -14.4, 1.5)
-    box("Metal2", -14.545, 1.4, -14.255, VIN_Y[0] + 2.0, f)
-    via("Metal2", "Metal4", f * -14.4, VIN_Y[0] + 2.0)
+    box("Metal2", -14.545, sum(VIN_Y) / 2, -14.255, 1.6, f)
+    via("Metal2", "TopMetal1", f * -14.4, sum(VIN_Y) / 2)
     # VOUT: S3 and S2 sources
     box("Metal1", -8.45, 2.6, -5.97, 3.0, f)
     via("Metal1", "Metal2", f * -7.21, 2.8)
-    box("Metal2", -7.355, 2.7, -7.065, VOUT_Y[0] + 2.0, f)
-    via("Metal2", "TopMetal2", f * -7.21, VOUT_Y[0] + 2.0)
+    box("Metal2", -7.355, sum(VOUT_Y) / 2, -7.065, 2.9, f)
+    via("Metal2", "TopMetal2", f * -7.21, sum(VOUT_Y) / 2)
     # CB: S2 and S4 drains, down to the narrow Metal4 strap
     box("Metal1", -5.25, 0.0, -2.58, 0.4, f)
     via("Metal1", "Metal2", f * X_DROP, 0.2)
@@ -222,18 +223,18 @@ for branch, f in (("A", 1), ("B", -1)):
 guard_ring(-11.5, -2.4, 11.5, 6.0)
 box("Metal1", -2.23, 0.0, 2.23, 0.4)                          # S4 sources of both branches
 box("Metal1", -0.3, -2.0, 0.3, 0.4)                           # to the ring
-for x in (-11.2, 0.0, 11.2):                                  # ring up to the VSS strap
-    via("Metal1", "Metal2", x, 5.7)
-    box("Metal2", x - 0.145, 5.6, x + 0.145, VSS_Y[0] + 2.0)
-    via("Metal2", "Metal5", x, VSS_Y[0] + 2.0)
+for x in (-11.2, 0.0, 11.2):                                  # ring down to the VSS strap
+    via("Metal1", "Metal2", x, -2.1)
+    box("Metal2", x - 0.145, sum(VSS_Y) / 2, x + 0.145, -2.0)
+    via("Metal2", "Metal5", x, sum(VSS_Y) / 2)
 gates(pads)
 flying()
 box("TopMetal2", -8.5, VOUT_Y[0], right - 35.0, VOUT_Y[1])
 box("Metal5", -12.0, VSS_Y[0], RES_X0 + 1.0, VSS_Y[1])
-box("Metal4", -17.0, VIN_Y[0], 17.0, VIN_Y[1])
+box("TopMetal1", -17.0, VIN_Y[0], 17.0, VIN_Y[1])
 label("TopMetal2", "VOUT", 0.0, sum(VOUT_Y) / 2)
 label("Metal5", "VSS", -10.0, sum(VSS_Y) / 2)
-label("Metal4", "VIN", -16.0, sum(VIN_Y) / 2)
+label("TopMetal1", "VIN", -16.0, sum(VIN_Y) / 2)
 
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 ly.write(OUT)
