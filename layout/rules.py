@@ -1,6 +1,4 @@
-"""Two IHP rules measured from a GDS apart from the kit's deck: LU.b and the wide-metal spaces.
-
-    python3 layout/rules.py [GDS [CELL]]     (default build/gds/ransc_power.gds, its top cell)
+"""LU.b and the wide-metal spaces of IHP SG13G2, measured from a GDS apart from the kit's deck.
 
 Exit 1 on a violation, 2 when the file, the cell or a layer is missing.
 """
