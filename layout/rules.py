@@ -35,7 +35,10 @@ def load(gds, cell=None):
     if not Path(gds).is_file():
         raise RuleError(f"no GDS at {gds}")
     layout = db.Layout()
-    layout.read(str(gds))
+    try:
+        layout.read(str(gds))
+    except RuntimeError as problem:
+        raise RuleError(f"{gds} is not a layout KLayout reads: {problem}") from None
     top = layout.cell(cell) if cell else layout.top_cell()
     if top is None:
         raise RuleError(f"{gds} has no cell {cell or '(top)'}")

@@ -91,3 +91,11 @@ def test_a_missing_file_fails(tmp_path):
     with pytest.raises(rules.RuleError, match="no GDS"):
         rules.measure(tmp_path / "absent.gds")
     assert rules.main(["rules", str(tmp_path / "absent.gds")]) == 2
+
+
+def test_a_garbled_file_fails(tmp_path):
+    gds = tmp_path / "garbled.gds"
+    gds.write_bytes(b"\x00\x06\x00\x02garbage, not a GDS stream")
+    with pytest.raises(rules.RuleError, match="not a layout"):
+        rules.measure(gds)
+    assert rules.main(["rules", str(gds)]) == 2
