@@ -96,7 +96,7 @@ def um(value):
 
 
 def switches(branch, f):
-    """The four switches of one branch, their strips joined, gates padded; returns pad x by switch."""
+    """The four switches of one branch, their strips joined, gates padded; returns the gate pads."""
     pads = {}
     for name, (kind, w, l, x0, _, _) in SWITCHES.items():
         pcell(kind, {"w": um(w), "l": um(l), "ng": "1"}, x0, 0.0, f)
