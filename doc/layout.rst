@@ -85,8 +85,10 @@ Checks
 The core in the converter
 -------------------------
 
-``signoff sim signoff/ransc.toml BENCH --corner C --samples 0`` with the core's layout
-key (extracted core, the four other blocks schematic), commit 94030f8:
+With the core's layout key in signoff/ransc.toml (extracted core, the four other blocks
+schematic), drawn shapes of commit 94030f8: ``signoff sim signoff/ransc.toml BENCH
+--corner C --samples 0`` for tt and slow, and for fast the clean copy of ``signoff run
+signoff/ransc.toml --only faults`` (commit 9533b2f, same shapes):
 
 =============================  ==========  ==========  ===========================
 figure                         extracted   schematic   bench, corner
@@ -97,10 +99,14 @@ efficiency (%)                 83.40       84.4        load, tt
 ripple (mV)                    16.06       -           load, tt
 output at 1.08 V (V)           0.5111      0.5108      load, slow
 ripple (mV)                    16.33       16.38       load, slow
+efficiency at 1.2 V (%)        80.21       81.27       load, fast
+output at 1.08 V (V)           0.5214      -           load, fast
 no-load input current (uA)     0.3896      0.3545      noload, tt
 t90 (us)                       5.54        -           startup, tt
 CB lowest (V)                  -0.119      -           startup, tt
 CT above VIN (V)               0.0008      -           startup, tt
+t90 (us)                       8.82        8.82        startup, slow
+CB lowest (V)                  -0.195      -0.197      startup, slow
 =============================  ==========  ==========  ===========================
 
 Schematic figures from the README's run (commit 98e28f9, estimated loads; "-" where it
