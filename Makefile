@@ -2,10 +2,10 @@
 PYTHON ?= python3
 CONFIG := signoff/ransc.toml
 
-.PHONY: all setup test trim sweeps budget crossings ibias-open signoff clean
+.PHONY: all setup test trim sweeps budget crossings ibias-open layout layout-png signoff clean
 
-# the whole converter at the typical corner
-all: setup
+# the whole converter at the typical corner, on the drawn core's extracted netlist
+all: setup layout
 	signoff sim $(CONFIG) load --corner tt --samples 0
 
 setup:
@@ -34,9 +34,20 @@ crossings: setup
 ibias-open: setup
 	$(PYTHON) -m ransc.bench --outside ibias_open tt
 
-# every row at every corner (minutes; CI runs it)
-signoff: setup
+# every row at every corner, the core's own configuration first (minutes; CI runs both)
+signoff: setup layout
+	signoff run signoff/ransc_power.toml
 	signoff run $(CONFIG)
+
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+# the power core drawn from the kit's PCells into build/gds/ransc_power.gds
+layout:
+	$(KLAYOUT) -r layout/ransc_power.py
+
+# doc/layout.png from that GDS
+layout-png: layout
+	$(KLAYOUT) -r layout/png.py
 
 clean:
 	rm -rf build spec .pytest_cache
