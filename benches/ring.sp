@@ -1,7 +1,4 @@
-* RANSC ring-only deck of the trim search: bias + ring, from an input ramp
-* The trim procedure (ransc/trim.py) sets trim_code and runs it at 1.2 V, 27 C on
-* nominal devices; the clock bench also runs it at code 4 at the corner's own
-* conditions for the untrimmed spread. Writes ring.txt.
+* RANSC ring-only deck of the trim search: bias + ring + its load, from an input ramp
 .param trim_code=4
 VSRC vsrc 0 pwl(0 0 1u {vdd})
 RSRC vsrc vin 10
@@ -14,12 +11,11 @@ RT1 t1 trim1 1k
 RT0 t0 trim0 1k
 XBIAS vin 0 ibias trim2 trim1 trim0 vn vp ransc_bias
 XRING vin 0 vn vp ck ransc_ring
-* the ring's next stage: the non-overlap generator's input (its CK inverter)
-XLDN ckb ck 0 0 sg13_lv_nmos w=0.15u l=0.5u
-XLDP ckb ck vin vin sg13_lv_pmos w=0.3u l=0.5u
+* the ring's load: the non-overlap generator itself, on CK and on the bias nodes
+XNOV vin 0 vn vp ck p1 p2 ransc_nov
 .option num_threads=1 method=gear reltol=1e-4
 .save v(vin) v(ck)
-.tran 2n 16u
+.tran 2n 24u
 .control
 set wr_singlescale
 set wr_vecnames
