@@ -17,7 +17,7 @@ X5 VIN VSS VN VP r4 r5 ransc_ring_stage
 X6 VIN VSS VN VP r5 r6 ransc_ring_stage
 X7 VIN VSS VN VP r6 r7 ransc_ring_stage
 * buffer
-XMPB1s bp1 VP VIN VIN sg13_lv_pmos w=0.85u l=4u   ; ~2.8 times the weak side against 13: trips low on the slow r7 rise, sets CK duty
+XMPB1s bp1 VP VIN VIN sg13_lv_pmos w=0.72u l=4u   ; ~2.4 times the weak side against 13: trips low on the slow r7 rise, sets CK duty
 XMPB1  b1  r7 bp1 VIN sg13_lv_pmos w=0.15u l=0.13u ; switch, same load on r7 as a ring stage
 XMNB1  b1  r7 bn1 VSS sg13_lv_nmos w=0.15u l=0.13u ; switch, same load on r7 as a ring stage
 XMNB1s bn1 VN VSS VSS sg13_lv_nmos w=0.43u l=4u   ; ~13 times the weak side; l=4 as the diodes, so the duty holds over process
