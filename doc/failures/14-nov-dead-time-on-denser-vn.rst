@@ -26,4 +26,7 @@ Fix
   l = 4 um copy tracks far better than l = 0.5 um: an NMOS w = 0.27 um,
   l = 4 um carries 61.8, 58.0 and 66.9 nA at the three corners above, and a
   PMOS w = 0.3 um, l = 4 um 6.59, 6.47 and 6.92 nA (Is = 9.4 nA nominal at
-  code 4).
+  code 4). A scratch copy of the project with the NOV's NMOS starving
+  devices 7.5 times narrower and its PMOS ones 1.67 times wider (l kept at
+  0.5 um) gave 45.5, 41.6 and 56.8 ns at tt, slow and fast in the same clock
+  bench, with the same trim codes.

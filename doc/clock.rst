@@ -1,0 +1,188 @@
+Clock: ransc_bias and ransc_ring
+================================
+
+Seven current-starved inverters (ransc_ring) run from a trimmed bias
+(ransc_bias). The weak side of each stage is one PMOS unit of the VP diode
+(Ip); the strong side is k = 8 times that, from the VN diode. A starved
+two-stage buffer makes CK. The trim code is picked per process corner at
+1.2 V, 27 C, nearest 1 MHz (ransc/trim.py), and then holds over supply and
+temperature.
+
+Runs named "scratch" below are design decks outside signoff (ransc_bias alone,
+or bias + ring with an inverter or the non-overlap generator as load), not
+kept in the project; their figures are design estimates. The others are the
+project's own commands, on the commit named.
+
+Bias
+----
+
+::
+
+  IBIAS -> NMOS diode, 8 units  --(8:1)-->  6.25 nA -> PMOS diode vt, 12 units
+  vt -> PMOS legs 14 + 1 + 2 + 4 units, switched by TRIM into VN
+  Is = IBIAS (14 + code) / 96 into the VN diode; a copy into the VP diode (3 x 2 units)
+  ring weak side, one VP unit: Ip = 2/3 Is = 6.25 nA at code 4
+
+Why it divides in PMOS: doc/failures/11-bias-diode-triode-at-ff-hot.rst; why
+Is is 9.4 nA and the trim units are single l = 4 um devices:
+doc/failures/13-bias-chain-slow-start.rst.
+
+Drain-source voltage of every mirror device, as a stack from its top drain
+to its bottom source (a stack of equal devices with one gate is one long
+device), least over each group of corners: scratch .op of ransc_bias alone,
+50 nA into IBIAS, commit c035598, processes tt ss ff sf fs, 1.08 / 1.2 /
+1.32 V, 0 / 27 / 70 C. 4 Ut is 118 mV at 70 C.
+
+=====================  ==============  =========================
+device                 least Vds, mV   where
+=====================  ==============  =========================
+input diode (IBIAS)    148             ff, 70 C (any supply)
+its copy               714             ss, 0 C, 1.08 V
+PMOS trim diode (vt)   154             ff, 70 C
+base and trim legs     748             ss, 0 C, 1.08 V, code 7
+VN diode               152             ff, 70 C, code 0
+copy into VP           670             ss, 0 C, 1.08 V, code 7
+VP diode (Vsg)         227             ff, 70 C, code 0
+=====================  ==============  =========================
+
+The VN and VP diodes are lowest at code 0. Ip, one ring unit with its drain
+at mid-rail, spans 5.04-5.41 nA at code 0 and 7.55-8.07 nA at code 7 over all
+those corners (first cut: 12.5-18.9 nA at code 7, +50% at ff, 70 C). The
+ring's own starving devices are copies too, but their drains move with every
+edge; they are not in the table.
+
+Start-up (scratch transient, bias + ring + non-overlap generator, 5 us input
+ramp, commit c035598): within 5% of the final value after VIN passes 0.8 V,
+VN in 6.4 us and VP in 8.1 us at ss, 0 C, 1.08 V (R1 allows 10 us); 5.3 and
+6.1 us at tt, 1.2 V.
+
+The clock law
+-------------
+
+A node rises at Ip until the next stage's pull-down wins, then falls at the
+strong side. How far it must rise (the trip) sets the period. With the strong
+side only 3 times the weak one (first cut), the pull-down wins only when the
+input nearly closes the PMOS switch, near VIN - |Vtp|: the equal-starving law
+f ~ Ip / (C (VIN - Vgs)), ss fast and ff slow, with a strong supply term
+(doc/failures/12-untrimmed-spread-ring-law.rst). With a strong side of 6 or
+more, the trip is the NMOS switch's threshold, f ~ Ip / (C Vgs): ff fast, a
+small supply term, and a temperature term of its own (the threshold falls
+when hot).
+
+Starving ratio k
+----------------
+
+f in MHz at code 4, 1.2 V, 27 C, scratch bias + ring transients with an
+inverter as load, the first-cut buffer (at k = 5 the final one):
+
+=====  =====================  =====  =====  =====  ======
+k      bias                   ss     tt     ff     spread
+=====  =====================  =====  =====  =====  ======
+3      first cut              1.204  0.991  0.713  1.69
+6      first cut              1.516  1.513  1.337  1.13
+10     first cut              1.596  1.738  1.877  1.18
+4      corrected, Is 6.6 nA   0.794  0.922  1.090  1.37
+5      corrected              0.859  0.956  1.086  1.26
+6      corrected              0.913  0.999  1.106  1.21
+8      corrected              0.964  1.053  1.148  1.19
+=====  =====================  =====  =====  =====  ======
+
+("corrected": the bias of note 11 with a = 16 and Is = 6.6 nA at code 4, the
+ring's weak side one VP unit.) With the corrected bias the process term no
+longer changes sign: it is least from k = 6 on. The supply term falls with k,
+since VIN enters only through the falling edge, at k times the rise current:
+at 27 C, tt, 1.08 and 1.32 V move f by +10.9% and -8.4% at k = 3 (first cut,
+old doc/clock_sweep.csv) and by +3.8% and -2.8% at k = 8 (final sweep
+below). The temperature term does not fall with a smaller k (ff, 1.08 V,
+70 C against 1.2 V, 27 C: +12.9% at k = 5, +14.7% at k = 8, same scratch
+decks). k = 8 is chosen: least spread and least supply term.
+
+Trim range a
+------------
+
+Spread at code 4, 1.2 V, 27 C, in the final ring deck (benches/ring.sp,
+bias + ring + non-overlap generator; ``python3 -m ransc.trim --table``):
+ss 0.908, tt 1.017, ff 1.183 MHz, S = 1.30. With one code spare at each end,
+a <= (6.5 - 0.5 S) / (S - 1) = 19.5. a = 14 is kept: range 1.41, step 1/14 at
+code 0, nearest-code error at most 1/(2 (a + 1)) = 3.3%. Codes picked:
+tt 4, ss 6, ff 1 (benches/trim_codes.csv).
+
+Drift at each process's own code
+--------------------------------
+
+doc/clock_sweep.csv (``python3 -m ransc.trim --sweep``, ring deck, nominal
+devices). The four crossings against 0.84-1.14 MHz (the window with 5% to
+spare):
+
+=======  ====  ================  ================  ================  ================
+process  code  1.08 V, 0 C       1.08 V, 70 C      1.32 V, 0 C       1.32 V, 70 C
+=======  ====  ================  ================  ================  ================
+tt       4     1.026 (+0.9%)     1.114 (+9.5%)     0.957 (-5.9%)     1.056 (+3.8%)
+ss       6     1.027 (+2.4%)     1.091 (+8.7%)     0.945 (-5.8%)     1.006 (+0.2%)
+ff       1     0.980 (-2.8%)     1.161 (+15.1%)    0.945 (-6.3%)     1.153 (+14.4%)
+=======  ====  ================  ================  ================  ================
+
+(commit f15af81; changes against the same code at 1.2 V, 27 C: tt 1.017,
+ss 1.003, ff 1.008 MHz.) With a full nearest-code error of 3.3% either
+way on top of the drift, tt spans 0.910-1.131 and ss 0.911-1.123 MHz, inside
+0.84-1.14; ff spans 0.906-1.189 MHz and misses the 5% spare when hot (1.161
+and 1.153 MHz at the code picked), inside 0.8-1.2 but not 1.14. The cause is the
+one-sided law's temperature term, +14-15% from 27 to 70 C at ff against
++4-10% at tt and ss (the NMOS switch threshold falls furthest at ff); the
+bias adds about 2% of it (Ip at code 0, ff: 5.19 nA at 27 C, 5.32 nA at
+70 C). It stays open: an Is that falls with temperature (a PMOS mirror whose
+output devices sit a threshold step below the diode) would cancel it, at a
+cost in matching or start-up time not yet worked out.
+
+CK duty
+-------
+
+Scratch bias + ring transients with the non-overlap generator as load, CK
+high time over its period at half the supply, each process at its own code
+(sf and fs at code 4):
+
+=======  ====  ===========
+process  code  duty, %
+=======  ====  ===========
+tt       4     48.3-50.2
+ss       6     46.1-48.0
+ff       1     49.9-54.2
+sf       4     50.7-53.0
+fs       4     46.3-48.5
+=======  ====  ===========
+
+Each range is over 1.2 V, 27 C and the four crossings of 1.08 / 1.32 V with
+0 / 70 C (commit f15af81; doc/failures/15-ck-duty-over-process.rst).
+
+Clock bench
+-----------
+
+``signoff sim signoff/ransc.toml clock --samples 0`` at tt, slow and fast,
+and with ``--at vdd=1.08,1.32 --at temp=0,70`` at each (commit f15af81).
+freq_mhz, the trimmed clock at the corner's own code; the search picked the
+table's code in every run:
+
+=======  ====  ===========  ============  ============  ============  ============
+corner   code  own V, T     1.08 V, 0 C   1.08 V, 70 C  1.32 V, 0 C   1.32 V, 70 C
+=======  ====  ===========  ============  ============  ============  ============
+tt       4     1.018        1.027         1.116         0.958         1.056
+slow     6     1.029        1.029         1.092         0.946         1.006
+fast     1     1.138        0.980         1.161         0.945         1.138
+=======  ====  ===========  ============  ============  ============  ============
+
+All fifteen lie in 0.8-1.2 MHz (first cut: 0.709-1.349 over the same
+crossings); all but fast at 1.08 V, 70 C lie in 0.84-1.14. The untrimmed
+clock (code 4, reported) ranges 0.855 (slow, 1.32 V, 0 C) to 1.345 MHz
+(fast, 1.08 V, 70 C).
+
+The same runs print nonoverlap_ns of 14.6 at tt, -0.17 at slow and 4.0 at
+fast: the non-overlap generator has not yet been resized to the new VN and
+VP (doc/failures/14-nov-dead-time-on-denser-vn.rst).
+
+Mismatch (``signoff sim signoff/ransc.toml clock --corner tt --samples 10``,
+commit f15af81): the clock of the ten fixed-seed samples at code 4 spans
+0.908-1.148 MHz, inside 0.8-1.2, but with a sigma of 0.082 MHz (8.1%),
+twice the plan's 3-4% (first cut: 0.919-1.061 MHz). The bias alone is not
+the cause: one ring unit's current on VP varies by 6.4% over 30 seeds of
+ransc_bias (scratch .op, the probe's own mismatch included) against 6.0% for
+the first-cut bias. Open: doc/failures/16-clock-mismatch-doubled.rst.
