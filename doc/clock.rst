@@ -30,8 +30,9 @@ doc/failures/13-bias-chain-slow-start.rst.
 Drain-source voltage of every mirror device, as a stack from its top drain
 to its bottom source (a stack of equal devices with one gate is one long
 device), least over each group of corners: scratch .op of ransc_bias alone,
-50 nA into IBIAS, commit c035598, processes tt ss ff sf fs, 1.08 / 1.2 /
-1.32 V, 0 / 27 / 70 C. 4 Ut is 118 mV at 70 C.
+50 nA into IBIAS, commit c035598, codes 0 and 7; tt at 1.08 / 1.2 / 1.32 V
+and 0 / 27 / 70 C, ss ff sf fs at 1.2 V, 27 C and the four crossings of
+1.08 / 1.32 V with 0 / 70 C. 4 Ut is 118 mV at 70 C.
 
 =====================  ==============  =========================
 device                 least Vds, mV   where

@@ -42,8 +42,8 @@ Fix
   the VN diode, which is four times denser than before (6 x l = 4 um,
   w = 0.3 um), and a copy of it feeds the VP diode (3 x 2 units). Every
   mirror device now keeps Vds above 4 Ut at every process (tt ss ff sf fs),
-  1.08-1.32 V and 0-70 C; the least is 148 mV (the input diode and the VN
-  diode, ff, 70 C) at code 0. The weak-side current Ip moves from 5.04 to
+  1.08-1.32 V and 0-70 C; the least is 148 mV (the input diode at ff, 70 C;
+  the VN diode 152 mV there at code 0; scratch .op, commit c035598). The weak-side current Ip moves from 5.04 to
   5.41 nA over all corners at code 0 (7.55 to 8.07 nA at code 7), where it
   moved +50% before. Table: doc/clock.rst. Cost: the input mirror's 6.25 nA;
   the bias legs draw 25 nA at the centre code.

@@ -37,10 +37,11 @@ Cause
   A stronger pull-down removes that term. With the first-cut bias the spread
   at k = 3, 6 and 10 was 1.69, 1.13 and 1.18 the other way (ff fast): past
   k = 6 the trip is set by the NMOS switch threshold, f ~ Ip / (C Vgs), and
-  with the corrected bias the spread is least at k = 6-8 (doc/clock.rst).
+  with the corrected bias the spread is least from k = 6 on (doc/clock.rst).
 
 Fix
   Strong side at k = 8 times the weak side, with the bias of note 11: the
-  spread at code 4 is 1.31 (ff 1.188, ss 0.910 MHz; trim table run), within
+  spread at code 4 is 1.30 (ff 1.183, ss 0.908 MHz; ``python3 -m
+  ransc.trim --table``, commit f15af81), within
   the range 1.41 of a = 14, and every process picks a code with one to spare
   (tt 4, ss 6, ff 1).
