@@ -1,7 +1,6 @@
-* RANSC clock bench deck: bias + ring + non-overlap + both drivers, from an input ramp,
-* with the power switches' gates as load (the switches' own devices, terminals held
-* at the levels they sit at). Run by ransc/trim.py with the picked trim_code, at the
-* corner's own supply, temperature and mismatch sample. Writes clock.txt.
+* RANSC clock bench: bias, ring, non-overlap and both drivers loaded as in the core
+* Run by ransc/trim.py at the picked trim_code, at the corner's own supply, temperature
+* and mismatch sample; writes clock.txt.
 .param trim_code=4
 VSRC vsrc 0 pwl(0 0 2u {vdd})
 RSRC vsrc vin 10
@@ -12,8 +11,6 @@ BT0 t0 0 v=v(vin)*(trim_code-2*floor(trim_code/2))
 RT2 t2 trim2 1k
 RT1 t1 trim1 1k
 RT0 t0 trim0 1k
-* the output rail the drivers' OUTH stages sit on, held at half the input
-BVO vo 0 v=v(vin)/2
 XBIAS vin 0 ibias trim2 trim1 trim0 vn vp ransc_bias
 XRING vin 0 vn vp ck ransc_ring
 XNOV  vin 0 vn vp ck p1 p2 ransc_nov
@@ -29,6 +26,24 @@ XL2B vo  g2  vo  0   sg13_lv_nmos w=3u l=0.5u
 XL4A 0   g2  0   0   sg13_lv_nmos w=1.5u l=0.13u
 XL1B vin g2b vin vin sg13_lv_pmos w=3u l=0.13u
 XL3A vo  g2h vo  0   sg13_lv_nmos w=3u l=0.5u
+* output rail of the OUTH stages: the core's 2:1 level behind its output resistance
+* (0.574 V at tt and 0.511 V at slow on the load bench), its reservoir and the 5 uA load
+BCORE vcore 0 v=v(vin)/2
+XRCORE vcore vo 0 rppd w=0.5u l=16u     ; ~5.5 kOhm: R_SSL + R_FSL of the two branches
+XCR1 vo 0 cap_cmim w=75u l=75u          ; Cres, 9 x 75 x 75 um as in ransc_power
+XCR2 vo 0 cap_cmim w=75u l=75u
+XCR3 vo 0 cap_cmim w=75u l=75u
+XCR4 vo 0 cap_cmim w=75u l=75u
+XCR5 vo 0 cap_cmim w=75u l=75u
+XCR6 vo 0 cap_cmim w=75u l=75u
+XCR7 vo 0 cap_cmim w=75u l=75u
+XCR8 vo 0 cap_cmim w=75u l=75u
+XCR9 vo 0 cap_cmim w=75u l=75u
+VAUX aux 0 1.2
+IREF aux nref 5u
+XMLD nref nref 0 0 sg13_lv_nmos w=2u l=2u
+XMLO vo nref 0 0 sg13_lv_nmos w=2u l=2u
+CLOAD vo 0 10p
 .option num_threads=1 method=gear reltol=1e-4
 .save v(vin) v(vo) v(g1) v(g1b) v(g1h) v(g2) v(g2b) v(g2h) i(vsrc)
 .tran 1n 20u

@@ -1,34 +1,28 @@
-* ransc_nov -- current-starved two-phase non-overlap generator for the RANSC switches.
-* Cross-coupled NANDs: NAND1(CK, fb2) -> inv (a1) -> inv (fb1);  P1 = C-element(n1, fb1), inverting,
-*                      NAND2(CKB, fb1) -> inv (a2) -> inv (fb2);  P2 = C-element(n2, fb2), inverting.
-* A phase can rise only after the other phase's NAND output has passed two inverters, so the
-* dead time (each edge, at VIN/2) is NAND + 2 inverter delays of the starved gates.
-* The starved gates all run at ~13 Is (l=0.5 starving devices: current at small gate area on
-* VN/VP; dead time needs no precise ratio).
-* Output stage: a C-element, not an inverter. n1 and fb1 carry the same level, fb1 two starved
-* delays later; the pull-up (two PMOS in series) needs both low, the pull-down both high, so
-* during the slow fb1 edge the side that is turning off is already off. No crowbar flows
-* however slow fb1 is (the plain long-l inverter here drew ~26 nA per phase, mostly crowbar),
-* and P1 is still driven in both states; it floats only during the ~25 ns in which n1 and fb1
-* differ, while P1 holds its previous level on the driver's input.
-* (T. Hirose, T. Asai, Y. Amemiya, "Switched-Capacitor DC-DC Voltage Converter for
-*  Subthreshold MOS LSIs", section 3.2: non-overlapping clock generator)
-* Ports: VIN VSS VN VP CK P1 P2
+* ransc_nov: current-starved NAND non-overlap generator with a two-inverter delay in
+* each feedback (T. Hirose, T. Asai, Y. Amemiya, "Switched-Capacitor DC-DC Voltage
+* Converter for Subthreshold MOS LSIs", section 3.2)
 .subckt ransc_nov VIN VSS VN VP CK P1 P2
 .subckt ransc_nov_inv VIN VSS VN VP A Y
-XMPs xp VP  VIN VIN sg13_lv_pmos w=0.9u l=0.5u ng=3 ; ~13 Is: sets the rising delay (dead time); l=0.5 most current per area
-XMPi Y  A   xp  VIN sg13_lv_pmos w=0.15u l=0.13u ; switch, min size for low node C
+XMPs xp VP  VIN VIN sg13_lv_pmos w=0.9u l=0.5u ng=3 ; ~13 Is: rising delay; l=0.5 most current per area
+XMPi Y  A   xp  VIN sg13_lv_pmos w=0.15u l=0.13u ; switch, min size: low node C
 XMNi Y  A   xn  VSS sg13_lv_nmos w=0.15u l=0.13u ; switch, min size
-XMNs xn VN  VSS VSS sg13_lv_nmos w=2.1u l=0.5u ng=7 ; ~13 Is: sets the falling delay (dead time)
+XMNs xn VN  VSS VSS sg13_lv_nmos w=2.1u l=0.5u ng=7 ; ~13 Is: falling delay
 C_Y Y VSS 1f ; estimate: wire
 .ends ransc_nov_inv
 .subckt ransc_nov_invf VIN VSS VN VP A Y
-XMPs xp VP  VIN VIN sg13_lv_pmos w=1.05u l=0.5u ng=3 ; ~15 Is: fb stage, a bit faster than the rest: centres the dead time between ss 0 C 1.32 V (57 ns) and ff 70 C 1.08 V (21 ns)
-XMPi Y  A   xp  VIN sg13_lv_pmos w=0.15u l=0.13u ; switch, min size for low node C
+XMPs xp VP  VIN VIN sg13_lv_pmos w=1.26u l=0.5u ng=3 ; ~18 Is: centres the dead time in 20-60 ns
+XMPi Y  A   xp  VIN sg13_lv_pmos w=0.15u l=0.13u ; switch, min size: low node C
 XMNi Y  A   xn  VSS sg13_lv_nmos w=0.15u l=0.13u ; switch, min size
-XMNs xn VN  VSS VSS sg13_lv_nmos w=2.4u l=0.5u ng=8 ; ~15 Is
+XMNs xn VN  VSS VSS sg13_lv_nmos w=2.88u l=0.5u ng=8 ; ~18 Is
 C_Y Y VSS 1f ; estimate: wire
 .ends ransc_nov_invf
+.subckt ransc_nov_invb VIN VSS VN VP A Y
+XMPs xp VP  VIN VIN sg13_lv_pmos w=0.9u l=0.5u ng=3 ; ~13 Is: bounds the crowbar on slow CK edges
+XMPi Y  A   xp  VIN sg13_lv_pmos w=0.15u l=0.13u ; switch, min size
+XMNi Y  A   xn  VSS sg13_lv_nmos w=0.15u l=0.13u ; switch, min size
+XMNs xn VN  VSS VSS sg13_lv_nmos w=4.8u l=0.5u ng=16 ; ~30 Is: fast fall, its delay lengthens phase 2
+C_Y Y VSS 1f ; estimate: wire
+.ends ransc_nov_invb
 .subckt ransc_nov_nand VIN VSS VN VP A B Y
 XMPs xp VP  VIN VIN sg13_lv_pmos w=0.9u l=0.5u ng=3 ; ~13 Is pull-up
 XMPA Y  A   xp  VIN sg13_lv_pmos w=0.15u l=0.13u ; parallel pull-up switch A
@@ -38,21 +32,44 @@ XMNB xm B   xn  VSS sg13_lv_nmos w=0.3u l=0.13u  ; series pull-down switch B
 XMNs xn VN  VSS VSS sg13_lv_nmos w=2.1u l=0.5u ng=7 ; ~13 Is pull-down
 C_Y Y VSS 1f ; estimate: wire
 .ends ransc_nov_nand
-XCKB VIN VSS VN VP CK  ckb ransc_nov_inv   ; CKB, starved: CK edges are not sharp enough for a plain gate
-* --- phase 1
+XCKB VIN VSS VN VP CK  ckb  ransc_nov_invb  ; starved: CK edges too slow for a plain gate
+* power-up hold: both phases held low until Is is up; no static current once released
+XMPK  hb   rdy  k1  VIN sg13_lv_pmos w=0.15u l=0.13u ; keeper switch, small gate: rdy not coupled to VIN
+XMPK1 k1   VSS  k2  VIN sg13_lv_pmos w=0.15u l=10u   ; keeper limit, 40 um in all: under the release leg
+XMPK2 k2   VSS  k3  VIN sg13_lv_pmos w=0.15u l=10u
+XMPK3 k3   VSS  k4  VIN sg13_lv_pmos w=0.15u l=10u
+XMPK4 k4   VSS  VIN VIN sg13_lv_pmos w=0.15u l=10u
+XMCH  VIN  hb   VIN VIN sg13_lv_pmos w=1u l=1u      ; gate cap to VIN: hb rides the ramp
+XMNR  hb   VN   VSS VSS sg13_lv_nmos w=8.4u l=0.5u ng=28 ; release leg, ~50 Is: beats the keeper at every corner
+XMNQ1 q    VN   q1  VSS sg13_lv_nmos w=0.15u l=4u    ; ~Is/4: the hold's only static current
+XMNQ2 q1   VN   VSS VSS sg13_lv_nmos w=0.15u l=4u
+XMPQ  q    q    VIN VIN sg13_lv_pmos w=0.3u l=1u    ; diode on a light node: no lag on the ramp
+XMPM  rdy  q    VIN VIN sg13_lv_pmos w=0.6u l=1u    ; 1:2, ~Is/2: raises rdy once hb is down
+XMNL  rdy  VSS  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; off: out-leaks the mirror with no Is
+XMNY  rdy  hb   VSS VSS sg13_lv_nmos w=0.15u l=0.13u ; holds rdy low while hb is high
+XMPH  hold rdy  VIN VIN sg13_lv_pmos w=0.3u l=0.13u  ; rail-fed: hold at VIN while rdy is low
+XMNH  hold rdy  VSS VSS sg13_lv_nmos w=0.15u l=1u    ; weak: hold falls only once rdy is well up
+XCH   hold VIN  cap_cmim w=7u l=7u                  ; 74 fF: hold rides the ramp while all is subthreshold
+* phase 1: C-element of n1 and fb1, pull-up also gated by hold and by P2 low
 XNA1 VIN VSS VN VP CK  fb2 n1 ransc_nov_nand
 XI11 VIN VSS VN VP n1  a1  ransc_nov_inv   ; delay
-XI12 VIN VSS VN VP a1  fb1 ransc_nov_invf  ; delay; the C-element needs no fast fb edge (26 Is cost 4 nA more), 15 Is only trims the dead time
-XMPO1a po1 n1  VIN VIN sg13_lv_pmos w=0.3u l=0.13u ; C-element pull-up, early input n1 at the rail
-XMPO1b P1  fb1 po1 VIN sg13_lv_pmos w=0.3u l=0.13u ; late input fb1 next to the output: P1 flips as fb1 passes Vt; 2x W for the stack
-XMNO1a no1 n1  VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; C-element pull-down, early input n1; 2x W for the stack
-XMNO1b P1  fb1 no1 VSS sg13_lv_nmos w=0.3u l=0.13u ; late input fb1; drives only the driver's min first stage (~3 fF) in ~3 ns
-* --- phase 2
+XI12 VIN VSS VN VP a1  fb1 ransc_nov_invf  ; delay
+XMPO1h po1h hold VIN  VIN sg13_lv_pmos w=0.6u l=0.13u ; cut while held
+XMPO1x po1x P2   po1h VIN sg13_lv_pmos w=0.6u l=0.13u ; interlock: P1 rises only with P2 low
+XMPO1a po1  n1   po1x VIN sg13_lv_pmos w=0.3u l=0.13u ; early input n1: min load on the starved node
+XMPO1b P1   fb1  po1  VIN sg13_lv_pmos w=0.3u l=0.13u ; late input fb1 next to the output
+XMNO1a no1  n1   VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ; pull-down, early input n1
+XMNO1b P1   fb1  no1  VSS sg13_lv_nmos w=0.3u l=0.13u ; late input fb1
+XMNO1h P1   hold VSS  VSS sg13_lv_nmos w=0.6u l=0.13u ; holds P1 low until released
+* phase 2: as phase 1
 XNA2 VIN VSS VN VP ckb fb1 n2 ransc_nov_nand
 XI21 VIN VSS VN VP n2  a2  ransc_nov_inv   ; delay
-XI22 VIN VSS VN VP a2  fb2 ransc_nov_invf  ; delay, as XI12
-XMPO2a po2 n2  VIN VIN sg13_lv_pmos w=0.3u l=0.13u ; C-element pull-up, as phase 1
-XMPO2b P2  fb2 po2 VIN sg13_lv_pmos w=0.3u l=0.13u ; late input fb2 next to the output
-XMNO2a no2 n2  VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; C-element pull-down, as phase 1
-XMNO2b P2  fb2 no2 VSS sg13_lv_nmos w=0.3u l=0.13u ; late input fb2
+XI22 VIN VSS VN VP a2  fb2 ransc_nov_invf  ; delay
+XMPO2h po2h hold VIN  VIN sg13_lv_pmos w=0.6u l=0.13u ; cut while held
+XMPO2x po2x P1   po2h VIN sg13_lv_pmos w=0.6u l=0.13u ; interlock: P2 rises only with P1 low
+XMPO2a po2  n2   po2x VIN sg13_lv_pmos w=0.3u l=0.13u ; early input n2
+XMPO2b P2   fb2  po2  VIN sg13_lv_pmos w=0.3u l=0.13u ; late input fb2
+XMNO2a no2  n2   VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ; pull-down, early input n2
+XMNO2b P2   fb2  no2  VSS sg13_lv_nmos w=0.3u l=0.13u ; late input fb2
+XMNO2h P2   hold VSS  VSS sg13_lv_nmos w=0.6u l=0.13u ; holds P2 low until released
 .ends ransc_nov
