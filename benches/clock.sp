@@ -29,7 +29,7 @@ XL3A vo  g2h vo  0   sg13_lv_nmos w=3u l=0.5u
 * output rail of the OUTH stages: the core's 2:1 level behind its output resistance
 * (0.574 V at tt and 0.511 V at slow on the load bench), its reservoir and the 5 uA load
 BCORE vcore 0 v=v(vin)/2
-XRCORE vcore vo 0 rppd w=0.5u l=16u     ; ~5.5 kOhm: R_SSL + R_FSL of the two branches
+XRCORE vcore vo 0 rppd w=0.5u l=10u     ; ~5 kOhm: output resistance of the two branches
 XCR1 vo 0 cap_cmim w=75u l=75u          ; Cres, 9 x 75 x 75 um as in ransc_power
 XCR2 vo 0 cap_cmim w=75u l=75u
 XCR3 vo 0 cap_cmim w=75u l=75u
