@@ -43,7 +43,7 @@ XMCH  VIN  hb   VIN VIN sg13_lv_pmos w=1u l=1u      ; gate cap to VIN: hb rides 
 XMNR  hb   VN   VSS VSS sg13_lv_nmos w=8.4u l=0.5u ng=28 ; release leg, ~50 Is: beats the keeper at every corner
 XMNQ1 q    VN   q1  VSS sg13_lv_nmos w=0.15u l=4u    ; ~Is/4: the hold's only static current
 XMNQ2 q1   VN   VSS VSS sg13_lv_nmos w=0.15u l=4u
-XMPQ  q    q    VIN VIN sg13_lv_pmos w=0.3u l=1u    ; diode on a light node: no lag on the ramp
+XMPQ  q    q    VIN VIN sg13_lv_pmos w=0.3u l=1u    ; diode of the Is/4 leg
 XMPM  rdy  q    VIN VIN sg13_lv_pmos w=0.6u l=1u    ; 1:2, ~Is/2: raises rdy once hb is down
 XMNL  rdy  VSS  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; off: out-leaks the mirror with no Is
 XMNY  rdy  hb   VSS VSS sg13_lv_nmos w=0.15u l=0.13u ; holds rdy low while hb is high
