@@ -5,8 +5,10 @@ Seen
   benches/ibias_open.sp at ff, 1.32 V, 70 C (cap wcs, res bcs; scratch run
   outside signoff, commit 6669c4c): the hold released at VIN of about
   0.4 V, the ring ran at 0.41 MHz, the output came up to 0.608 V and the
-  input drew 2.9 uA at the end of the 40 us run. At tt and slow every
-  switch stays off (note 21).
+  input drew 2.9 uA at the end of the 40 us run. The phases never overlap
+  there: a copy of the start-up deck with the pin open and every gate saved
+  counts 0 ns for both branches, with a period of 2447 ns and 60.5 ns of
+  dead time. At tt and slow every switch stays off (note 21).
 
 Cause
   With the pin open the bias is not absent at ff and 70 C: the mirror's own
