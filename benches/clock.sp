@@ -17,19 +17,26 @@ XNOV  vin 0 vn vp ck p1 p2 ransc_nov
 XDRV1 vin 0 vo p1 g1 g1b g1h ransc_drv
 XDRV2 vin 0 vo p2 g2 g2b g2h ransc_drv
 * switch gates of ransc_power, phase 1: S2 of A and S4 of B on G1, S1 of A on G1B, S3 of B on G1H
-XL2A vo  g1  vo  0   sg13_lv_nmos w=3u l=0.5u
+XL2A vo  g1  vo  0   sg13_lv_nmos w=2u l=0.5u
 XL4B 0   g1  0   0   sg13_lv_nmos w=1.5u l=0.13u
 XL1A vin g1b vin vin sg13_lv_pmos w=3u l=0.13u
-XL3B vo  g1h vo  0   sg13_lv_nmos w=3u l=0.5u
+XL3B vo  g1h vo  0   sg13_lv_nmos w=2u l=0.5u
 * phase 2: S2 of B and S4 of A on G2, S1 of B on G2B, S3 of A on G2H
-XL2B vo  g2  vo  0   sg13_lv_nmos w=3u l=0.5u
+XL2B vo  g2  vo  0   sg13_lv_nmos w=2u l=0.5u
 XL4A 0   g2  0   0   sg13_lv_nmos w=1.5u l=0.13u
 XL1B vin g2b vin vin sg13_lv_pmos w=3u l=0.13u
-XL3A vo  g2h vo  0   sg13_lv_nmos w=3u l=0.5u
-* output rail of the OUTH stages: the core's 2:1 level behind its output resistance
+XL3A vo  g2h vo  0   sg13_lv_nmos w=2u l=0.5u
+* the core's gate straps as extracted (doc/layout.rst)
+CSG1 g1 0 2.9f
+CSG2 g2 0 2.9f
+CSB1 g1b 0 1.0f
+CSB2 g2b 0 1.0f
+CSH1 g1h 0 1.3f
+CSH2 g2h 0 1.3f
+* output rail of the OUTH stages: the core's 2:1 level behind its output resistance, no ideal source
 * (0.574 V at tt and 0.511 V at slow on the load bench), its reservoir and the 5 uA load
-BCORE vcore 0 v=v(vin)/2
-XRCORE vcore vo 0 rppd w=0.5u l=10u     ; ~5 kOhm: output resistance of the two branches
+XRCU vin vo 0 rppd w=0.5u l=20u        ; divider of two ~10 kOhm: VIN/2 behind ~5 kOhm,
+XRCD vo  0  0 rppd w=0.5u l=20u         ; the two branches' output resistance
 XCR1 vo 0 cap_cmim w=75u l=75u          ; Cres, 9 x 75 x 75 um as in ransc_power
 XCR2 vo 0 cap_cmim w=75u l=75u
 XCR3 vo 0 cap_cmim w=75u l=75u

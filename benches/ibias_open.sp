@@ -23,24 +23,10 @@ CLOAD vout 0 10p
 .save v(vin) v(vout) i(vsrc) v(xdut.g1) v(xdut.g2) v(xdut.g1b) v(xdut.g2b) v(xdut.g1h) v(xdut.g2h)
 .tran 2n {tstop}
 .control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
 run
-* from VIN = 0.4 V on
-meas tran t04 when v(vin)=0.4 rise=1
-meas tran g_max max v(xdut.g1) from=$&t04 to=40u
-meas tran g2_max max v(xdut.g2) from=$&t04 to=40u
-let gb1 = v(vin)-v(xdut.g1b)
-let gb2 = v(vin)-v(xdut.g2b)
-let gh1 = v(xdut.g1h)-v(vout)
-let gh2 = v(xdut.g2h)-v(vout)
-meas tran gb1_max max gb1 from=$&t04 to=40u
-meas tran gb2_max max gb2 from=$&t04 to=40u
-meas tran gh1_max max gh1 from=$&t04 to=40u
-meas tran gh2_max max gh2 from=$&t04 to=40u
-let iin = -i(vsrc)
-meas tran iin_peak max iin from=$&t04 to=40u
-meas tran iin_end avg iin from=20u to=40u
-meas tran vout_end avg v(vout) from=20u to=40u
-echo "ibias_open: gate swings past their off level (V), input current (A), output (V)"
-print g_max g2_max gb1_max gb2_max gh1_max gh2_max iin_peak iin_end vout_end
+wrdata ibias_open.txt v(vin) v(vout) i(vsrc) v(xdut.g1) v(xdut.g2) v(xdut.g1b) v(xdut.g2b) v(xdut.g1h) v(xdut.g2h)
 .endc
 .end

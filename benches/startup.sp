@@ -1,6 +1,6 @@
 * RANSC start-up bench: the whole converter from an input ramp, 5 uA transistor sink + 10 pF
 .param trim_code=4
-.param tramp=5u tstop=100u iload=5u
+.param tramp=5u tstop=60u iload=5u
 * input: ramp from 0 through 10 Ohm of source resistance
 VSRC vsrc 0 pwl(0 0 {tramp} {vdd})
 RSRC vsrc vin 10

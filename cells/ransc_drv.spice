@@ -8,7 +8,7 @@ XM2P OUT  OUTB VIN  VIN sg13_lv_pmos w=0.3u  l=0.13u ; OUT rise
 XM3N OUTH OUTB VOUT VSS sg13_lv_nmos w=0.6u  l=0.13u ; finishes the fall: only VIN - VOUT of drive
 XM3Q OUTH OUT  VOUT VIN sg13_lv_pmos w=0.3u  l=0.13u ; fast start of the fall: VSG = OUTH while OUT is low
 XM3P OUTH OUTB VIN  VIN sg13_lv_pmos w=0.3u  l=0.13u ; OUTH rise
-CWO  OUT  VSS 10f   ; estimate: strap across the core (R24), until it is extracted
-CWOB OUTB VSS 10f   ; estimate: strap
-CWOH OUTH VSS 10f   ; estimate: strap
+CWO  OUT  VSS 3f    ; estimate: wire to the core's edge; the straps inside it are extracted
+CWOB OUTB VSS 3f    ; estimate: wire to the core's edge
+CWOH OUTH VSS 3f    ; estimate: wire to the core's edge
 .ends ransc_drv

@@ -3,33 +3,33 @@
 * Converter for Subthreshold MOS LSIs", section 3.2)
 .subckt ransc_nov VIN VSS VN VP CK P1 P2
 .subckt ransc_nov_inv VIN VSS VN VP A Y
-XMPs xp VP  VIN VIN sg13_lv_pmos w=0.9u l=0.5u ng=3 ; ~13 Is: rising delay; l=0.5 most current per area
+XMPs xp VP  VIN VIN sg13_lv_pmos w=1.53u l=0.5u ng=3 ; ~15 Is: rising delay; l=0.5 most current per area
 XMPi Y  A   xp  VIN sg13_lv_pmos w=0.15u l=0.13u ; switch, min size: low node C
 XMNi Y  A   xn  VSS sg13_lv_nmos w=0.15u l=0.13u ; switch, min size
-XMNs xn VN  VSS VSS sg13_lv_nmos w=2.1u l=0.5u ng=7 ; ~13 Is: falling delay
+XMNs xn VN  VSS VSS sg13_lv_nmos w=0.42u l=4u ; ~10 Is: falling delay; l=4 tracks the VN diode
 C_Y Y VSS 1f ; estimate: wire
 .ends ransc_nov_inv
 .subckt ransc_nov_invf VIN VSS VN VP A Y
-XMPs xp VP  VIN VIN sg13_lv_pmos w=1.26u l=0.5u ng=3 ; ~18 Is: centres the dead time in 20-60 ns
+XMPs xp VP  VIN VIN sg13_lv_pmos w=2.16u l=0.5u ng=3 ; ~21 Is: centres the dead time in 20-60 ns
 XMPi Y  A   xp  VIN sg13_lv_pmos w=0.15u l=0.13u ; switch, min size: low node C
 XMNi Y  A   xn  VSS sg13_lv_nmos w=0.15u l=0.13u ; switch, min size
-XMNs xn VN  VSS VSS sg13_lv_nmos w=2.88u l=0.5u ng=8 ; ~18 Is
+XMNs xn VN  VSS VSS sg13_lv_nmos w=0.56u l=4u ; ~14 Is
 C_Y Y VSS 1f ; estimate: wire
 .ends ransc_nov_invf
 .subckt ransc_nov_invb VIN VSS VN VP A Y
-XMPs xp VP  VIN VIN sg13_lv_pmos w=0.9u l=0.5u ng=3 ; ~13 Is: bounds the crowbar on slow CK edges
+XMPs xp VP  VIN VIN sg13_lv_pmos w=1.53u l=0.5u ng=3 ; ~15 Is: bounds the crowbar on slow CK edges
 XMPi Y  A   xp  VIN sg13_lv_pmos w=0.15u l=0.13u ; switch, min size
 XMNi Y  A   xn  VSS sg13_lv_nmos w=0.15u l=0.13u ; switch, min size
-XMNs xn VN  VSS VSS sg13_lv_nmos w=4.8u l=0.5u ng=16 ; ~30 Is: fast fall, its delay lengthens phase 2
+XMNs xn VN  VSS VSS sg13_lv_nmos w=0.94u l=4u ng=2 ; ~23 Is: fast fall, its delay lengthens phase 2
 C_Y Y VSS 1f ; estimate: wire
 .ends ransc_nov_invb
 .subckt ransc_nov_nand VIN VSS VN VP A B Y
-XMPs xp VP  VIN VIN sg13_lv_pmos w=0.9u l=0.5u ng=3 ; ~13 Is pull-up
+XMPs xp VP  VIN VIN sg13_lv_pmos w=1.53u l=0.5u ng=3 ; ~15 Is pull-up
 XMPA Y  A   xp  VIN sg13_lv_pmos w=0.15u l=0.13u ; parallel pull-up switch A
 XMPB Y  B   xp  VIN sg13_lv_pmos w=0.15u l=0.13u ; parallel pull-up switch B
 XMNA Y  A   xm  VSS sg13_lv_nmos w=0.3u l=0.13u  ; series pull-down switch A, 2x wide for the stack
 XMNB xm B   xn  VSS sg13_lv_nmos w=0.3u l=0.13u  ; series pull-down switch B
-XMNs xn VN  VSS VSS sg13_lv_nmos w=2.1u l=0.5u ng=7 ; ~13 Is pull-down
+XMNs xn VN  VSS VSS sg13_lv_nmos w=0.42u l=4u ; ~10 Is pull-down
 C_Y Y VSS 1f ; estimate: wire
 .ends ransc_nov_nand
 XCKB VIN VSS VN VP CK  ckb  ransc_nov_invb  ; starved: CK edges too slow for a plain gate
@@ -41,8 +41,12 @@ XMPK3 k3   VSS  k4  VIN sg13_lv_pmos w=0.15u l=10u
 XMPK4 k4   VSS  VIN VIN sg13_lv_pmos w=0.15u l=10u
 XMCH  VIN  hb   VIN VIN sg13_lv_pmos w=1u l=1u      ; gate cap to VIN: hb rides the ramp
 XMNR  hb   VN   VSS VSS sg13_lv_nmos w=8.4u l=0.5u ng=28 ; release leg, ~50 Is: beats the keeper at every corner
-XMNQ1 q    VN   q1  VSS sg13_lv_nmos w=0.15u l=4u    ; ~Is/4: the hold's only static current
-XMNQ2 q1   VN   VSS VSS sg13_lv_nmos w=0.15u l=4u
+XMNQ1 q    VN   q1  VSS sg13_lv_nmos w=0.15u l=8u    ; ~Is/4, the VN diode's stack at half W, twice L: the hold's only static current
+XMNQ2 q1   VN   q2  VSS sg13_lv_nmos w=0.15u l=8u
+XMNQ3 q2   VN   q3  VSS sg13_lv_nmos w=0.15u l=8u
+XMNQ4 q3   VN   q4  VSS sg13_lv_nmos w=0.15u l=8u
+XMNQ5 q4   VN   q5  VSS sg13_lv_nmos w=0.15u l=8u
+XMNQ6 q5   VN   VSS VSS sg13_lv_nmos w=0.15u l=8u
 XMPQ  q    q    VIN VIN sg13_lv_pmos w=0.3u l=1u    ; diode of the Is/4 leg
 XMPM  rdy  q    VIN VIN sg13_lv_pmos w=0.6u l=1u    ; 1:2, ~Is/2: raises rdy once hb is down
 XMNL  rdy  VSS  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; off: out-leaks the mirror with no Is

@@ -9,17 +9,17 @@
 .subckt ransc_power VIN VSS VOUT G1 G1B G1H G2 G2B G2H
 * branch a
 XS1A  CTA G1B VIN  VIN sg13_lv_pmos w=3u l=0.13u    ; S1: VIN-CT, full Vsg: 7k at tt, 9k at slow
-XS2A  CBA G1  VOUT VSS sg13_lv_nmos w=3u l=0.5u     ; S2: CB-VOUT, Vgs ~ VIN/2: 15k at tt, 19k at slow; long L for a lower Vt (R7)
-XS3A  CTA G2H VOUT VSS sg13_lv_nmos w=3u l=0.5u     ; S3: CT-VOUT, Vgs ~ VIN/2, gate VOUT..VIN (R6); 15k at tt, 19k at slow
-XS4A  CBA G2  VSS  VSS sg13_lv_nmos w=1.5u l=0.13u  ; S4: CB-VSS, full Vgs, 4k: out-pulls S3 (15k) at start-up (R8)
+XS2A  CBA G1  VOUT VSS sg13_lv_nmos w=2u l=0.5u     ; S2: CB-VOUT, Vgs ~ VIN/2; long L for a lower Vt (R7); 2 um: gate charge (no-load row)
+XS3A  CTA G2H VOUT VSS sg13_lv_nmos w=2u l=0.5u     ; S3: CT-VOUT, Vgs ~ VIN/2, gate VOUT..VIN (R6); 2 um as S2
+XS4A  CBA G2  VSS  VSS sg13_lv_nmos w=1.5u l=0.13u  ; S4: CB-VSS, full Vgs: out-pulls S3 at start-up (R8)
 XCFA1 CTA CBA cap_cmim w=60u l=60u                  ; Cfly A, 4 x 5.41 pF = 21.6 pF: R_SSL = 1/(8 Cfly f) ~ 5.8k
 XCFA2 CTA CBA cap_cmim w=60u l=60u
 XCFA3 CTA CBA cap_cmim w=60u l=60u
 XCFA4 CTA CBA cap_cmim w=60u l=60u
 * branch b
 XS1B  CTB G2B VIN  VIN sg13_lv_pmos w=3u l=0.13u    ; S1 as in A
-XS2B  CBB G2  VOUT VSS sg13_lv_nmos w=3u l=0.5u     ; S2 as in A
-XS3B  CTB G1H VOUT VSS sg13_lv_nmos w=3u l=0.5u     ; S3 as in A
+XS2B  CBB G2  VOUT VSS sg13_lv_nmos w=2u l=0.5u     ; S2 as in A
+XS3B  CTB G1H VOUT VSS sg13_lv_nmos w=2u l=0.5u     ; S3 as in A
 XS4B  CBB G1  VSS  VSS sg13_lv_nmos w=1.5u l=0.13u  ; S4 as in A
 XCFB1 CTB CBB cap_cmim w=60u l=60u                  ; Cfly B, as A
 XCFB2 CTB CBB cap_cmim w=60u l=60u

@@ -16,8 +16,8 @@ GATES = {
 # switch: device, w, l, left edge of its active area, net of its left and right contact strip
 SWITCHES = {
     "S1": ("pmos", 3.0, 0.13, -13.80, "VIN", "CT"),
-    "S3": ("nmos", 3.0, 0.50, -9.40, "CT", "VOUT"),
-    "S2": ("nmos", 3.0, 0.50, -6.20, "VOUT", "CB"),
+    "S3": ("nmos", 2.0, 0.50, -9.40, "CT", "VOUT"),
+    "S2": ("nmos", 2.0, 0.50, -6.20, "VOUT", "CB"),
     "S4": ("nmos", 1.5, 0.13, -2.81, "CB", "VSS"),
 }
 
@@ -116,9 +116,10 @@ def switches(branch, f):
     box("Metal2", -14.545, sum(VIN_Y) / 2, -14.255, 1.6, f)
     via("Metal2", "TopMetal1", f * -14.4, sum(VIN_Y) / 2)
     # VOUT: S3 and S2 sources
-    box("Metal1", -8.45, 2.6, -5.97, 3.0, f)
-    via("Metal1", "Metal2", f * -7.21, 2.8)
-    box("Metal2", -7.355, sum(VOUT_Y) / 2, -7.065, 2.9, f)
+    w_mid = SWITCHES["S2"][1]                                  # S3 and S2 are as wide
+    box("Metal1", -8.45, w_mid - 0.4, -5.97, w_mid, f)
+    via("Metal1", "Metal2", f * -7.21, w_mid - 0.2)
+    box("Metal2", -7.355, sum(VOUT_Y) / 2, -7.065, w_mid - 0.1, f)
     via("Metal2", "TopMetal2", f * -7.21, sum(VOUT_Y) / 2)
     # CB: S2 and S4 drains, down to the narrow Metal4 strap
     box("Metal1", -5.25, 0.0, -2.58, 0.4, f)
