@@ -27,8 +27,9 @@ budget: setup
 	$(PYTHON) -m ransc.budget tt
 
 # the specification's crossings, once, outside CI
-crossings: setup
-	$(PYTHON) -m ransc.crossings cells/ransc_power.spice doc/crossings.csv
+crossings: setup layout
+	signoff extract signoff/ransc_power.toml ransc_power
+	$(PYTHON) -m ransc.crossings build/extracted/ransc_power.spice doc/crossings.csv
 
 # the converter with its bias pin open (design review R15, R20)
 ibias-open: setup
