@@ -17,3 +17,6 @@ Status
   longer pull-down adds gate charge on OUTB in every cycle (about 11 nA for
   twice the width), which the no-load budget can't spare at tt. Listed in
   signoff/pending under drv-outh-edge.
+
+Superseded
+  Mended in note 22: OUTH falls in 3.9 ns at slow.

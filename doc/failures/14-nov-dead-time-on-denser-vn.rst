@@ -21,7 +21,7 @@ Cause
   faster than its rising ones, and the dead time went with them.
 
 Fix
-  Open, in ransc_nov (not this block's file): its NMOS starving devices
+  Done in commit e99f3a9 (note 41), as proposed here: its NMOS starving devices
   scaled to the new VN, and its PMOS ones to the new VP. On the new bias an
   l = 4 um copy tracks far better than l = 0.5 um: an NMOS w = 0.27 um,
   l = 4 um carries 61.8, 58.0 and 66.9 nA at the three corners above, and a
