@@ -5,11 +5,13 @@ The architecture plan was reviewed once before design work by reviewers who
 had no part in it (findings R1-R12), and a second time from the plan and the
 specification alone (cases S1 and S2). Each finding is kept here with its
 failing case, the fix taken in this design, the test or run that covers it,
-and its status. Statuses name the run that gave them. RUN is the sign-off run
-named in the README's results table (``signoff run signoff/ransc.toml`` on
-commit 98e28f9, schematic of all five blocks with estimated loads). Figures
-from a design deck not kept in the project are marked so; they are design
-estimates, not sign-off figures.
+and its status. Statuses name the run that gave them. RUN is the first
+converter's sign-off run (``signoff run signoff/ransc.toml`` on commit 98e28f9,
+schematic of all five blocks with estimated loads); SIM is ``signoff sim
+signoff/ransc.toml BENCH --corner C --samples 0`` on commit e99f3a9 (the
+revised clock path on the extracted core), the figures the README's table
+takes. Figures from a design deck not kept in the project are marked so; they
+are design estimates, not sign-off figures.
 
 First review (R1-R12)
 ---------------------
@@ -67,10 +69,11 @@ First review (R1-R12)
    * - R5
      - minor
      - NOV gates at the ring's current give about 210 ns of dead time.
-     - NOV gates on their own starving ratio (about 13 Is, feedback stage 26 Is).
+     - NOV gates on their own starving ratio: PMOS about 15 Is, NMOS about 10 Is
+       (l = 4 copies of the VN diode's unit), feedback stages about 21 and 14 Is.
      - nonoverlap_mismatch row; the clock bench prints nonoverlap_ns at every
        corner.
-     - nonoverlap_mismatch met, 32.2-40.8 ns over 10 samples (RUN); at the switch gates the clock bench gave 38.2 ns at tt, 45.5 ns at slow and 21.8 ns at fast (RUN). The fast-and-hot crossing at 1.08 V gave 18.8 ns at the gates in a design deck not kept in the project; the crossings are listed in signoff/pending.
+     - Clock bench at the switch gates (SIM): 46.4 ns at tt, 28.6 ns at slow, 78.1 ns at fast; 40.3-92.4 ns over the supply and temperature crossings. Above the plan's 60 ns at fast (signoff/pending dead-time-spread); nonoverlap_mismatch is judged in the sign-off run.
    * - R6
      - serious
      - The no-load sum has no room for driver crowbar, inner stages or the
@@ -79,7 +82,7 @@ First review (R1-R12)
        switches; Cfly 21.6 pF with its bottom plate on CB, Cres with its bottom
        plate on VSS. Per-block currents from a transient below.
      - noload_current row (tt).
-     - noload_current met, 0.3545 uA at tt (RUN). ``make budget`` (benches/budget.sp, tt, 1.2 V, 27 C, commit 98e28f9): bench bias 50.0, bias 21.6, ring 48.8, NOV 42.7, drivers 47.3 + 46.2, power stage 92.6 nA, 349.1 nA in all.
+     - noload_current met, 0.3975 uA at tt on the extracted core (SIM), 2.5 nA to spare (doc/failures/41). ``python3 -m ransc.budget tt build/extracted/ransc_power.spice`` on commit e99f3a9 before S2/S3 were narrowed: bench bias 50.0, bias 25.6, ring 49.9, NOV 55.4, drivers 44.8 + 46.5, power core 135.4 nA, 407.6 nA in all. (The first cut's 349.1 nA came from ``make budget`` on commit 7065f03, schematic.)
    * - R7
      - serious
      - At slow the mid-rail switches see about 0.59 V of gate drive against a
@@ -112,14 +115,14 @@ First review (R1-R12)
      - Every bench hangs IBIAS on the ramping input node: zero at 0 V, full
        from 0.8 V.
      - startup row (t90) at every corner.
-     - clock_mismatch met, 0.919-1.061 MHz over 10 samples (RUN). Start-up at slow: t90 8.8 us (RUN). A design deck not kept in the project gave VN settled 7.3 us after VIN passes 0.8 V at ss, 0 C, 1.08 V; no project bench measures it yet.0
+     - t90 12.5 us at tt, 14.8 us at slow, 7.1 us at fast (SIM). VN and VP settle 6.4 and 8.1 us after VIN passes 0.8 V at ss, 0 C, 1.08 V (design deck of doc/failures/13, not kept).
    * - R11
      - minor
      - The runs the plan implies take 115-200 CPU-minutes.
      - Short ring-only trim search (four runs), clock bench without the power
-       stage, the fault aimed at a tt-only row.
+       stage, the faults aimed at short rows.
      - CI wall time, stated in the README.
-     - clock_mismatch met, 0.919-1.061 MHz over 10 samples (RUN). Start-up at slow: t90 8.8 us (RUN). A design deck not kept in the project gave VN settled 7.3 us after VIN passes 0.8 V at ss, 0 C, 1.08 V; no project bench measures it yet.1
+     - See R19 and R23.
    * - R12
      - minor
      - A single-branch model update gives VIN/2 - I/(4 Cf f), 26 mV off the
@@ -159,3 +162,104 @@ Second review (S1, S2)
        when its own search picks another code.
      - tests/test_trim.py (table reader, search); clock bench at every corner.
      - The clock bench picked the table's code at every corner and sample (RUN): tt 4, ss 1, ff 7. Tests pass (make test).
+
+Third review (R13-R24)
+----------------------
+
+From the first converter's waveforms and sweeps (R13-R19) and the review of
+the revised plan (R20-R24).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 6 22 24 18 26
+
+   * - id
+     - severity
+     - failing case
+     - fix taken here
+     - covered by
+     - status
+   * - R13
+     - serious
+     - At ff, 70 C the IBIAS diode stack sat at 35 mV: the legs carried 50%
+       more than their ratio and the clock ran 43-61% fast.
+     - An 8:1 NMOS input mirror at 6.25 nA into a PMOS trim mirror; every
+       mirror device keeps at least 148 mV over tt/ss/ff/sf/fs, 1.08-1.32 V,
+       0-70 C (doc/failures/11, doc/clock.rst).
+     - clock_crossings row; make sweeps.
+     - Met (SIM): clock_crossings 0.950-1.156 MHz over the three corners' four crossings. The ff law is still +15.1% hot at one code (signoff/pending clock-law).
+   * - R14
+     - serious
+     - The untrimmed spread (1.68) exceeded the trim range.
+     - Ring strong side at k = 8 (spread 1.30), a = 14 (range 1.41): codes tt 4,
+       ss 6, ff 1, one spare at each end (doc/failures/12).
+     - clock_freq, clock_crossings rows; benches/trim_codes.csv.
+     - Met (SIM): clock_freq 1.009 tt, 1.025 slow, 1.156 MHz fast. clock_untrimmed (stretch) reads 1.337 MHz at fast.
+   * - R15
+     - serious
+     - Both phases high during the input ramp: all eight switches on.
+     - A hold latch, released only by a leg on VN, holds both phases low and
+       cuts both pull-ups; an interlock gates each pull-up on the other phase
+       (doc/failures/21).
+     - startup_overlap row; ``make ibias-open``.
+     - Met (SIM): 0 ns at tt, slow and fast (first cut 1468 ns at tt, commit e4d59a7). IBIAS open at tt: 0 ns, 23 nA drawn (make ibias-open, commit e99f3a9). At ff, 70 C the bias self-biases (signoff/pending ibias-open-fast).
+   * - R16
+     - minor
+     - Phase high times 330 against 453 ns at slow.
+     - Ring buffer pull-up for CK duty 46-54% (doc/failures/15); CKB falls fast
+       in the NOV (doc/failures/24).
+     - phase_balance row.
+     - Met (SIM): 2.6% tt, 7.4% slow, 8.1% at fast's worst crossing.
+   * - R17
+     - serious
+     - No row showed the interleaving.
+     - Input charge per phase measured (ransc/measure.py, tested).
+     - interleave row; the branches_on_one_phase fault.
+     - Met (SIM): 0.996-1.011 at the three corners. The fault's catch is in the sign-off run.
+   * - R18
+     - serious
+     - Clock-bench dead time disagreed with the load bench's; the clock
+       figures had no tests.
+     - The clock bench loads the drivers with the core's switches, its
+       extracted straps and a 5 kOhm rail at VIN/2 from kit resistors; the
+       clock figures moved into ransc/measure.py with known-answer tests.
+     - tests/test_measure.py; nonoverlap_mismatch row.
+     - Dead time, clock bench against load bench (SIM): slow 28.6/28.5 ns, fast 78.1/78.3 ns; tt 46.4 ns on the clock bench (the load bench at tt is in the sign-off run). Tests pass; each of the four slips named fails a test (mutation runs, not kept).
+   * - R19
+     - minor
+     - CI would grow past 30 minutes.
+     - Start-up deck 60 us (settled by 18.6 us at tt); faults aimed at short rows.
+     - CI wall time in the README.
+     - See the README.
+   * - R20
+     - serious
+     - Cross-gating alone cannot start exclusive.
+     - The hold of R15 on top of the interlock.
+     - startup_overlap row.
+     - As R15.
+   * - R21
+     - serious
+     - a >= 13 and the measured spread could not both stand.
+     - k chosen first (spread 1.30), then a = 14.
+     - clock_freq, clock_crossings; the sweep.
+     - As R13, R14.
+   * - R22
+     - serious
+     - A core fault patching only the schematic is not seen once the core is
+       extracted.
+     - Both core faults patch the layout script's gate table and the schematic,
+       with build = "make layout".
+     - The [[fault]] entries.
+     - Wired; their catches are in the sign-off run.
+   * - R23
+     - serious
+     - CI time with the extracted core and the faults.
+     - Benches timed before rows were added; startup 60 us.
+     - CI wall time in the README.
+     - See the README.
+   * - R24
+     - minor
+     - Gate straps across the core would cost 43 nA.
+     - Both branches' switches at the centre line, supplies below them.
+     - noload row on the extracted core.
+     - Extracted straps G 2.9, GB 1.0, GH 1.3 fF per net (doc/layout.rst); no-load met with 2.5 nA to spare (SIM).

@@ -112,3 +112,9 @@ CB lowest (V)                  -0.195      -0.197      startup, slow
 Schematic figures from the README's run (commit 98e28f9, estimated loads; "-" where it
 gives no figure at that corner). The no-load current rises by 35 nA, to within 10 nA of
 its 0.4 uA row: the top-plate fringe and gate wires that the estimate left out.
+
+These figures are of the first clock path and 3 um S2 and S3. With the revised bias,
+ring and non-overlap generator the no-load current rose over the row, and S2 and S3 were
+narrowed to 2 um (commit e99f3a9, doc/failures/41-noload-after-integration.rst; the
+drawing is otherwise the same and passes DRC and LVS). The figures of that design are in
+the README's table.

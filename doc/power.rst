@@ -15,7 +15,7 @@ Sizes
 element      size                  reason
 ===========  ====================  ======================================
 S1           PMOS 3/0.13 um        full Vsg; ~7 kOhm at tt
-S2, S3       NMOS 3/0.5 um         mid-rail: L = 0.5 um for the lower
+S2, S3       NMOS 2/0.5 um         mid-rail: L = 0.5 um for the lower
                                    threshold (reverse short-channel
                                    effect), 5.8 kOhm per 10 um at ss, 0 C
 S4           NMOS 1.5/0.13 um      full Vgs; out-pulls S3 at start-up (R8)
@@ -33,10 +33,11 @@ What the interleaving buys here
 
 In this series-parallel cell each flying capacitor is on the output in both of
 its phases, so wiring both branches to the same phase changes the output
-little: a stiff-drive design deck of the power stage alone (tt, 1.2 V, 1 MHz,
-5 uA; not kept in the project) gave an output ratio of 0.9583 either way and a
-ripple of 15.3 mV interleaved against 16.3 mV on one phase. What the
-anti-phase branches change is the input: charge is drawn in both phases
-rather than one. No row of the specification measures the input current's
-ripple, so a fault that puts both branches on one phase would not be caught;
-the planted circuit fault is another slip (tests/faults/s4_on_series_phase.patch).
+little (a stiff-drive design deck of the power stage alone, not kept: output
+ratio 0.9583 either way, ripple 15.3 against 16.3 mV). What the anti-phase
+branches change is the input: charge is drawn in both phases rather than one.
+The load bench's interleave row holds the input charge of phase 1 over that of
+phase 2 to 0.8-1.25 (0.996-1.011 at the three corners, signoff sim load on
+commit e99f3a9), and the planted fault tests/faults/branches_on_one_phase.patch
+puts both branches on one phase for that row to catch. S2 and S3 were narrowed
+from 3 to 2 um for the no-load row (doc/failures/41-noload-after-integration.rst).
