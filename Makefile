@@ -40,7 +40,12 @@ signoff: setup layout
 	signoff run signoff/ransc_power.toml
 	signoff run $(CONFIG)
 
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# Each KLayout run gets a private TMPDIR: the kit's PCell library writes its
+# preprocessed via_stack code to a fixed name in the temporary directory and
+# deletes it after loading, so two runs side by side (the layout faults are
+# built in parallel) remove each other's file (doc/failures, note 42).
+KLAYOUT := tmp=$$(mktemp -d) && trap 'rm -rf "$$tmp"' EXIT && \
+	TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 # the power core drawn from the kit's PCells into build/gds/ransc_power.gds
 layout:
