@@ -34,54 +34,77 @@ parallel branch's S3.
 
 ## Results
 
-All figures below come from one sign-off run, `signoff run signoff/ransc.toml`
-on commit 98e28f9 (this machine, 8 cores, 2026-12-24; spec 477 s, faults 137 s),
-on the **schematic** of all five blocks with estimated wire and MIM-plate loads:
-nothing is drawn or extracted yet, and no figure comes from the model. Worst
-value over the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, MIM 0.9x) and
-fast (ff, 1.32 V, 70 C, MIM 1.1x); rows with `at vdd=` are run at that supply at
-each corner. Verdict of that run: SIGNOFF OPEN (only model_vout open). CI's
-script, `bash .ci/run`, run in a fresh clone of commit 54509d2 with an empty
-HOME, gave the same figures and verdict (spec 453 s, faults 114 s).
+Figures below come from one run of CI's script, `bash .ci/run`, in a fresh clone
+of commit a4c5c6a with an empty HOME (this machine, 8 cores, 2026-12-24): exit 0,
+wall time 1021 s, CPU time 111.7 minutes (user and system time of everything it
+started). `signoff run signoff/ransc_power.toml`: SIGNOFF PASS (DRC, LVS,
+extraction, core_ratio, the layout fault caught). `signoff run signoff/ransc.toml`:
+SIGNOFF OPEN, spec 16 of 17 rows passed in 842 s (only model_vout open, on the
+pending list), faults 2 of 2 caught in 145 s (branch A's S4 on the series phase
+by function_typ; both branches on one phase by interleave).
 
-| row | limit | worst | where | source | status |
+In that run the load, noload and startup benches simulate the **extracted** power
+core (drawn by layout/ransc_power.py; the netlist handed to each run opens with
+"ransc_power, extracted by Magic") with the **schematic** bias, ring,
+non-overlap generator and drivers; signoff's own table marks every row "met on
+the schematic" because those four blocks have no layout. The clock rows run the
+schematic clock path alone. No figure comes from the model, which is not
+built. Worst value over the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C,
+MIM 0.9x) and fast (ff, 1.32 V, 70 C, MIM 1.1x); rows with `at` run at that
+supply or temperature at each corner.
+
+| row | limit | worst | where (range over corners) | source | status |
 |---|---|---|---|---|---|
-| vout_low_input (extracted row) | >= 0.45 V | 0.5108 V | slow, 1.08 V | schematic | met on the schematic; extraction pending |
-| efficiency (extracted row) | >= 60 % | 81.27 % | fast, 1.2 V | schematic | met on the schematic; extraction pending |
-| efficiency_stretch (extracted, stretch) | >= 75 % | 81.27 % | fast, 1.2 V | schematic | met on the schematic (stretch, gates nothing) |
-| ripple | <= 30 mV | 16.38 mV | slow | schematic | met |
-| clock_freq (after trim) | 0.8-1.2 MHz | 1.102 MHz | slow (0.991 tt, 1.077 fast) | schematic | met |
-| clock_untrimmed (reported, stretch) | 0.8-1.2 MHz | 1.325 MHz | slow (0.990 tt, 0.938 fast) | schematic | missed at slow: the spread before trim; gates nothing |
-| startup (t90) | <= 100 us | 8.82 us | slow | schematic | met |
-| noload_current | <= 0.4 uA | 0.3545 uA | tt | schematic | met |
-| model_vout | <= 15 mV | - | tt | model | not built: the model is pending |
-| function_typ | >= 0.93 | 0.9562 | tt | schematic | met |
-| function_corners | >= 0.88 | 0.9460 | slow | schematic | met |
-| clock_mismatch (10 samples) | 0.8-1.2 MHz | 0.919 MHz | tt, sample 7 (0.919-1.061) | schematic | met |
-| nonoverlap_mismatch (10 samples) | >= 10 ns | 32.2 ns | tt, sample 2 (32.2-40.8) | schematic | met |
-| startup_cb_min (project's row, R8) | >= -0.3 V | -0.197 V | slow | schematic | met |
-| startup_ct_over_vin (project's row, R8) | <= 0.3 V | 0.0011 V | fast | schematic | met |
+| vout_low_input (extracted row) | >= 0.45 V | 0.5086 V | slow, 1.08 V (0.5086-0.5157) | extracted core | met |
+| efficiency (extracted row) | >= 60 % | 79.06 % | fast, 1.2 V (79.06-83.63) | extracted core | met |
+| efficiency_stretch (extracted, stretch) | >= 75 % | 79.06 % | fast, 1.2 V | extracted core | met (stretch) |
+| ripple | <= 30 mV | 14.64 mV | tt (13.47-14.64) | extracted core | met |
+| clock_freq (after trim) | 0.8-1.2 MHz | 1.156 MHz | fast (1.009-1.156) | schematic | met |
+| clock_untrimmed (reported, stretch) | 0.8-1.2 MHz | 1.337 MHz | fast (0.926-1.337) | schematic | missed at fast; gates nothing |
+| startup (t90) | <= 100 us | 14.81 us | slow (7.07-14.81) | extracted core | met |
+| noload_current | <= 0.4 uA | 0.3975 uA | tt | extracted core | met, 2.5 nA to spare |
+| model_vout | <= 15 mV | - | tt | model | not built (signoff/pending) |
+| function_typ | >= 0.93 | 0.9542 | tt | extracted core | met |
+| function_corners | >= 0.88 | 0.9419 | slow (0.9419-0.9638) | extracted core | met |
+| clock_mismatch (10 samples) | 0.8-1.2 MHz | 1.139 MHz | tt, sample 10 (0.905-1.139) | schematic | met |
+| nonoverlap_mismatch (10 samples) | >= 10 ns | 42.26 ns | tt, sample 2 (42.26-50.32) | schematic | met |
+| startup_cb_min (project, R8) | >= -0.3 V | -0.1987 V | fast (-0.1987 to -0.1408) | extracted core | met |
+| startup_ct_over_vin (project, R8) | <= 0.3 V | 0.0070 V | slow (0.0019-0.0070) | extracted core | met |
+| clock_crossings (project, R14) | 0.8-1.2 MHz | 1.156 MHz | fast, 1.32 V, 70 C (0.937-1.156) | schematic | met |
+| phase_balance (project, R16) | <= 10 % | 7.43 % | slow (2.56-7.43) | schematic | met |
+| startup_overlap (project, R15) | <= 1 ns | 0 ns | every corner | extracted core | met (first cut: 1468 ns at tt) |
+| interleave (project, R17) | 0.8-1.25 | 0.9958 | slow (0.9958-1.0098) | extracted core | met |
+| core_ratio (signoff/ransc_power.toml) | >= 0.88 | 0.9396 | slow (0.9396-0.9618) | extracted core | met |
 
-Other figures of the same run: output 0.5737 V at tt, 1.2 V (ratio 0.956);
-efficiency 84.4 % at tt; trim codes tt 4, ss 1, ff 7 (benches/trim_codes.csv);
-the planted fault (branch A's S4 on the series phase's net) was caught by
-function_typ. Open parts of the specification (the model, the drawn and
-extracted power core, the layout and model faults, the datasheet, the
-crossings, the 3:2 mode) are listed in signoff/pending.
+Other figures, each from the run named: the load sink's measured current is 5.10 uA
+at slow and 5.19-5.33 uA at 1.2 V (`signoff sim ... load`, commit e99f3a9; the
+bench's NMOS mirror, set to 5 uA); trim codes tt 4, ss 6, ff 1
+(benches/trim_codes.csv, `make trim`); dead time at the switch gates 28.5 ns (slow)
+to 78.3 ns (fast) on the load bench, within 0.2 ns of the clock bench (`signoff
+sim` of both, commit e99f3a9). The drawn core: 385.8 x 303.9 um (0.117 mm2), DRC
+clean, LVS match, 650 fF of extracted wiring (doc/layout.rst); the project's own
+rule script (layout/rules.py) finds the worst N+ to substrate tie at 3.6 um (LU.b
+20 um) and the narrowest space beside wide Metal1 at 0.300 um (0.22 um). The
+crossings of the specification (make crossings, doc/crossings.csv, commit 978a6bb)
+meet every row. Open parts and plan targets not met are listed in signoff/pending.
 
 ## Commands
 
-On a fresh machine with the kit, ngspice and `signoff` installed (the project's
-CI image has them), each of these does its own set-up (`pip install` of
-requirements.txt):
+On a machine with the kit (`PDK_ROOT` naming the folder that holds
+`ihp-sg13g2`), ngspice, KLayout, Magic, Netgen and `signoff` installed (the
+project's CI image has them), each of these does its own set-up (`pip install`
+of requirements.txt):
 
-    make          # the whole converter at the typical corner: prints its figures
+    make          # draws the core, then the whole converter's load bench at tt (its run took 144 s in CI, beside seven others)
     make test     # the project's tests
 
-Also `make trim` (regenerates benches/trim_codes.csv, one trim code per process
-corner), `make sweeps` (the clock over supply and temperature at each process's
-code) `make budget` (the no-load current block by block) and `make signoff` (every row
-at every corner; about 11 minutes on 8 cores in the run named above).
+Also `make layout` (the power core into build/gds/ransc_power.gds),
+`make layout-png` (doc/layout.png), `make trim` (benches/trim_codes.csv, one
+code per process corner), `make sweeps` (the clock over supply and temperature
+at each process's code), `make budget` (the no-load current block by block),
+`make crossings` (doc/crossings.csv), `make ibias-open` (the converter with its
+bias pin open) and `make signoff` (both configurations, every row at every
+corner).
 
 The project needs `signoff` (version 1.6c), the sign-off command of this
 machine, which runs the benches at the specification's corners and judges each
@@ -92,9 +115,11 @@ is on the pending list, signoff/pending.
 ## Layout of the repository
 
     cells/      one block a file: ransc_bias, ransc_ring, ransc_nov, ransc_drv, ransc_power; ransc (top)
-    benches/    plain ngspice decks (load, noload, startup, clock, ring) and the trim table
-    ransc/      product Python: measure.py (figures from waveforms), bench.py (runs a deck at the
-                process's trim code), trim.py (the trim procedure and the clock bench)
-    signoff/    ransc.toml (the configuration), ransc.limits.toml (copy of the locked limits), pending
-    tests/      tests; cases/ (self-made waveforms and their generator); faults/ (planted-bug patches)
-    doc/        design_review.rst, power.rst, clock_sweep.csv (generated), failures/ (design-failure notes)
+    benches/    plain ngspice decks (load, noload, startup, clock, ring, core, budget, ibias_open) and the trim table
+    ransc/      product Python: measure.py (figures from waveforms), bench.py (the whole-converter benches and
+                runs outside signoff), trim.py (the trim procedure and the clock bench), budget.py, crossings.py
+    layout/     ransc_power.py (the klayout.db script of the core), rules.py (LU.b and wide-metal spaces), png.py
+    signoff/    ransc.toml and ransc_power.toml (the configurations), copies of the locked limits, pending
+    tests/      tests; cases/ (self-made waveforms and drawn cases, generators committed); faults/ (planted bugs)
+    doc/        design_review.rst, power.rst, clock.rst, layout.rst and its PNG, clock_sweep.csv and crossings.csv
+                (generated), failures/ (design-failure notes)
