@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/ransc.toml
 
-.PHONY: all setup test trim sweeps budget crossings ibias-open layout layout-png signoff clean
+.PHONY: all setup test model-test trim sweeps budget crossings records plots ibias-open layout layout-png signoff clean
 
 # the whole converter at the typical corner, on the drawn core's extracted netlist
 all: setup layout
@@ -11,8 +11,14 @@ all: setup layout
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-test: setup
+test: setup model-test
 	$(PYTHON) -m pytest -q tests
+
+# the real-number model's self-checking testbench in Icarus
+model-test:
+	mkdir -p build/model
+	iverilog -g2012 -o build/model/tb_ransc model/ransc.sv model/tb_ransc.sv
+	vvp -n build/model/tb_ransc
 
 # one trim code per process corner (benches/trim_codes.csv)
 trim: setup
@@ -30,6 +36,16 @@ budget: setup
 crossings: setup layout
 	signoff extract signoff/ransc_power.toml ransc_power
 	$(PYTHON) -m ransc.crossings build/extracted/ransc_power.spice doc/crossings.csv
+
+# the model's long records beside transistor points (tt, extracted core), outside CI
+records: setup layout
+	signoff extract signoff/ransc_power.toml ransc_power
+	$(PYTHON) -m ransc.records build/extracted/ransc_power.spice doc/model_load.csv doc/model_clock.csv
+
+# the datasheet's curves from those records, make sweeps' table and a start-up run at slow
+plots: setup layout
+	signoff extract signoff/ransc_power.toml ransc_power
+	$(PYTHON) -m ransc.plots build/extracted/ransc_power.spice
 
 # the converter with its bias pin open (design review R15, R20)
 ibias-open: setup

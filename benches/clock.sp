@@ -2,6 +2,7 @@
 * Run by ransc/trim.py at the picked trim_code, at the corner's own supply, temperature
 * and mismatch sample; writes clock.txt.
 .param trim_code=4
+.param tstop=20u
 VSRC vsrc 0 pwl(0 0 2u {vdd})
 RSRC vsrc vin 10
 BIB vin ibias i=50n*min(1, max(0, v(vin)/0.8))
@@ -35,7 +36,8 @@ CSH1 g1h 0 1.3f
 CSH2 g2h 0 1.3f
 * output rail of the OUTH stages: the core's 2:1 level behind its output resistance, no ideal source
 * (0.574 V at tt and 0.511 V at slow on the load bench), its reservoir and the 5 uA load
-XRCU vin vo 0 rppd w=0.5u l=20u        ; divider of two ~10 kOhm: VIN/2 behind ~5 kOhm,
+VDIV vin vdt 0                          ; the divider's current, apart from the clock path's (model bench)
+XRCU vdt vo 0 rppd w=0.5u l=20u        ; divider of two ~10 kOhm: VIN/2 behind ~5 kOhm,
 XRCD vo  0  0 rppd w=0.5u l=20u         ; the two branches' output resistance
 XCR1 vo 0 cap_cmim w=75u l=75u          ; Cres, 9 x 75 x 75 um as in ransc_power
 XCR2 vo 0 cap_cmim w=75u l=75u
@@ -52,13 +54,13 @@ XMLD nref nref 0 0 sg13_lv_nmos w=2u l=2u
 XMLO vo nref 0 0 sg13_lv_nmos w=2u l=2u
 CLOAD vo 0 10p
 .option num_threads=1 method=gear reltol=1e-4
-.save v(vin) v(vo) v(g1) v(g1b) v(g1h) v(g2) v(g2b) v(g2h) i(vsrc)
-.tran 1n 20u
+.save v(vin) v(vo) v(g1) v(g1b) v(g1h) v(g2) v(g2b) v(g2h) i(vsrc) i(vdiv)
+.tran 1n {tstop}
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 run
-wrdata clock.txt v(vin) v(vo) v(g1) v(g1b) v(g1h) v(g2) v(g2b) v(g2h) i(vsrc)
+wrdata clock.txt v(vin) v(vo) v(g1) v(g1b) v(g1h) v(g2) v(g2b) v(g2h) i(vsrc) i(vdiv)
 .endc
 .end

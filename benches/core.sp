@@ -2,11 +2,13 @@
 * Figure: vout_ratio, mean VOUT over VIN/2 over whole settled periods (20-40 us); not
 * printed unless the two 10-period means agree within 0.5% (design review R2).
 .param tramp=1u tstop=40.0025u iload=5u
+* the clock: period and dead time (the model bench runs this deck at the clock path's own)
+.param period=1u tdead=40n
 VSRC vsrc 0 pwl(0 0 {tramp} {vdd})
 RSRC vsrc vin 10
-* phases: 1 MHz, 5 ns edges, 460 ns high, 40 ns dead time between half-swing crossings
-VP1 p1 0 pulse(0 1 0 5n 5n 455n 1u)
-VP2 p2 0 pulse(0 1 500n 5n 5n 455n 1u)
+* phases: 5 ns edges, {tdead} between half-swing crossings (1 MHz: 460 ns high)
+VP1 p1 0 pulse(0 1 0 5n 5n {period/2-tdead-5n} {period})
+VP2 p2 0 pulse(0 1 {period/2} 5n 5n {period/2-tdead-5n} {period})
 * full swing 0..VIN on G and VIN..0 on GB; GH swings VOUT..VIN (its driver sits on VOUT)
 BG1  s1  0 v=v(vin)*v(p1)
 BG1B s1b 0 v=v(vin)*(1-v(p1))
@@ -29,10 +31,14 @@ XMLO sink nref 0 0 sg13_lv_nmos w=2u l=2u
 VSINK vout sink 0
 CLOAD vout 0 10p
 .option num_threads=1 method=gear reltol=1e-4
-.save v(vin) v(vout) i(vsink)
+.save v(vin) v(vout) i(vsink) i(vsrc) v(p1)
 .tran 2n {tstop}
 .control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
 run
+wrdata core.txt v(vin) v(vout) i(vsrc) i(vsink) v(p1)
 meas tran vout_a avg v(vout) from=20.0025u to=30.0025u
 meas tran vout_b avg v(vout) from=30.0025u to=40.0025u
 meas tran vin_b avg v(vin) from=30.0025u to=40.0025u

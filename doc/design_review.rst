@@ -9,8 +9,10 @@ and its status. Statuses name the run that gave them. RUN is the first
 converter's sign-off run (``signoff run signoff/ransc.toml`` on commit 98e28f9,
 schematic of all five blocks with estimated loads); SIM is ``signoff sim
 signoff/ransc.toml BENCH --corner C --samples 0`` on commit e99f3a9 (the
-revised clock path on the extracted core), the figures the README's table
-takes. Figures from a design deck not kept in the project are marked so; they
+revised clock path on the extracted core); CI is ``bash .ci/run`` in a fresh
+clone of commit a4c5c6a, the run the README's table takes; MODEL is
+``signoff sim signoff/ransc.toml model --corner tt --samples 0`` on the files
+of the commit that added the model (see the README). Figures from a design deck not kept in the project are marked so; they
 are design estimates, not sign-off figures.
 
 First review (R1-R12)
@@ -127,9 +129,16 @@ First review (R1-R12)
      - minor
      - A single-branch model update gives VIN/2 - I/(4 Cf f), 26 mV off the
        interleaved circuit.
-     - Not built yet: the model is listed in signoff/pending.
-     - model_vout row; a model test against the closed form.
-     - Not built yet (signoff/pending: model).
+     - model/ransc.sv updates both branches at every phase boundary, each
+       sharing charge with the reservoir, the load capacitance and the plate
+       parasitics; the switch term R_FSL and the quiescent charge are counted.
+     - model_vout row (the model bench, ransc/model.py); model/tb_ransc.sv
+       checks the steady state against the exact closed form (and the limit
+       VIN/2 - I/(8 Cf f) - I R_FSL at a large reservoir), and fails on the
+       two planted model bugs (a single-branch update, Cfly counted twice;
+       tests/test_model.py).
+     - Met: model_vout 0.29 mV at tt (MODEL); the testbench passes and fails
+       on both planted bugs (make test).
 
 Second review (S1, S2)
 ----------------------
@@ -250,16 +259,35 @@ the revised plan (R20-R24).
      - Both core faults patch the layout script's gate table and the schematic,
        with build = "make layout".
      - The [[fault]] entries.
-     - Wired; their catches are in the sign-off run.
+     - Both caught (CI): s4_on_series_phase by function_typ, branches_on_one_phase
+       by interleave; the layout fault ring_without_implant by DRC.
    * - R23
      - serious
      - CI time with the extracted core and the faults.
-     - Benches timed before rows were added; startup 60 us.
-     - CI wall time in the README.
-     - See the README.
+     - Benches timed before rows were added; startup 60 us; the model bench
+       fits from block runs (the clock path at two supplies, the ring-only
+       deck at codes 0 and 7, the core alone) plus one whole-converter run,
+       about 5 minutes on one core; its fault aims at that bench alone.
+     - CI wall and CPU time in the README.
+     - CI before the model: 1021 s wall, 111.7 CPU-minutes on 8 cores (CI).
+       The model bench alone: 5 min 5 s (MODEL).
    * - R24
      - minor
      - Gate straps across the core would cost 43 nA.
      - Both branches' switches at the centre line, supplies below them.
      - noload row on the extracted core.
      - Extracted straps G 2.9, GB 1.0, GH 1.3 fF per net (doc/layout.rst); no-load met with 2.5 nA to spare (SIM).
+
+Found while building the model
+------------------------------
+
+The example slip for the model's fault, the trim bus reversed in the top cell,
+moves the whole converter's output by 3.9 mV at tt (function_typ 0.9477
+against 0.9542; ``signoff sim ... load --corner tt`` in a copy with the patch):
+the clock drops from code 4 to code 1, about 16%, and the output depends on
+the clock only through the series-resistance term. No row sees it: the model
+row's limit is 15 mV, and the clock bench wires the bias cell itself, not the
+top cell. The planted model fault is another top-cell slip (the two branches'
+S1 gate pins swapped), which moves the output by 101 mV. Status: open; a
+check of the top cell's trim order (the load bench's clock against the clock
+bench's at the same code) is not built.

@@ -103,6 +103,18 @@ def compose(title, includes, deck, code, wave=None):
                       body, f".param trim_code={code}", ".end"])
 
 
+def revision():
+    """The commit a generated table is made on, marked when the tree differs from it."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                              check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "cells", "benches", "model", "ransc"], cwd=ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise BenchError(f"cannot name the commit this is made on: {error}")
+    return head + (" with uncommitted changes to cells, benches, model or ransc" if dirty else "")
+
+
 def command(main, argv):
     """Run a command-line entry point; any failure exits 1 with its reason."""
     try:
@@ -185,7 +197,8 @@ OUTSIDE = {"ibias_open": ibias_open_figures}
 CELLS = ("ransc_bias", "ransc_ring", "ransc_nov", "ransc_drv", "ransc_power")
 
 
-def outside_run(folder, name, deck, process, vdd=1.2, temp=27, cap="typ", cells=CELLS, core=None, top=True):
+def outside_run(folder, name, deck, process, vdd=1.2, temp=27, cap="typ", cells=CELLS, core=None, top=True,
+                res="typ"):
     """Run a deck outside signoff (make targets): the kit's corner libraries, the
     project's cells (the power core from `core` when given, e.g. its extracted
     netlist), the top cell, at the process's trim code. Returns the code."""
@@ -194,12 +207,13 @@ def outside_run(folder, name, deck, process, vdd=1.2, temp=27, cap="typ", cells=
     folder.mkdir(parents=True, exist_ok=True)
     code = trim_code(process)
     header = folder / "header.spice"
-    header.write_text(own_header(process, vdd, temp, cap=cap) + "\n")
+    header.write_text(own_header(process, vdd, temp, cap=cap, res=res) + "\n")
     netlist = folder / "cells.spice"
     netlist.write_text("\n".join((ROOT / "cells" / f"{c}.spice").read_text() for c in cells
                                  if not (core and c == "ransc_power")))
     includes = [header, netlist] + ([pathlib.Path(core).resolve()] if core else []) + ([TOP] if top else [])
-    run_ngspice(folder, name, compose(f"{name}, process {process}, {vdd} V, {temp} C, MIM {cap}, trim code {code}",
+    run_ngspice(folder, name, compose(f"{name}, process {process}, {vdd} V, {temp} C, MIM {cap}, resistors {res}, "
+                                      f"trim code {code}",
                                       includes, deck, code))
     return code
 

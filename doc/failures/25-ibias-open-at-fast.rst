@@ -23,3 +23,15 @@ Status
   pin open (ransc_bias: a leakage path that holds VN low, or legs that
   leak less at 70 C). Until then the IBIAS-open run passes at tt and slow
   only.
+
+Rerun after the NOV resize
+  The same deck at ff, 1.32 V, 70 C (cap wcs, res bcs) on the extracted core
+  and the cells of commit b2aa743 (``outside_run`` of ransc/bench.py,
+  build/ibias_open_ff70, not a make target): the hold still releases and
+  phase 1 toggles with a period of about 4.5-5 us, but phase 2 rises once
+  (at 6.2 us) and never again, so no charge moves: VOUT peaks at 0.43 V and
+  falls to 2 mV by 40 us. The phases never overlap (0 ns). The input draws
+  0.51 uA over 20-30 us and 0.30 uA over 30-40 us, still falling, which is
+  phase 1's gate charge at that slow clock on top of leakage. So the
+  converter no longer runs with the pin open, but the bias still gives a
+  starving current from leakage: the fix still belongs in ransc_bias.

@@ -1,0 +1,299 @@
+"""The model bench: the real-number model (model/ransc.sv) fitted from block simulations
+at the corner, then compared with the whole converter's transistors at 5 uA (design
+review R12, R23; the Model section of the architecture).
+
+The fit never sees the whole converter: Cfly, Cres and the plate wiring are read from
+the power core's netlist, with the kit's MIM measured at this corner; the clock
+f(code, VIN), the dead time and the quiescent current Iq(VIN) come from the clock path
+(benches/clock.sp: bias, ring, non-overlap generator and drivers with the switch gates as
+load) at two supplies, and the code law from the ring-only deck at codes 0 and 7; the
+bottom-plate parasitic and the switch term R_FSL come from the core alone
+(benches/core.sp) driven at the clock path's own period and dead time.
+"""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+from ransc import measure
+from ransc.bench import ROOT, TOP, BenchError, command, compose, load_figures, run_ngspice, trim_code
+from ransc.trim import clock_figures, nominal, ring_frequency
+
+MODEL = ROOT / "model"
+PARAMS = ("CFLY", "CRES", "CLOAD", "CPT", "CPB", "RFSL", "F0", "FA", "FV", "TDEAD", "IQ0", "IQV")
+REF_VIN, REF_CODE = 1.2, 4      # F0 and IQ0 are given at 1.2 V and code 4 (model/ransc.sv)
+SECOND_VDD_STEP = 0.12          # the clock path's second supply, for the VIN laws
+
+
+def run_model(folder, params, vin, iload, trim, ibias=50e-9):
+    """The model at one condition, settled (model/probe.sv): a dict of vout_avg,
+    ripple, iin_avg, efficiency and freq."""
+    missing = [name for name in PARAMS if name not in params]
+    if missing:
+        raise BenchError(f"model parameters missing: {', '.join(missing)}")
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vvp = folder / "probe.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(vvp),
+                            *(f"-Pprobe.{name}={params[name]!r}" for name in PARAMS),
+                            str(MODEL / "ransc.sv"), str(MODEL / "probe.sv")], capture_output=True, text=True)
+    if build.returncode:
+        raise BenchError(f"iverilog failed on the model: {build.stderr.strip()[:300]}")
+    done = subprocess.run(["vvp", "-n", str(vvp), f"+vin={vin!r}", f"+iload={iload!r}", f"+trim={int(trim)}",
+                           f"+ibias={ibias!r}"], capture_output=True, text=True, timeout=600)
+    figures = dict((m.group(1), float(m.group(2))) for m in
+                   re.finditer(r"^(\w+) = (\S+)$", done.stdout, re.M))
+    need = ("vout_avg", "ripple", "iin_avg", "efficiency", "freq")
+    if done.returncode or any(name not in figures for name in need):
+        raise BenchError(f"the model did not run at VIN {vin} V, {iload * 1e6:g} uA, code {trim}: "
+                         f"{(done.stdout + done.stderr).strip()[-300:]}")
+    return figures
+
+
+def core_subckt(netlist):
+    """The lines of ransc_power in a netlist file, comments dropped."""
+    lines, inside = [], False
+    for line in pathlib.Path(netlist).read_text().splitlines():
+        line = line.split(";", 1)[0].strip()
+        low = line.lower()
+        if low.startswith(".subckt ransc_power "):
+            inside = True
+        elif inside and low.startswith(".ends"):
+            return lines
+        elif inside and line and not line.startswith("*"):
+            lines.append(line)
+    raise BenchError(f"{netlist} holds no complete .subckt ransc_power")
+
+
+def si(text):
+    """A SPICE number with its scale suffix (u, n, p, f, ...)."""
+    m = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?", text.lower())
+    if not m:
+        raise BenchError(f"not a SPICE number: {text!r}")
+    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+             "f": 1e-15, "a": 1e-18}
+    return float(m.group(1)) * scale.get(m.group(2), 1.0)
+
+
+def core_capacitors(netlist):
+    """The core's MIM units and wiring capacitors: (mims, wires), with mims a list of
+    (plus node, minus node, w, l) and wires of (node, node, farads); nodes in lower case."""
+    mims, wires = [], []
+    for line in core_subckt(netlist):
+        words = line.split()
+        if words[0][0] in "xX" and "cap_cmim" in (w.lower() for w in words):
+            size = dict(w.lower().split("=", 1) for w in words if "=" in w)
+            mims.append((words[1].lower(), words[2].lower(), si(size["w"]), si(size["l"])))
+        elif words[0][0] in "cC" and len(words) >= 4:
+            wires.append((words[1].lower(), words[2].lower(), si(words[3])))
+    return mims, wires
+
+
+def mim_farads(folder, header, sizes):
+    """The kit's cap_cmim at this corner, one (w, l) at a time: the current of a 1 V/us
+    ramp across it."""
+    lines = ["* the kit's MIM capacitance at this corner (model bench)", f'.include "{header}"']
+    for k, (w, l) in enumerate(sizes):
+        lines += [f"V{k} n{k} 0 pwl(0 0 1u 1)", f"X{k} n{k} 0 cap_cmim w={w!r} l={l!r}"]
+    lines += [".option num_threads=1", ".tran 10n 1u", ".control", "run"]
+    for k in range(len(sizes)):
+        lines += [f"meas tran i{k} avg i(v{k}) from=0.5u to=1u", f"let c{k} = -i{k}*1e-6", f"print c{k}"]
+    lines += [".endc", ".end"]
+    run_ngspice(folder, "mim", "\n".join(lines) + "\n")
+    log = (pathlib.Path(folder) / "mim.log").read_text()
+    out = {}
+    for k, size in enumerate(sizes):
+        m = re.search(rf"^c{k} = (\S+)", log, re.M)
+        if not m:
+            raise BenchError(f"the MIM deck printed no c{k}; see {folder}/mim.log")
+        out[size] = float(m.group(1))
+    return out
+
+
+def read_core(folder, header, netlist):
+    """CFLY (one branch, mean of the two), CRES and the plate parasitics CPT and CPB as
+    the netlist draws them, in farads."""
+    mims, wires = core_capacitors(netlist)
+    farads = mim_farads(folder, header, sorted({(w, l) for _, _, w, l in mims}))
+    fly, cres = {}, 0.0
+    for plus, minus, w, l in mims:
+        if {plus, minus} == {"vout", "vss"}:
+            cres += farads[(w, l)]
+        else:
+            fly[(plus, minus)] = fly.get((plus, minus), 0.0) + farads[(w, l)]
+    if len(fly) != 2:
+        raise BenchError(f"expected two flying capacitors (top, bottom) in ransc_power, found {sorted(fly)}")
+    tops = {top for top, _ in fly}
+    bottoms = {bottom for _, bottom in fly}
+    cpt = dict.fromkeys(tops, 0.0)
+    cpb = dict.fromkeys(bottoms, 0.0)
+    for a, b, c in wires:
+        if (a, b) in fly or (b, a) in fly:
+            fly[(a, b) if (a, b) in fly else (b, a)] += c
+            continue
+        for node in (a, b):                      # a plate's wiring to any other net counts as to ground
+            if node in cpt:
+                cpt[node] += c
+            elif node in cpb:
+                cpb[node] += c
+        if {a, b} <= {"vout", "vss", "vin"} and "vout" in (a, b):
+            cres += c
+    return {"CFLY": float(np.mean(list(fly.values()))), "CRES": cres,
+            "CPT": float(np.mean(list(cpt.values()))), "CPB": float(np.mean(list(cpb.values())))}
+
+
+def deck_value(deck, pattern, what):
+    m = re.search(pattern, pathlib.Path(deck).read_text(), re.M | re.I)
+    if not m:
+        raise BenchError(f"{deck} has no {what}")
+    return si(m.group(1))
+
+
+def with_params(text, **values):
+    """The deck text with `.param NAME=...` set to the given values (the names must be there)."""
+    for name, value in values.items():
+        text, n = re.subn(rf"(?im)^(\.param\b.*\b{name}=)\S+", rf"\g<1>{value!r}", text)
+        if n != 1:
+            raise BenchError(f"the deck has no single .param {name}")
+    return text
+
+
+def clock_path(folder, header_text, netlist, code, vdd, temp, name, tstop=None):
+    """The clock path at one supply: (VIN, f, dead time, Iq), Iq being the input current
+    less the drivers' rail divider; `tstop` lengthens the run (a slow code settles later)."""
+    folder = pathlib.Path(folder)
+    header = folder / f"{name}.header.spice"
+    header.write_text(nominal(header_text, vdd=vdd, temp=temp) + "\n")
+    text = compose(f"clock path for the model, {vdd} V, code {code}", [header, netlist],
+                   ROOT / "benches" / "clock.sp", code, wave=f"{name}.txt")
+    run_ngspice(folder, name, with_params(text, tstop=tstop) if tstop else text)
+    w = measure.read_wrdata(folder / f"{name}.txt")
+    figures = clock_figures(w)
+    t0, t1 = figures["window"]
+    t = w["time"]
+    vin = measure.mean_between(t, w["v(vin)"], t0, t1)
+    iq = measure.mean_between(t, -w["i(vsrc)"] - w["i(vdiv)"], t0, t1)
+    return vin, figures["freq"], figures["dead_time"], iq
+
+
+def core_alone(folder, header, netlist, period, tdead):
+    """The core driven at the given period and dead time, 5 uA: means over settled whole
+    periods of VIN, VOUT, the input current and the load current."""
+    deck = ROOT / "benches" / "core.sp"
+    text = compose("core alone for the model", [header, netlist], deck, REF_CODE)
+    run_ngspice(folder, "core", with_params(text, period=period, tdead=tdead))
+    w = measure.read_wrdata(pathlib.Path(folder) / "core.txt")
+    t = w["time"]
+    rises = measure.edges(t, w["v(p1)"], 0.5, rising=True)
+    rises = rises[measure.settled_start(t, w["v(vout)"], rises):]
+    t0, t1 = rises[0], rises[-1]
+    return {key: measure.mean_between(t, y, t0, t1) for key, y in
+            (("vin", w["v(vin)"]), ("vout", w["v(vout)"]), ("iin", -w["i(vsrc)"]), ("iload", w["i(vsink)"]))}
+
+
+def fit(folder, header, netlist, code, vdd, temp, log=print):
+    """The model's parameters from block simulations at this corner."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header_text = pathlib.Path(header).read_text()
+    p = read_core(folder, header, netlist)
+    cpb_drawn = p["CPB"]
+    cload = deck_value(ROOT / "benches" / "load.sp", r"^CLOAD\s+vout\s+0\s+(\S+)", "CLOAD on vout")
+    if cload != deck_value(ROOT / "benches" / "core.sp", r"^CLOAD\s+vout\s+0\s+(\S+)", "CLOAD on vout"):
+        raise BenchError("benches/load.sp and benches/core.sp load VOUT with different capacitors")
+    p["CLOAD"] = cload
+
+    v1, f1, td, iq1 = clock_path(folder, header_text, netlist, code, vdd, temp, "clock1")
+    v2, f2, _, iq2 = clock_path(folder, header_text, netlist, code, vdd + SECOND_VDD_STEP, temp, "clock2")
+    f_lo = ring_frequency(folder, nominal(header_text, vdd=vdd, temp=temp), netlist, 0, "ring0")
+    f_hi = ring_frequency(folder, nominal(header_text, vdd=vdd, temp=temp), netlist, 7, "ring7")
+    p["FA"] = 7.0 * f_lo / (f_hi - f_lo)                     # f grows as (FA + code)
+    slope = (f2 - f1) / (v2 - v1)                              # f linear in VIN between the two
+    f_ref = f1 + slope * (REF_VIN - v1)
+    p["FV"] = slope / f_ref
+    p["F0"] = f_ref * (p["FA"] + REF_CODE) / (p["FA"] + code)
+    p["TDEAD"] = td
+    p["IQV"] = (iq2 - iq1) / (v2 - v1)
+    p["IQ0"] = iq1 + p["IQV"] * (REF_VIN - v1)
+    log(f"model fit: clock path {f1 / 1e6:.4f} MHz at {v1:.4f} V, {f2 / 1e6:.4f} MHz at {v2:.4f} V; "
+        f"ring {f_lo / 1e6:.4f} (code 0), {f_hi / 1e6:.4f} MHz (code 7); dead time {td * 1e9:.1f} ns; "
+        f"Iq {iq1 * 1e9:.1f} nA, {iq2 * 1e9:.1f} nA")
+
+    core = core_alone(folder, header, netlist, 1.0 / f1, td)
+    # the core's own clock: f1 at every VIN, no quiescent current, no switch term yet
+    at_core = dict(p, F0=f1, FV=0.0, IQ0=0.0, IQV=0.0, RFSL=0.0)
+    trials = {}
+    for cpb in (0.0, 2.0 * cpb_drawn):
+        trials[cpb] = run_model(folder, dict(at_core, CPB=cpb), core["vin"], core["iload"], REF_CODE)["iin_avg"]
+    (c_a, i_a), (c_b, i_b) = sorted(trials.items())
+    cpb = c_a + (core["iin"] - i_a) * (c_b - c_a) / (i_b - i_a)      # the input current is linear in CPB
+    if cpb < 0:
+        raise BenchError(f"the core's input current {core['iin'] * 1e6:.4f} uA is below the model's with no "
+                         f"bottom-plate parasitic ({i_a * 1e6:.4f} uA): the model misses a term")
+    p["CPB"] = cpb
+    check = run_model(folder, dict(at_core, CPB=cpb), core["vin"], core["iload"], REF_CODE)
+    p["RFSL"] = (check["vout_avg"] - core["vout"]) / core["iload"]
+    log(f"model fit: core alone at {f1 / 1e6:.4f} MHz, {td * 1e9:.1f} ns: VOUT {core['vout']:.5f} V, "
+        f"input {core['iin'] * 1e6:.4f} uA (model {check['iin_avg'] * 1e6:.4f} uA), load {core['iload'] * 1e6:.4f} uA; "
+        f"bottom plate drawn {cpb_drawn * 1e15:.1f} fF, fitted {cpb * 1e15:.1f} fF")
+    return p, cpb_drawn
+
+
+def transistors(folder, header, netlist, code):
+    """The whole converter at 5 uA (benches/load.sp): (VIN, load current, figures)."""
+    run_ngspice(folder, "load", compose(f"whole converter for the model, trim code {code}",
+                                        [header, netlist, TOP], ROOT / "benches" / "load.sp", code))
+    figures = load_figures(measure.read_wrdata(pathlib.Path(folder) / "load.txt"))
+    vin = 2.0 * figures["vout_v"] / figures["vout_ratio"]
+    return vin, figures["iload_ua"] * 1e-6, figures
+
+
+def model_bench():
+    need = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+    missing = [name for name in need if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+    env = {name: os.environ[name] for name in need}
+    folder = pathlib.Path(env["SIGNOFF_DIR"])
+    code = trim_code(env["SIGNOFF_PROCESS"])
+    p, cpb_drawn = fit(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], code, float(env["SIGNOFF_VDD"]),
+                       float(env["SIGNOFF_TEMP"]))
+    vin, iload, tr = transistors(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], code)
+    m = run_model(folder, p, vin, iload, code)
+    (folder / "model_params.txt").write_text("".join(f"{name} = {p[name]!r}\n" for name in PARAMS))
+    print(f"trim_code = {code}")
+    print(f"vout_error_mv = {1e3 * abs(m['vout_avg'] - tr['vout_v']):.6g}")
+    print(f"vout_model_v = {m['vout_avg']:.6g}")
+    print(f"vout_transistor_v = {tr['vout_v']:.6g}")
+    print(f"iload_ua = {iload * 1e6:.6g}")
+    print(f"efficiency_model_pct = {100 * m['efficiency']:.6g}")
+    print(f"efficiency_transistor_pct = {tr['efficiency_pct']:.6g}")
+    print(f"ripple_model_mv = {1e3 * m['ripple']:.6g}")
+    print(f"ripple_transistor_mv = {tr['ripple_mv']:.6g}")
+    print(f"cfly_pf = {p['CFLY'] * 1e12:.6g}")
+    print(f"cres_pf = {p['CRES'] * 1e12:.6g}")
+    print(f"cpt_ff = {p['CPT'] * 1e15:.6g}")
+    print(f"cpb_ff = {p['CPB'] * 1e15:.6g}")
+    print(f"cpb_drawn_ff = {cpb_drawn * 1e15:.6g}")
+    print(f"rfsl_kohm = {p['RFSL'] * 1e-3:.6g}")
+    print(f"f0_mhz = {p['F0'] * 1e-6:.6g}")
+    print(f"fa = {p['FA']:.6g}")
+    print(f"fv_per_v = {p['FV']:.6g}")
+    print(f"tdead_ns = {p['TDEAD'] * 1e9:.6g}")
+    print(f"iq0_na = {p['IQ0'] * 1e9:.6g}")
+    print(f"iqv_na_per_v = {p['IQV'] * 1e9:.6g}")
+
+
+def main(argv):
+    if argv[1:] == []:
+        model_bench()
+    else:
+        raise BenchError("usage: python3 -m ransc.model")
+
+
+if __name__ == "__main__":
+    command(main, sys.argv)

@@ -1,0 +1,110 @@
+"""The model's long records, outside CI (make records).
+
+The model is fitted at tt, 1.2 V, 27 C on the extracted core exactly as the model bench
+fits it (ransc/model.py), then run over 0.5-20 uA and over supply at every trim code; the
+transistors are run at a few of the same conditions beside it. Writes doc/model_load.csv
+and doc/model_clock.csv, each naming its run in its first lines.
+"""
+
+import concurrent.futures
+import pathlib
+import sys
+
+from ransc import measure
+from ransc.bench import (CELLS, ROOT, TOP, BenchError, command, compose, load_figures, revision, run_ngspice,
+                         trim_code)
+from ransc.model import clock_path, fit, run_model, with_params
+from ransc.trim import own_header
+
+PROCESS, VDD, TEMP = "tt", 1.2, 27
+MODEL_LOADS_UA = (0.5, 1, 2, 3, 5, 7, 10, 14, 20)
+TRANSISTOR_LOADS_UA = (1, 5, 20)
+SUPPLIES = (1.08, 1.2, 1.32)
+TRANSISTOR_CLOCKS = [(0, 1.08, 27), (0, 1.32, 27), (7, 1.08, 27), (7, 1.32, 27), (4, 1.2, 0), (4, 1.2, 70)]
+WORKERS = 3          # ngspice runs side by side, one thread each
+CLOCK_TSTOP = 40e-6  # s: code 0 and the cold bias need more than the clock bench's 20 us to settle
+
+
+def prepare(folder, core, process=PROCESS, vdd=VDD, temp=TEMP):
+    """A header at the process's typical passives and one netlist of every block, the
+    power core from its extracted netlist."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(own_header(process, vdd, temp) + "\n")
+    netlist = folder / "cells.spice"
+    netlist.write_text("\n".join([*((ROOT / "cells" / f"{c}.spice").read_text() for c in CELLS
+                                    if c != "ransc_power"), pathlib.Path(core).read_text()]))
+    return header, netlist
+
+
+def transistor_load(folder, header, netlist, code, iload):
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    text = compose(f"load record, {iload * 1e6:g} uA, trim code {code}", [header, netlist, TOP],
+                   ROOT / "benches" / "load.sp", code)
+    run_ngspice(folder, "load", with_params(text, iload=iload))
+    f = load_figures(measure.read_wrdata(folder / "load.txt"))
+    return {"vin": 2.0 * f["vout_v"] / f["vout_ratio"], "iload": f["iload_ua"] * 1e-6, "vout": f["vout_v"],
+            "efficiency": f["efficiency_pct"], "ripple": f["ripple_mv"], "freq": f["freq_mhz"]}
+
+
+def records(folder, core):
+    folder = pathlib.Path(folder)
+    header, netlist = prepare(folder, core)
+    code = trim_code(PROCESS)
+    params, _ = fit(folder / "fit", header, netlist, code, VDD, TEMP)
+    header_text = header.read_text()
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        loads = {i: pool.submit(transistor_load, folder / f"load_{i}ua", header, netlist, code, i * 1e-6)
+                 for i in TRANSISTOR_LOADS_UA}
+        clocks = {}
+        for c, v, t in TRANSISTOR_CLOCKS:
+            (folder / f"clock_{c}_{v}_{t}").mkdir(parents=True, exist_ok=True)
+            clocks[(c, v, t)] = pool.submit(clock_path, folder / f"clock_{c}_{v}_{t}", header_text, netlist, c, v,
+                                            t, "clock", CLOCK_TSTOP)
+        loads = {i: job.result() for i, job in loads.items()}
+        clocks = {key: job.result() for key, job in clocks.items()}
+
+    load_rows = ["source,iload_ua,vin_v,vout_v,efficiency_pct,ripple_mv,freq_mhz"]
+    for i in MODEL_LOADS_UA:
+        m = run_model(folder / "model", params, VDD, i * 1e-6, code)
+        load_rows.append(f"model,{i:g},{VDD:.4f},{m['vout_avg']:.5f},{100 * m['efficiency']:.2f},"
+                         f"{1e3 * m['ripple']:.2f},{m['freq'] / 1e6:.4f}")
+    for i, tr in loads.items():
+        m = run_model(folder / "model", params, tr["vin"], tr["iload"], code)
+        load_rows.append(f"transistors,{tr['iload'] * 1e6:.3f},{tr['vin']:.4f},{tr['vout']:.5f},"
+                         f"{tr['efficiency']:.2f},{tr['ripple']:.2f},{tr['freq']:.4f}")
+        load_rows.append(f"model at that point,{tr['iload'] * 1e6:.3f},{tr['vin']:.4f},{m['vout_avg']:.5f},"
+                         f"{100 * m['efficiency']:.2f},{1e3 * m['ripple']:.2f},{m['freq'] / 1e6:.4f}")
+    clock_rows = ["source,code,vdd,temp,freq_mhz"]
+    for c in range(8):
+        for v in SUPPLIES:
+            m = run_model(folder / "model", params, v, 5e-6, c)
+            clock_rows.append(f"model,{c},{v},{TEMP},{m['freq'] / 1e6:.4f}")
+    for (c, v, t), (vin, f, _, _) in clocks.items():
+        clock_rows.append(f"transistors,{c},{v},{t},{f / 1e6:.4f}")
+    fitted = ", ".join(f"{name} {value:.4g}" for name, value in params.items())
+    return load_rows, clock_rows, fitted
+
+
+def main(argv):
+    if len(argv) != 4:
+        raise BenchError("usage: python3 -m ransc.records EXTRACTED_CORE.spice LOAD.csv CLOCK.csv")
+    core, load_csv, clock_csv = argv[1:]
+    made_on = revision()
+    load_rows, clock_rows, fitted = records(ROOT / "build" / "records", core)
+    lead = [f"# generated by `python3 -m ransc.records` (make records) on commit {made_on}; do not edit, run it again.",
+            f"# Process {PROCESS}, {VDD} V, {TEMP} C, the power core extracted; the model fitted as the model bench",
+            f"# fits it: {fitted}."]
+    pathlib.Path(load_csv).write_text("\n".join(lead + [
+        "# Model at the set load current; transistors: the whole converter (benches/load.sp) with its",
+        "# measured sink current, and the model again at that current and input."] + load_rows) + "\n")
+    pathlib.Path(clock_csv).write_text("\n".join(lead + [
+        "# Model: f(code, VIN) at 27 C (the model has no temperature term); transistors: the clock path",
+        "# (benches/clock.sp) on nominal devices at the code, supply and temperature given."] + clock_rows) + "\n")
+    print("\n".join(load_rows + clock_rows))
+
+
+if __name__ == "__main__":
+    command(main, sys.argv)
