@@ -7,8 +7,17 @@ both clock phases (T. Hirose, T. Asai, Y. Amemiya, "Switched-Capacitor DC-DC
 Voltage Converter for Subthreshold MOS LSIs", sections 3.1-3.4). The clock is a
 seven-stage current-starved ring with a current-starved NAND non-overlap
 generator, both biased by a mirror of a 50 nA bench current with a 3-bit trim on
-pins; plain inverter buffers drive the switch gates. Everything is hand-written
-SPICE in sg13_lv devices and cap_cmim.
+pins; plain inverter buffers drive the switch gates. Every block is hand-written
+SPICE in sg13_lv devices and cap_cmim; the power core is drawn by a klayout.db
+script (layout/ransc_power.py) and judged on its extracted netlist; a
+real-number SystemVerilog model (model/ransc.sv) is fitted to block simulations.
+RANSC has no logic: the trim is three static pins and every gate of the clock
+path is a current-starved analog gate simulated as transistors, so there is no
+synthesis flow, reset test or logic fault.
+
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst): the design, pins,
+electrical characteristics with the run behind each figure, the trim procedure,
+start-up, layout, the model and what is not met.
 
 ```
  IBIAS (50 nA in)   TRIM[2:0] (static pins)
@@ -96,15 +105,18 @@ project's CI image has them), each of these does its own set-up (`pip install`
 of requirements.txt):
 
     make          # draws the core, then the whole converter's load bench at tt (its run took 144 s in CI, beside seven others)
-    make test     # the project's tests
+    make test     # the project's tests, the model's Icarus testbench (make model-test) first
 
 Also `make layout` (the power core into build/gds/ransc_power.gds),
 `make layout-png` (doc/layout.png), `make trim` (benches/trim_codes.csv, one
 code per process corner), `make sweeps` (the clock over supply and temperature
 at each process's code), `make budget` (the no-load current block by block),
-`make crossings` (doc/crossings.csv), `make ibias-open` (the converter with its
-bias pin open) and `make signoff` (both configurations, every row at every
-corner).
+`make crossings` (doc/crossings.csv), `make records` (the model over load and
+supply beside transistor points: doc/model_load.csv, doc/model_clock.csv),
+`make plots` (the datasheet's curves: doc/load.png, doc/clock.png,
+doc/startup.png), `make ibias-open` (the converter with its bias pin open) and
+`make signoff` (both configurations, every row at every corner). Icarus
+Verilog (iverilog, vvp) runs the model.
 
 The project needs `signoff` (version 1.6c), the sign-off command of this
 machine, which runs the benches at the specification's corners and judges each
@@ -117,9 +129,13 @@ is on the pending list, signoff/pending.
     cells/      one block a file: ransc_bias, ransc_ring, ransc_nov, ransc_drv, ransc_power; ransc (top)
     benches/    plain ngspice decks (load, noload, startup, clock, ring, core, budget, ibias_open) and the trim table
     ransc/      product Python: measure.py (figures from waveforms), bench.py (the whole-converter benches and
-                runs outside signoff), trim.py (the trim procedure and the clock bench), budget.py, crossings.py
+                runs outside signoff), trim.py (the trim procedure and the clock bench), model.py (the model
+                bench and its fit), records.py, plots.py, budget.py, crossings.py
+    model/      ransc.sv (the real-number model), tb_ransc.sv (its self-checking testbench), probe.sv (one
+                settled run, for the model bench and the records)
     layout/     ransc_power.py (the klayout.db script of the core), rules.py (LU.b and wide-metal spaces), png.py
     signoff/    ransc.toml and ransc_power.toml (the configurations), copies of the locked limits, pending
     tests/      tests; cases/ (self-made waveforms and drawn cases, generators committed); faults/ (planted bugs)
-    doc/        design_review.rst, power.rst, clock.rst, layout.rst and its PNG, clock_sweep.csv and crossings.csv
-                (generated), failures/ (design-failure notes)
+    doc/        datasheet.rst and its PNG plots, design_review.rst, power.rst, clock.rst, layout.rst;
+                clock_sweep.csv, crossings.csv, model_load.csv, model_clock.csv (generated, each naming its
+                generator and commit); failures/ (design-failure notes)
