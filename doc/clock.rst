@@ -124,7 +124,11 @@ ff       1     0.980 (-2.8%)     1.161 (+15.1%)    0.945 (-6.3%)     1.153 (+14.
 =======  ====  ================  ================  ================  ================
 
 (commit f15af81; changes against the same code at 1.2 V, 27 C: tt 1.017,
-ss 1.003, ff 1.008 MHz.) With a full nearest-code error of 3.3% either
+ss 1.003, ff 1.008 MHz. doc/clock_sweep.csv now holds the sweep of commit
+5af8604, after the NOV was resized, which loads the ring a little
+differently: tt 1.022 (+1.1%), 1.105 (+9.3%), 0.951 (-5.9%), 1.040 (+3.0%);
+ss 1.024 (+2.3%), 1.084 (+8.3%), 0.943 (-5.7%), 1.000 (-0.1%); ff 0.970
+(-3.0%), 1.145 (+14.5%), 0.938 (-6.2%), 1.159 (+15.8%), in the columns above.) With a full nearest-code error of 3.3% either
 way on top of the drift, tt spans 0.910-1.131 and ss 0.911-1.123 MHz, inside
 0.84-1.14; ff spans 0.906-1.189 MHz and misses the 5% spare when hot (1.161
 and 1.153 MHz at the code picked), inside 0.8-1.2 but not 1.14. The cause is the
