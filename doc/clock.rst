@@ -63,7 +63,7 @@ The clock law
 A node rises at Ip until the next stage's pull-down wins, then falls at the
 strong side. How far it must rise (the trip) sets the period. With the strong
 side only 3 times the weak one (first cut), the pull-down wins only when the
-input nearly closes the PMOS switch, near VIN - |Vtp|: the equal-starving law
+input nearly closes the PMOS switch, near VIN - \|Vtp\|: the equal-starving law
 f ~ Ip / (C (VIN - Vgs)), ss fast and ff slow, with a strong supply term
 (doc/failures/12-untrimmed-spread-ring-law.rst). With a strong side of 6 or
 more, the trip is the NMOS switch's threshold, f ~ Ip / (C Vgs): ff fast, a

@@ -13,16 +13,17 @@ regulation loop, no logic and no external component.
 Every figure below names its run. The runs are:
 
 ``CI``
-  ``bash .ci/run`` in a fresh clone of commit a4c5c6a with an empty HOME:
+  ``bash .ci/run`` in a fresh clone of commit 23a07bf with an empty HOME
+  (SIGNOFF PASS for both configurations):
   ``signoff run`` of both configurations, every row at the corners tt (1.2 V,
   27 C), slow (ss, 1.08 V, 0 C, MIM and resistors at their slow corners) and
   fast (ff, 1.32 V, 70 C); the load, no-load and start-up benches simulate the
   **extracted** power core with the **schematic** bias, ring, non-overlap
   generator and drivers; the clock benches simulate the schematic clock path.
 ``MODEL``
-  ``signoff sim signoff/ransc.toml model --corner tt --samples 0`` on the files
-  of the commit that added the model: the model fitted from block runs and
-  compared with one whole-converter run.
+  the model bench in the same CI run (``signoff sim signoff/ransc.toml model
+  --corner tt`` on commit 5af8604 gave the same figures): the model fitted from
+  block runs and compared with one whole-converter run.
 ``RECORDS``
   ``make records``: the model fitted the same way at tt, run over load and
   supply, with transistor points beside it (doc/model_load.csv,
@@ -32,6 +33,9 @@ Every figure below names its run. The runs are:
   1.08/1.2/1.32 V and 0/27/70 C (doc/clock_sweep.csv, first line).
 ``CROSSINGS``
   ``make crossings`` on commit 978a6bb (doc/crossings.csv).
+
+The cells are the same in commits a4c5c6a and 23a07bf; CI on a4c5c6a, before
+the model, gave the same figures to the digits shown.
 
 Sources: *extracted* (the drawn power core's extracted netlist with the
 schematic clock path), *schematic* (all transistors from the hand-written

@@ -10,9 +10,9 @@ converter's sign-off run (``signoff run signoff/ransc.toml`` on commit 98e28f9,
 schematic of all five blocks with estimated loads); SIM is ``signoff sim
 signoff/ransc.toml BENCH --corner C --samples 0`` on commit e99f3a9 (the
 revised clock path on the extracted core); CI is ``bash .ci/run`` in a fresh
-clone of commit a4c5c6a, the run the README's table takes; MODEL is
-``signoff sim signoff/ransc.toml model --corner tt --samples 0`` on the files
-of the commit that added the model (see the README). Figures from a design deck not kept in the project are marked so; they
+clone of commit 23a07bf, the run the README's table takes (SIGNOFF PASS for
+both configurations); MODEL is ``signoff sim signoff/ransc.toml model --corner
+tt --samples 0`` on commit 5af8604, which gave the same model figures as CI. Figures from a design deck not kept in the project are marked so; they
 are design estimates, not sign-off figures.
 
 First review (R1-R12)
@@ -137,8 +137,9 @@ First review (R1-R12)
        VIN/2 - I/(8 Cf f) - I R_FSL at a large reservoir), and fails on the
        two planted model bugs (a single-branch update, Cfly counted twice;
        tests/test_model.py).
-     - Met: model_vout 0.29 mV at tt (MODEL); the testbench passes and fails
-       on both planted bugs (make test).
+     - Met: model_vout 0.29 mV at tt (MODEL, CI); the testbench passes and
+       fails on both planted bugs (make test in CI); the model fault (the top
+       cell's S1 gate pins swapped) caught by model_vout, 102 mV (CI).
 
 Second review (S1, S2)
 ----------------------
@@ -260,7 +261,8 @@ the revised plan (R20-R24).
        with build = "make layout".
      - The [[fault]] entries.
      - Both caught (CI): s4_on_series_phase by function_typ, branches_on_one_phase
-       by interleave; the layout fault ring_without_implant by DRC.
+       by interleave; the layout fault ring_without_implant by DRC in
+       signoff/ransc_power.toml.
    * - R23
      - serious
      - CI time with the extracted core and the faults.
@@ -269,8 +271,9 @@ the revised plan (R20-R24).
        deck at codes 0 and 7, the core alone) plus one whole-converter run,
        about 5 minutes on one core; its fault aims at that bench alone.
      - CI wall and CPU time in the README.
-     - CI before the model: 1021 s wall, 111.7 CPU-minutes on 8 cores (CI).
-       The model bench alone: 5 min 5 s (MODEL).
+     - CI with the model and its fault: 1164 s wall, 119.2 CPU-minutes on
+       8 cores (CI); before the model, 1021 s and 111.7 CPU-minutes (commit
+       a4c5c6a). The model bench alone: 5 min 5 s (MODEL).
    * - R24
      - minor
      - Gate straps across the core would cost 43 nA.

@@ -44,23 +44,28 @@ parallel branch's S3.
 ## Results
 
 Figures below come from one run of CI's script, `bash .ci/run`, in a fresh clone
-of commit a4c5c6a with an empty HOME (this machine, 8 cores, 2026-12-24): exit 0,
-wall time 1021 s, CPU time 111.7 minutes (user and system time of everything it
-started). `signoff run signoff/ransc_power.toml`: SIGNOFF PASS (DRC, LVS,
-extraction, core_ratio, the layout fault caught). `signoff run signoff/ransc.toml`:
-SIGNOFF OPEN, spec 16 of 17 rows passed in 842 s (only model_vout open, on the
-pending list), faults 2 of 2 caught in 145 s (branch A's S4 on the series phase
-by function_typ; both branches on one phase by interleave).
+of commit 23a07bf with an empty HOME (this machine, 8 cores, 2026-12-24): exit 0,
+wall time 1164 s, CPU time 119.2 minutes (user and system time of everything it
+started). `make test`: the model's Icarus testbench passed and 158 tests passed.
+`signoff run signoff/ransc_power.toml`: SIGNOFF PASS (DRC, LVS, extraction,
+core_ratio, the layout fault ring_without_implant caught). `signoff run
+signoff/ransc.toml`: **SIGNOFF PASS**, spec 17 of 17 rows passed in 860 s, faults
+3 of 3 caught in 258 s (branch A's S4 on the series phase by function_typ, 0.336;
+both branches on one phase by interleave, 6.1-10.8; the top cell's S1 gate pins
+swapped by model_vout, 102 mV). Only SIGNOFF PASS is signed off. What stays open
+(plan targets of the architecture, a missed stretch row, the 3:2 mode as later
+work) is in signoff/pending, which CI prints.
 
-In that run the load, noload and startup benches simulate the **extracted** power
-core (drawn by layout/ransc_power.py; the netlist handed to each run opens with
-"ransc_power, extracted by Magic") with the **schematic** bias, ring,
-non-overlap generator and drivers; signoff's own table marks every row "met on
-the schematic" because those four blocks have no layout. The clock rows run the
-schematic clock path alone. No figure comes from the model, which is not
-built. Worst value over the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C,
-MIM 0.9x) and fast (ff, 1.32 V, 70 C, MIM 1.1x); rows with `at` run at that
-supply or temperature at each corner.
+In that run the load, noload, startup and model benches simulate the
+**extracted** power core (drawn by layout/ransc_power.py; the netlist handed to
+each run opens with "ransc_power, extracted by Magic") with the **schematic**
+bias, ring, non-overlap generator and drivers; signoff's own table marks every
+row "met on the schematic" because those four blocks have no layout. The clock
+rows run the schematic clock path alone. model_vout compares the **model**
+(model/ransc.sv, fitted from block runs at tt) with the transistors. Worst value
+over the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, MIM 0.9x) and fast
+(ff, 1.32 V, 70 C, MIM 1.1x); rows with `at` run at that supply or temperature
+at each corner.
 
 | row | limit | worst | where (range over corners) | source | status |
 |---|---|---|---|---|---|
@@ -72,7 +77,7 @@ supply or temperature at each corner.
 | clock_untrimmed (reported, stretch) | 0.8-1.2 MHz | 1.337 MHz | fast (0.926-1.337) | schematic | missed at fast; gates nothing |
 | startup (t90) | <= 100 us | 14.81 us | slow (7.07-14.81) | extracted core | met |
 | noload_current | <= 0.4 uA | 0.3975 uA | tt | extracted core | met, 2.5 nA to spare |
-| model_vout | <= 15 mV | - | tt | model | not built (signoff/pending) |
+| model_vout | <= 15 mV | 0.29 mV | tt (model 0.5722 V, transistors 0.5725 V at 5.26 uA) | model against extracted core | met |
 | function_typ | >= 0.93 | 0.9542 | tt | extracted core | met |
 | function_corners | >= 0.88 | 0.9419 | slow (0.9419-0.9638) | extracted core | met |
 | clock_mismatch (10 samples) | 0.8-1.2 MHz | 1.139 MHz | tt, sample 10 (0.905-1.139) | schematic | met |
@@ -85,17 +90,22 @@ supply or temperature at each corner.
 | interleave (project, R17) | 0.8-1.25 | 0.9958 | slow (0.9958-1.0098) | extracted core | met |
 | core_ratio (signoff/ransc_power.toml) | >= 0.88 | 0.9396 | slow (0.9396-0.9618) | extracted core | met |
 
-Other figures, each from the run named: the load sink's measured current is 5.10 uA
-at slow and 5.19-5.33 uA at 1.2 V (`signoff sim ... load`, commit e99f3a9; the
-bench's NMOS mirror, set to 5 uA); trim codes tt 4, ss 6, ff 1
-(benches/trim_codes.csv, `make trim`); dead time at the switch gates 28.5 ns (slow)
-to 78.3 ns (fast) on the load bench, within 0.2 ns of the clock bench (`signoff
-sim` of both, commit e99f3a9). The drawn core: 385.8 x 303.9 um (0.117 mm2), DRC
-clean, LVS match, 650 fF of extracted wiring (doc/layout.rst); the project's own
-rule script (layout/rules.py) finds the worst N+ to substrate tie at 3.6 um (LU.b
-20 um) and the narrowest space beside wide Metal1 at 0.300 um (0.22 um). The
-crossings of the specification (make crossings, doc/crossings.csv, commit 978a6bb)
-meet every row. Open parts and plan targets not met are listed in signoff/pending.
+Other figures of the same CI run: the load sink (the bench's NMOS mirror, set to
+5 uA) measures 5.10 uA at slow, 1.08 V and 5.19-5.33 uA at 1.2 V; dead time at the
+switch gates 28.5 ns (slow) to 78.3 ns (fast) on the load bench, against 28.8 and
+78.2 ns on the clock bench; the model bench's fit at tt: Cfly 21.66 pF, Cres
+76.21 pF, bottom plate 170.9 fF (156.2 fF drawn), R_FSL 967 Ohm, f 1.0088 MHz at
+code 4, dead time 46.5 ns, quiescent 265.6 nA (doc/datasheet.rst, Model).
+Elsewhere, each from the run named: trim codes tt 4, ss 6, ff 1
+(benches/trim_codes.csv, `make trim`); the drawn core: 385.8 x 303.9 um
+(0.117 mm2), 650 fF of extracted wiring (doc/layout.rst, commit 94030f8); the
+project's own rule script (layout/rules.py) finds the worst N+ to substrate tie at
+3.6 um (LU.b 20 um) and the narrowest space beside wide Metal1 at 0.300 um
+(0.22 um); the crossings of the specification (make crossings, doc/crossings.csv,
+commit 978a6bb) meet every row; the model over 1-20 uA and the clock over supply
+beside transistor points (make records on commit 5af8604, doc/model_load.csv and
+doc/model_clock.csv). Open parts and plan targets not met are listed in
+signoff/pending.
 
 ## Commands
 
