@@ -332,5 +332,3 @@ From signoff/pending, which CI prints:
   at fast, 1.32 V, 70 C: 1.156 MHz); the clock's mismatch sigma (8.1%, target
   3-4%); the dead time at fast (78 ns, target 20-60 ns); the IBIAS-open case at
   ff, 70 C.
-* No check sees the order of the trim pins in the top cell: reversed, they
-  move the output by 3.9 mV at tt (doc/design_review.rst).

@@ -291,6 +291,10 @@ the clock drops from code 4 to code 1, about 16%, and the output depends on
 the clock only through the series-resistance term. No row sees it: the model
 row's limit is 15 mV, and the clock bench wires the bias cell itself, not the
 top cell. The planted model fault is another top-cell slip (the two branches'
-S1 gate pins swapped), which moves the output by 101 mV. Status: open; a
-check of the top cell's trim order (the load bench's clock against the clock
-bench's at the same code) is not built.
+S1 gate pins swapped), which moves the output by 101 mV. Fix: the load bench
+prints its clock against the trim table's clock for its code at the search's
+own conditions (1.2 V, 27 C: the typical corner), and the project's row
+``trim_order`` holds it within +-5%; a [[fault]] with the trim pins reversed in
+the top cell must fail it. Status: met at tt, 0.41%; the reversed order reads
+-15.2% (``signoff sim signoff/ransc.toml load --corner tt`` on the tree of the
+commit that added the row, unpatched and patched).

@@ -25,12 +25,12 @@ class BenchError(Exception):
     """A bench could not run or its waveform gave no figure."""
 
 
-def trim_code(process, table=CODES):
-    """The trim code picked for a process corner (tt, ss, ff, ...), from the
-    generated table of the trim procedure."""
+def trim_entry(process, table=CODES):
+    """(code, clock in MHz at the search or None) picked for a process corner (tt,
+    ss, ff, ...), from the generated table of the trim procedure."""
     if not table.is_file():
         raise BenchError(f"no trim table {table}: run `make trim`")
-    codes = {}
+    entries = {}
     for number, line in enumerate(table.read_text().splitlines(), 1):
         line = line.split("#", 1)[0].strip()
         if not line or line.startswith("process"):
@@ -38,14 +38,41 @@ def trim_code(process, table=CODES):
         parts = [part.strip() for part in line.split(",")]
         if len(parts) < 2 or not parts[1].isdigit() or not 0 <= int(parts[1]) <= 7:
             raise BenchError(f"{table}:{number}: not 'process,code[,...]' with a code 0-7: {line!r}")
-        codes[parts[0]] = int(parts[1])
-    if process not in codes:
-        raise BenchError(f"{table} has no trim code for process {process!r} (has {sorted(codes)})")
-    return codes[process]
+        try:
+            freq = float(parts[2]) if len(parts) > 2 else None
+        except ValueError:
+            raise BenchError(f"{table}:{number}: the clock at the search is not a number: {parts[2]!r}")
+        entries[parts[0]] = (int(parts[1]), freq)
+    if process not in entries:
+        raise BenchError(f"{table} has no trim code for process {process!r} (has {sorted(entries)})")
+    return entries[process]
+
+
+def trim_code(process, table=CODES):
+    """The trim code picked for a process corner."""
+    return trim_entry(process, table)[0]
+
+
+# The trim search's own conditions: only there may the whole converter's clock be held
+# to the table's (1.2 V, 27 C, nominal devices; ransc/trim.py).
+SEARCH_VDD, SEARCH_TEMP = 1.2, 27
+
+
+def clock_vs_table(process, freq_mhz, vdd, temp, table=CODES):
+    """The whole converter's clock against the trim table's figure for its code, in
+    percent, at the search's supply and temperature; None elsewhere. A top cell that
+    wires the trim pins to the bias in another order runs at another code and shows
+    here (the clock bench wires the bias cell itself)."""
+    if abs(vdd - SEARCH_VDD) > 1e-9 or abs(temp - SEARCH_TEMP) > 1e-9:
+        return None
+    _, at_search = trim_entry(process, table)
+    if at_search is None:
+        raise BenchError(f"{table} gives no clock at the search for process {process!r}: run `make trim`")
+    return 100.0 * (freq_mhz / at_search - 1.0)
 
 
 def environment():
-    need = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_PROCESS", "SIGNOFF_VDD")
+    need = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP")
     missing = [name for name in need if not os.environ.get(name)]
     if missing:
         raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
@@ -244,6 +271,11 @@ def main(argv):
     run_ngspice(folder, name, compose(f"{name} bench, process {env['SIGNOFF_PROCESS']}, trim code {code}",
                                       [env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], TOP], deck, code))
     figures = FIGURES[name](measure.read_wrdata(folder / f"{name}.txt"))
+    if name == "load":
+        error = clock_vs_table(env["SIGNOFF_PROCESS"], figures["freq_mhz"], float(env["SIGNOFF_VDD"]),
+                               float(env["SIGNOFF_TEMP"]))
+        if error is not None:
+            figures["clock_vs_table_pct"] = error
     print(f"trim_code = {code}")
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")

@@ -13,10 +13,10 @@ import sys
 import numpy as np
 
 from ransc import measure
-from ransc.bench import CODES, ROOT, BenchError, command, compose, revision, run_ngspice, trim_code
+from ransc.bench import (CODES, ROOT, SEARCH_TEMP, SEARCH_VDD, BenchError, command, compose, revision, run_ngspice,
+                         trim_code)
 
 TARGET_HZ = 1.0e6          # trim target at 1.2 V, 27 C: the middle of the 0.8-1.2 MHz window
-SEARCH_VDD, SEARCH_TEMP = 1.2, 27
 PROCESSES = ("tt", "ss", "ff")
 KIT = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
 CELLS = ("ransc_bias", "ransc_ring", "ransc_nov", "ransc_drv")

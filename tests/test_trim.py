@@ -122,3 +122,24 @@ def test_a_code_off_the_table_is_refused_before_any_figure(tmp_path, monkeypatch
     with pytest.raises(bench.BenchError, match="picked code 3 for process tt, but"):
         trim.checked_code("tt", linear(0.84e6, 0.05e6))
     assert "freq_mhz" not in capsys.readouterr().out
+
+
+def test_clock_against_the_table_at_the_search_conditions_only(tmp_path):
+    table = tmp_path / "codes.csv"
+    table.write_text("process,code,freq_mhz_at_search\ntt,4,1.0\nss,6,0.8\n")
+    assert bench.clock_vs_table("tt", 1.05, 1.2, 27, table) == pytest.approx(5.0)
+    assert bench.clock_vs_table("tt", 0.85, 1.2, 27, table) == pytest.approx(-15.0)
+    # the process's own figure, not another's
+    assert bench.clock_vs_table("ss", 0.84, 1.2, 27, table) == pytest.approx(5.0)
+    assert bench.clock_vs_table("tt", 0.85, 1.08, 27, table) is None
+    assert bench.clock_vs_table("tt", 0.85, 1.2, 70, table) is None
+
+
+def test_clock_against_a_table_without_its_figure_fails(tmp_path):
+    table = tmp_path / "codes.csv"
+    table.write_text("process,code\ntt,4\n")
+    with pytest.raises(bench.BenchError, match="no clock at the search"):
+        bench.clock_vs_table("tt", 1.0, 1.2, 27, table)
+    table.write_text("process,code,freq\ntt,4,fast\n")
+    with pytest.raises(bench.BenchError, match="not a number"):
+        bench.clock_vs_table("tt", 1.0, 1.2, 27, table)
