@@ -13,7 +13,7 @@ regulation loop, no logic and no external component.
 Every figure below names its run. The runs are:
 
 ``CI``
-  ``bash .ci/run`` in a fresh clone of commit 23a07bf with an empty HOME
+  ``bash .ci/run`` in a fresh clone of commit 5704465 with an empty HOME
   (SIGNOFF PASS for both configurations):
   ``signoff run`` of both configurations, every row at the corners tt (1.2 V,
   27 C), slow (ss, 1.08 V, 0 C, MIM and resistors at their slow corners) and
@@ -34,8 +34,8 @@ Every figure below names its run. The runs are:
 ``CROSSINGS``
   ``make crossings`` on commit 978a6bb (doc/crossings.csv).
 
-The cells are the same in commits a4c5c6a and 23a07bf; CI on a4c5c6a, before
-the model, gave the same figures to the digits shown.
+The cells are the same in commits a4c5c6a, 23a07bf and 5704465; CI on each gave
+the same figures to the digits shown.
 
 Sources: *extracted* (the drawn power core's extracted netlist with the
 schematic clock path), *schematic* (all transistors from the hand-written
@@ -134,6 +134,7 @@ phase balance (high times)      corner's own supply                2.6       7.4
 series/parallel overlap         start-up, every corner             0                   ns     extracted   CI
 CB lowest at start-up           every corner             -0.199                        V      extracted   CI
 model output minus transistors  tt, 1.2 V, 5.26 uA                 0.29                mV     model       MODEL
+clock against the trim table    tt, the process's code             +0.41               %      extracted   CI
 ==============================  =======================  ========  ========  ========  =====  ==========  =========
 
 Over load (RECORDS, tt, 1.2 V): see `Load`_.
@@ -183,7 +184,10 @@ code whose clock is nearest 1 MHz by successive approximation, four runs (codes
 4, then 2 or 6, then the odd neighbour, then the code above the one found when
 it is nearer). It refuses a clock that does not rise with the code. The table
 it writes, benches/trim_codes.csv, is the one the benches read, and the clock
-bench fails when its own search picks another code.
+bench fails when its own search picks another code. The whole converter, at
+tt (the search's own conditions), must run within 5% of the table's clock for
+its code (the ``trim_order`` row, +0.41% in CI): the clock bench wires the bias
+cell itself, so this is what checks the order of the trim pins in the top cell.
 
 =======  ====  =======================================
 process  code  clock at the search, MHz (make trim)

@@ -10,8 +10,9 @@ converter's sign-off run (``signoff run signoff/ransc.toml`` on commit 98e28f9,
 schematic of all five blocks with estimated loads); SIM is ``signoff sim
 signoff/ransc.toml BENCH --corner C --samples 0`` on commit e99f3a9 (the
 revised clock path on the extracted core); CI is ``bash .ci/run`` in a fresh
-clone of commit 23a07bf, the run the README's table takes (SIGNOFF PASS for
-both configurations); MODEL is ``signoff sim signoff/ransc.toml model --corner
+clone of commit 5704465, the run the README's table takes (SIGNOFF PASS for
+both configurations; 23a07bf, before the trim_order row, gave the same
+figures); MODEL is ``signoff sim signoff/ransc.toml model --corner
 tt --samples 0`` on commit 5af8604, which gave the same model figures as CI. Figures from a design deck not kept in the project are marked so; they
 are design estimates, not sign-off figures.
 
@@ -271,8 +272,9 @@ the revised plan (R20-R24).
        deck at codes 0 and 7, the core alone) plus one whole-converter run,
        about 5 minutes on one core; its fault aims at that bench alone.
      - CI wall and CPU time in the README.
-     - CI with the model and its fault: 1164 s wall, 119.2 CPU-minutes on
-       8 cores (CI); before the model, 1021 s and 111.7 CPU-minutes (commit
+     - CI with the model, its fault and the trim_order row: 1070 s wall,
+       104.7 CPU-minutes on 8 cores (CI); on 23a07bf 1164 s and 119.2
+       CPU-minutes; before the model, 1021 s and 111.7 CPU-minutes (commit
        a4c5c6a). The model bench alone: 5 min 5 s (MODEL).
    * - R24
      - minor
@@ -295,6 +297,5 @@ S1 gate pins swapped), which moves the output by 101 mV. Fix: the load bench
 prints its clock against the trim table's clock for its code at the search's
 own conditions (1.2 V, 27 C: the typical corner), and the project's row
 ``trim_order`` holds it within +-5%; a [[fault]] with the trim pins reversed in
-the top cell must fail it. Status: met at tt, 0.41%; the reversed order reads
--15.2% (``signoff sim signoff/ransc.toml load --corner tt`` on the tree of the
-commit that added the row, unpatched and patched).
+the top cell must fail it. Status: met at tt, +0.41%, and the fault caught at
+-15.2% (CI).

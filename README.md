@@ -44,15 +44,17 @@ parallel branch's S3.
 ## Results
 
 Figures below come from one run of CI's script, `bash .ci/run`, in a fresh clone
-of commit 23a07bf with an empty HOME (this machine, 8 cores, 2026-12-24): exit 0,
-wall time 1164 s, CPU time 119.2 minutes (user and system time of everything it
-started). `make test`: the model's Icarus testbench passed and 158 tests passed.
-`signoff run signoff/ransc_power.toml`: SIGNOFF PASS (DRC, LVS, extraction,
-core_ratio, the layout fault ring_without_implant caught). `signoff run
-signoff/ransc.toml`: **SIGNOFF PASS**, spec 17 of 17 rows passed in 860 s, faults
-3 of 3 caught in 258 s (branch A's S4 on the series phase by function_typ, 0.336;
-both branches on one phase by interleave, 6.1-10.8; the top cell's S1 gate pins
-swapped by model_vout, 102 mV). Only SIGNOFF PASS is signed off. What stays open
+of commit 5704465 with an empty HOME (this machine, 8 cores, 2026-12-24): exit 0,
+wall time 1070 s, CPU time 104.7 minutes (user and system time of everything it
+started; the run before it, on 23a07bf without the trim_order row, took 1164 s and
+119.2 minutes with the same figures). `make test`: the model's Icarus testbench
+passed and 160 tests passed. `signoff run signoff/ransc_power.toml`: SIGNOFF PASS
+(DRC, LVS, extraction, core_ratio, the layout fault ring_without_implant caught).
+`signoff run signoff/ransc.toml`: **SIGNOFF PASS**, spec 18 of 18 rows passed in
+734 s, faults 4 of 4 caught in 300 s (branch A's S4 on the series phase by
+function_typ, 0.336; both branches on one phase by interleave, 6.1-10.8; the top
+cell's S1 gate pins swapped by model_vout, 102 mV; the top cell's trim pins
+reversed by trim_order, -15.2%). Only SIGNOFF PASS is signed off. What stays open
 (plan targets of the architecture, a missed stretch row, the 3:2 mode as later
 work) is in signoff/pending, which CI prints.
 
@@ -88,6 +90,7 @@ at each corner.
 | phase_balance (project, R16) | <= 10 % | 7.43 % | slow (2.56-7.43) | schematic | met |
 | startup_overlap (project, R15) | <= 1 ns | 0 ns | every corner | extracted core | met (first cut: 1468 ns at tt) |
 | interleave (project, R17) | 0.8-1.25 | 0.9958 | slow (0.9958-1.0098) | extracted core | met |
+| trim_order (project: the top cell's trim order) | -5 to +5 % | +0.41 % | tt | extracted core | met |
 | core_ratio (signoff/ransc_power.toml) | >= 0.88 | 0.9396 | slow (0.9396-0.9618) | extracted core | met |
 
 Other figures of the same CI run: the load sink (the bench's NMOS mirror, set to
