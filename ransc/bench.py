@@ -224,24 +224,31 @@ OUTSIDE = {"ibias_open": ibias_open_figures}
 CELLS = ("ransc_bias", "ransc_ring", "ransc_nov", "ransc_drv", "ransc_power")
 
 
-def outside_run(folder, name, deck, process, vdd=1.2, temp=27, cap="typ", cells=CELLS, core=None, top=True,
-                res="typ"):
-    """Run a deck outside signoff (make targets): the kit's corner libraries, the
-    project's cells (the power core from `core` when given, e.g. its extracted
-    netlist), the top cell, at the process's trim code. Returns the code."""
+def outside_files(folder, process, vdd=1.2, temp=27, cap="typ", res="typ", cells=CELLS, core=None):
+    """For runs outside signoff (make targets): a header of the kit's corner libraries
+    and one netlist of the project's cells, the power core from `core` when given (e.g.
+    its extracted netlist). Returns (header, netlist)."""
     from ransc.trim import own_header
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    code = trim_code(process)
     header = folder / "header.spice"
     header.write_text(own_header(process, vdd, temp, cap=cap, res=res) + "\n")
     netlist = folder / "cells.spice"
-    netlist.write_text("\n".join((ROOT / "cells" / f"{c}.spice").read_text() for c in cells
-                                 if not (core and c == "ransc_power")))
-    includes = [header, netlist] + ([pathlib.Path(core).resolve()] if core else []) + ([TOP] if top else [])
+    netlist.write_text("\n".join([*((ROOT / "cells" / f"{c}.spice").read_text() for c in cells
+                                    if not (core and c == "ransc_power")),
+                                  *([pathlib.Path(core).read_text()] if core else [])]))
+    return header, netlist
+
+
+def outside_run(folder, name, deck, process, vdd=1.2, temp=27, cap="typ", cells=CELLS, core=None, top=True,
+                res="typ"):
+    """Run a deck outside signoff (outside_files) with the top cell, at the process's
+    trim code. Returns the code."""
+    header, netlist = outside_files(folder, process, vdd, temp, cap, res, cells, core)
+    code = trim_code(process)
     run_ngspice(folder, name, compose(f"{name}, process {process}, {vdd} V, {temp} C, MIM {cap}, resistors {res}, "
                                       f"trim code {code}",
-                                      includes, deck, code))
+                                      [header, netlist] + ([TOP] if top else []), deck, code))
     return code
 
 

@@ -11,7 +11,6 @@ bottom-plate parasitic and the switch term R_FSL come from the core alone
 (benches/core.sp) driven at the clock path's own period and dead time.
 """
 
-import os
 import pathlib
 import re
 import subprocess
@@ -20,7 +19,8 @@ import sys
 import numpy as np
 
 from ransc import measure
-from ransc.bench import ROOT, TOP, BenchError, command, compose, load_figures, run_ngspice, trim_code
+from ransc.bench import (ROOT, TOP, BenchError, command, compose, environment, load_figures, run_ngspice,
+                         trim_code)
 from ransc.trim import clock_figures, nominal, ring_frequency
 
 MODEL = ROOT / "model"
@@ -243,21 +243,21 @@ def fit(folder, header, netlist, code, vdd, temp, log=print):
     return p, cpb_drawn
 
 
-def transistors(folder, header, netlist, code):
-    """The whole converter at 5 uA (benches/load.sp): (VIN, load current, figures)."""
-    run_ngspice(folder, "load", compose(f"whole converter for the model, trim code {code}",
-                                        [header, netlist, TOP], ROOT / "benches" / "load.sp", code))
+def transistors(folder, header, netlist, code, iload=None):
+    """The whole converter (benches/load.sp) at its own 5 uA, or at the sink current
+    `iload` given: (VIN, load current measured, figures)."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    text = compose(f"whole converter for the model, trim code {code}", [header, netlist, TOP],
+                   ROOT / "benches" / "load.sp", code)
+    run_ngspice(folder, "load", with_params(text, iload=iload) if iload else text)
     figures = load_figures(measure.read_wrdata(pathlib.Path(folder) / "load.txt"))
     vin = 2.0 * figures["vout_v"] / figures["vout_ratio"]
     return vin, figures["iload_ua"] * 1e-6, figures
 
 
 def model_bench():
-    need = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP")
-    missing = [name for name in need if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
-    env = {name: os.environ[name] for name in need}
+    env = environment()
     folder = pathlib.Path(env["SIGNOFF_DIR"])
     code = trim_code(env["SIGNOFF_PROCESS"])
     p, cpb_drawn = fit(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], code, float(env["SIGNOFF_VDD"]),

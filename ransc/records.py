@@ -10,11 +10,8 @@ import concurrent.futures
 import pathlib
 import sys
 
-from ransc import measure
-from ransc.bench import (CELLS, ROOT, TOP, BenchError, command, compose, load_figures, revision, run_ngspice,
-                         trim_code)
-from ransc.model import clock_path, fit, run_model, with_params
-from ransc.trim import own_header
+from ransc.bench import ROOT, BenchError, command, outside_files, revision, trim_code
+from ransc.model import clock_path, fit, run_model, transistors
 
 PROCESS, VDD, TEMP = "tt", 1.2, 27
 MODEL_LOADS_UA = (0.5, 1, 2, 3, 5, 7, 10, 14, 20)
@@ -25,33 +22,15 @@ WORKERS = 3          # ngspice runs side by side, one thread each
 CLOCK_TSTOP = 40e-6  # s: code 0 and the cold bias need more than the clock bench's 20 us to settle
 
 
-def prepare(folder, core, process=PROCESS, vdd=VDD, temp=TEMP):
-    """A header at the process's typical passives and one netlist of every block, the
-    power core from its extracted netlist."""
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(own_header(process, vdd, temp) + "\n")
-    netlist = folder / "cells.spice"
-    netlist.write_text("\n".join([*((ROOT / "cells" / f"{c}.spice").read_text() for c in CELLS
-                                    if c != "ransc_power"), pathlib.Path(core).read_text()]))
-    return header, netlist
-
-
 def transistor_load(folder, header, netlist, code, iload):
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    text = compose(f"load record, {iload * 1e6:g} uA, trim code {code}", [header, netlist, TOP],
-                   ROOT / "benches" / "load.sp", code)
-    run_ngspice(folder, "load", with_params(text, iload=iload))
-    f = load_figures(measure.read_wrdata(folder / "load.txt"))
-    return {"vin": 2.0 * f["vout_v"] / f["vout_ratio"], "iload": f["iload_ua"] * 1e-6, "vout": f["vout_v"],
-            "efficiency": f["efficiency_pct"], "ripple": f["ripple_mv"], "freq": f["freq_mhz"]}
+    vin, measured, f = transistors(folder, header, netlist, code, iload)
+    return {"vin": vin, "iload": measured, "vout": f["vout_v"], "efficiency": f["efficiency_pct"],
+            "ripple": f["ripple_mv"], "freq": f["freq_mhz"]}
 
 
 def records(folder, core):
     folder = pathlib.Path(folder)
-    header, netlist = prepare(folder, core)
+    header, netlist = outside_files(folder, PROCESS, VDD, TEMP, core=core)
     code = trim_code(PROCESS)
     params, _ = fit(folder / "fit", header, netlist, code, VDD, TEMP)
     header_text = header.read_text()
