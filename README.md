@@ -47,7 +47,9 @@ Figures below come from one run of CI's script, `bash .ci/run`, in a fresh clone
 of commit 5704465 with an empty HOME (this machine, 8 cores, 2026-12-24): exit 0,
 wall time 1070 s, CPU time 104.7 minutes (user and system time of everything it
 started; the run before it, on 23a07bf without the trim_order row, took 1164 s and
-119.2 minutes with the same figures). `make test`: the model's Icarus testbench
+119.2 minutes with the same figures; the last, on 753ee62 after a refactor of the
+project's Python with no change to cells or decks, took 1159 s and 115.6 minutes
+and gave every figure identical, both configurations SIGNOFF PASS). `make test`: the model's Icarus testbench
 passed and 160 tests passed. `signoff run signoff/ransc_power.toml`: SIGNOFF PASS
 (DRC, LVS, extraction, core_ratio, the layout fault ring_without_implant caught).
 `signoff run signoff/ransc.toml`: **SIGNOFF PASS**, spec 18 of 18 rows passed in
