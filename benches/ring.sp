@@ -15,7 +15,7 @@ XRING vin 0 vn vp ck ransc_ring
 XNOV vin 0 vn vp ck p1 p2 ransc_nov
 .option num_threads=1 method=gear reltol=1e-4
 .save v(vin) v(ck)
-.tran 2n 24u
+.tran 2n 34u
 .control
 set wr_singlescale
 set wr_vecnames

@@ -32,6 +32,7 @@ __all__ = [
     "edges",
     "mean_between",
     "settled_start",
+    "settled_period_start",
     "ripple_pp",
     "frequency",
     "efficiency",
@@ -237,6 +238,41 @@ def settled_start(t, y, period_edges, n=5, tol=0.005):
         raise MeasureError(f"never settled: no two successive {n}-period windows "
                            f"agree within {tol * 100:g}% in {nper} periods")
     return int(hit[0] + n)
+
+
+def settled_period_start(period_edges, n=3, tol=0.002):
+    """Index s into ``period_edges`` from which the period has settled for good.
+
+    Design review R25.  A clock's period, not a phase's mean level, says
+    whether it has settled: the mean level follows the duty, which may hold
+    still while the period is still relaxing.  P(j) is the mean period of the
+    n whole periods period_edges[j] .. period_edges[j+n].  The first j from
+    which every pair of back-to-back windows agrees,
+
+        |P(i+n) - P(i)| <= tol * max(P(i), P(i+n))   for every i >= j,
+
+    gives s = j + n, the start of the second window of that first pair.
+    Measure on period_edges[s:] (at least n whole periods by construction).
+
+    Raises MeasureError ("never settled") if the last pair in the record
+    still disagrees, or if the record is too short for one pair.
+    """
+    e = _periods(period_edges)
+    if n < 1 or not tol > 0:
+        raise MeasureError(f"need n >= 1 and tol > 0, got n={n}, tol={tol}")
+    nper = e.size - 1
+    if nper < 2 * n:
+        raise MeasureError(f"never settled: record has {nper} whole periods, "
+                           f"needs at least {2 * n} to compare two windows")
+    p = (e[n:] - e[:-n]) / n                             # P(j), j = 0 .. nper-n
+    a, b = p[:-n], p[n:]                                 # P(j), P(j+n)
+    bad = np.nonzero(np.abs(b - a) > tol * np.maximum(a, b))[0]
+    j = int(bad[-1]) + 1 if bad.size else 0
+    if j >= a.size:
+        raise MeasureError(f"never settled: the mean period of the last {n}-period windows "
+                           f"moves by {abs(b[-1] - a[-1]) / max(a[-1], b[-1]) * 100:.3g}% "
+                           f"(limit {tol * 100:g}%) at the end of {nper} periods")
+    return j + n
 
 
 def ripple_pp(t, y, period_edges):

@@ -59,8 +59,7 @@ def ring_frequency(folder, header_text, netlist, code, name):
     w = measure.read_wrdata(folder / f"{name}.txt")
     t, vin = w["time"], w["v(vin)"]
     rises = measure.edges(t, w["v(ck)"], float(vin[-1]) / 2, rising=True)
-    start = measure.settled_start(t, w["v(ck)"], rises, n=3, tol=0.02)
-    return measure.frequency(rises[start:])
+    return measure.frequency(rises[measure.settled_period_start(rises):])
 
 
 def search(measure_at, target=TARGET_HZ):
@@ -99,7 +98,7 @@ def clock_figures(w):
     vin = float(np.median(w["v(vin)"][t > t[-1] / 2]))
     vout = float(np.median(w["v(vo)"][t > t[-1] / 2]))
     rises = measure.edges(t, w["v(g1)"], vin / 2, rising=True)
-    start = measure.settled_start(t, w["v(g1)"], rises, n=3, tol=0.02)
+    start = measure.settled_period_start(rises)
     figures = measure.clock_figures(t, w, "", vin, vout, rises[start:])
     figures["window"] = (rises[start], rises[-1])
     return figures

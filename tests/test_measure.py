@@ -360,6 +360,51 @@ def test_settled_start_record_too_short():
         m.settled_start(t, d["v(settle)"], e[:10])     # 9 periods < 2 windows of 5
 
 
+def _relax_expected(n, tol):
+    p = [mc.T_CLK * (1.0 + mc.RELAX_A * math.exp(-k / mc.RELAX_K)) for k in range(mc.RELAX_NPER)]
+    mean = [sum(p[j:j + n]) / n for j in range(len(p) - n + 1)]
+    agree = [abs(mean[j + n] - mean[j]) <= tol * max(mean[j], mean[j + n]) for j in range(len(mean) - n)]
+    j = max(i for i, ok in enumerate(agree) if not ok) + 1
+    return j + n
+
+
+def test_settled_period_start_relaxing_period():
+    d = case("clock_relax.txt")
+    t = d["time"]
+    e = m.edges(t, d["v(ck)"], LEVEL)
+    assert e.size == mc.RELAX_NPER + 1
+    assert np.allclose(e, mc.relax_rises(), rtol=0, atol=1e-12)
+    s = m.settled_period_start(e)
+    assert s == _relax_expected(3, 0.002) == 35
+    assert m.settled_period_start(e, n=5, tol=0.01) == _relax_expected(5, 0.01)
+    f_end = 1.0 / (mc.T_CLK * (1.0 + mc.RELAX_A * math.exp(-(mc.RELAX_NPER - 1) / mc.RELAX_K)))
+    assert m.frequency(e[s:]) == pytest.approx(f_end, rel=0.003)
+    # the phase's mean level follows the duty: it calls the clock settled at once, 2.7% slow
+    old = m.settled_start(t, d["v(ck)"], e, n=3, tol=0.02)
+    assert old == 3
+    assert m.frequency(e[old:]) < 0.98 * f_end
+
+
+def test_settled_period_start_for_good():
+    # flat for 12 periods, then 5% longer: the flat spot before the step is not settled
+    e = np.concatenate(([0.0], np.cumsum([1e-6] * 12 + [1.05e-6] * 20)))
+    assert m.settled_period_start(e) == 15
+    assert m.settled_period_start(e[:13]) == 3        # the flat part alone
+    # a step the other way round
+    e = np.concatenate(([0.0], np.cumsum([1.05e-6] * 12 + [1e-6] * 20)))
+    assert m.settled_period_start(e) == 15
+
+
+def test_settled_period_start_never_settles():
+    e = np.array(mc.relax_rises()[:21])         # 20 periods, still relaxing by 2% a window
+    with pytest.raises(MeasureError, match="never settled"):
+        m.settled_period_start(e)
+    with pytest.raises(MeasureError, match="never settled"):
+        m.settled_period_start(e[:6])              # 5 periods < 2 windows of 3
+    with pytest.raises(MeasureError):
+        m.settled_period_start(e[::-1])            # edges out of order
+
+
 # stress
 
 def test_stress():

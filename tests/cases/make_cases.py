@@ -98,6 +98,13 @@ OVL_PULSES = {
     "g2h": [(12.0, 12.3, VDD), (14.0, 14.3, 0.75)],     # 0.75 V: past VDD/2 but not past (VIN + VOUT)/2
     "g1h": [],
 }
+# A clock whose period relaxes exponentially at a constant 50% duty (design review R25):
+# period k is T_CLK (1 + RELAX_A exp(-k / RELAX_K)), so a phase's mean level never moves.
+RELAX_NPER = 60
+RELAX_A = 0.2
+RELAX_K = 10.0
+RELAX_EDGE = 5 * NS                    # rise and fall, centred on the crossing
+
 OVL_IDLE = {"g1": 0.0, "g2": 0.0, "g1b": VDD, "g2b": VDD, "g1h": 0.0, "g2h": 0.0}
 OVL_EDGE = 2 * NS
 
@@ -387,6 +394,29 @@ def case_clock(outdir):
     return names
 
 
+def relax_rises():
+    """Rising crossings of the relaxing clock, in s (whole ps)."""
+    e = [EDGE0]
+    for k in range(RELAX_NPER):
+        e.append(e[-1] + T_CLK * (1.0 + RELAX_A * math.exp(-k / RELAX_K)))
+    return [ps(x) * PS for x in e]
+
+
+def case_relax(outdir):
+    rises = relax_rises()
+    pts = [(0.0, 0.0)]
+    for a, b in zip(rises[:-1], rises[1:]):
+        fall = a + (b - a) / 2
+        pts += [(a - RELAX_EDGE / 2, 0.0), (a + RELAX_EDGE / 2, VDD),
+                (fall - RELAX_EDGE / 2, VDD), (fall + RELAX_EDGE / 2, 0.0)]
+    t_end = rises[-1] + RELAX_EDGE
+    pts += [(rises[-1] - RELAX_EDGE / 2, 0.0), (rises[-1] + RELAX_EDGE / 2, VDD), (t_end, VDD)]
+    ck = pwl(pts)
+    fill = [a + f * (b - a) for a, b in zip(rises[:-1], rises[1:]) for f in FILL]
+    t = [x for x in grid([p[0] for p in pts], fill, [t_end]) if 0.0 <= x <= t_end + PS / 2]
+    return write(outdir, "clock_relax.txt", [("time", t), ("v(ck)", [ck(x) for x in t])])
+
+
 def case_overlap(outdir):
     h = OVL_EDGE / 2
     vin = pwl([(0.0, 0.0), (OVL_RAMP, VDD)])
@@ -444,7 +474,7 @@ def main(outdir):
     os.makedirs(outdir, exist_ok=True)
     written = [case_ripple(outdir), case_efficiency(outdir), case_gates(outdir),
                case_t90(outdir), case_settle(outdir), case_bench(outdir), *case_clock(outdir),
-               case_overlap(outdir)]
+               case_overlap(outdir), case_relax(outdir)]
     written += case_bad(outdir)
     return written
 
