@@ -87,6 +87,7 @@ def deck_body(path):
                      if line.strip().lower() != ".end" and not line.lower().startswith(".param trim_code"))
 
 
+KIT = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
 KIT_SPICEINIT = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 # Lines of an ngspice log that make its results worthless.
 NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|no such command|"
@@ -224,11 +225,24 @@ OUTSIDE = {"ibias_open": ibias_open_figures}
 CELLS = ("ransc_bias", "ransc_ring", "ransc_nov", "ransc_drv", "ransc_power")
 
 
+def own_header(process, vdd=SEARCH_VDD, temp=SEARCH_TEMP, cap="typ", res="typ"):
+    """A header for runs outside signoff (the table, the sweep, the crossings):
+    the process's MOS corner with the given resistor and capacitor corners."""
+    kit = os.path.expandvars(KIT)
+    return "\n".join([
+        f'.lib "{kit}/cornerMOSlv.lib" mos_{process}',
+        f'.lib "{kit}/cornerRES.lib" res_{res}',
+        f'.lib "{kit}/cornerCAP.lib" cap_{cap}',
+        ".option seed=1",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+    ])
+
+
 def outside_files(folder, process, vdd=1.2, temp=27, cap="typ", res="typ", cells=CELLS, core=None):
     """For runs outside signoff (make targets): a header of the kit's corner libraries
     and one netlist of the project's cells, the power core from `core` when given (e.g.
     its extracted netlist). Returns (header, netlist)."""
-    from ransc.trim import own_header
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"

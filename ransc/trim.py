@@ -13,12 +13,11 @@ import sys
 import numpy as np
 
 from ransc import measure
-from ransc.bench import (CODES, ROOT, SEARCH_TEMP, SEARCH_VDD, BenchError, command, compose, revision, run_ngspice,
-                         trim_code)
+from ransc.bench import (CODES, ROOT, SEARCH_TEMP, SEARCH_VDD, BenchError, command, compose, own_header, revision,
+                         run_ngspice, trim_code)
 
 TARGET_HZ = 1.0e6          # trim target at 1.2 V, 27 C: the middle of the 0.8-1.2 MHz window
 PROCESSES = ("tt", "ss", "ff")
-KIT = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
 CELLS = ("ransc_bias", "ransc_ring", "ransc_nov", "ransc_drv")
 
 
@@ -34,20 +33,6 @@ def nominal(header, vdd=SEARCH_VDD, temp=SEARCH_TEMP):
             line = f".param vdd={vdd}"
         out.append(line)
     return "\n".join(out)
-
-
-def own_header(process, vdd=SEARCH_VDD, temp=SEARCH_TEMP, cap="typ", res="typ"):
-    """A header for runs outside signoff (the table, the sweep, the crossings):
-    the process's MOS corner with the given resistor and capacitor corners."""
-    kit = os.path.expandvars(KIT)
-    return "\n".join([
-        f'.lib "{kit}/cornerMOSlv.lib" mos_{process}',
-        f'.lib "{kit}/cornerRES.lib" res_{res}',
-        f'.lib "{kit}/cornerCAP.lib" cap_{cap}',
-        ".option seed=1",
-        f".temp {temp}",
-        f".param vdd={vdd}",
-    ])
 
 
 def ring_frequency(folder, header_text, netlist, code, name):
