@@ -2,7 +2,8 @@
 PYTHON ?= python3
 CONFIG := signoff/ransc.toml
 
-.PHONY: all setup test model-test trim sweeps budget crossings records plots ibias-open layout layout-png signoff clean
+.PHONY: all setup test model-test trim sweeps budget crossings records plots loadline loadstep ibias-range ibias-open standalone \
+	layout layout-png signoff clean
 
 # the whole converter at the typical corner, on the drawn core's extracted netlist
 all: setup layout
@@ -46,6 +47,24 @@ records: setup layout
 plots: setup layout
 	signoff extract signoff/ransc_power.toml ransc_power
 	$(PYTHON) -m ransc.plots build/extracted/ransc_power.spice
+
+# the datasheet's characterisation, outside CI: output against load at every corner, a load
+# step of 1 to 10 uA, and the clock against the IBIAS current
+loadline: setup layout
+	signoff extract signoff/ransc_power.toml ransc_power
+	$(PYTHON) -m ransc.characterise loadline build/extracted/ransc_power.spice doc/load_corners.csv
+
+loadstep: setup layout
+	signoff extract signoff/ransc_power.toml ransc_power
+	$(PYTHON) -m ransc.characterise loadstep build/extracted/ransc_power.spice doc/load_step.csv
+
+ibias-range: setup
+	$(PYTHON) -m ransc.characterise ibias-range doc/ibias_range.csv
+
+# one instance in plain ngspice, outside signoff, with the kit's own start-up file
+standalone: layout
+	signoff extract signoff/ransc_power.toml ransc_power
+	SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice PDK=ihp-sg13g2 ngspice -b benches/standalone.sp
 
 # the converter with its bias pin open (design review R15, R20)
 ibias-open: setup
