@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/ransc.toml
 
-.PHONY: all setup test model-test trim sweeps budget crossings records plots loadline loadstep ibias-range ibias-open standalone \
+.PHONY: all setup test model-test trim sweeps budget crossings records plots loadline loadstep ibias-range trim-pins ibias-open standalone \
 	layout layout-png signoff clean
 
 # the whole converter at the typical corner, on the drawn core's extracted netlist
@@ -60,6 +60,9 @@ loadstep: setup layout
 
 ibias-range: setup
 	$(PYTHON) -m ransc.characterise ibias-range doc/ibias_range.csv
+
+trim-pins: setup
+	$(PYTHON) -m ransc.characterise trim-pins doc/trim_pins.csv
 
 # one instance in plain ngspice, outside signoff, with the kit's own start-up file
 standalone: layout
