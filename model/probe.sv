@@ -5,7 +5,7 @@
 `timescale 1ns / 1fs
 
 module probe #(
-    parameter real CFLY = 0.0, CRES = 0.0, CLOAD = 0.0, CPT = 0.0, CPB = 0.0, RFSL = 0.0,
+    parameter real CFLY = 0.0, CRES = 0.0, CLOAD = 0.0, CPT = 0.0, CPB = 0.0, RSW = 0.0, RV = 0.0,
     parameter real F0 = 0.0, FA = 0.0, FV = 0.0, TDEAD = 0.0, IQ0 = 0.0, IQV = 0.0
 );
     localparam real WINDOW_NS = 20000.0;   // settling is judged over 20 us windows
@@ -17,8 +17,8 @@ module probe #(
     logic ph1;
     real vout, iin, vavg, ripple, eff;
 
-    ransc #(.CFLY(CFLY), .CRES(CRES), .CLOAD(CLOAD), .CPT(CPT), .CPB(CPB), .RFSL(RFSL), .F0(F0), .FA(FA),
-            .FV(FV), .TDEAD(TDEAD), .IQ0(IQ0), .IQV(IQV))
+    ransc #(.CFLY(CFLY), .CRES(CRES), .CLOAD(CLOAD), .CPT(CPT), .CPB(CPB), .RSW(RSW), .RV(RV), .F0(F0),
+            .FA(FA), .FV(FV), .TDEAD(TDEAD), .IQ0(IQ0), .IQV(IQV))
         dut (.VIN(vin), .VSS(0.0), .IBIAS(ibias), .TRIM(trim[2:0]), .ILOAD(iload), .VOUT(vout), .PH1(ph1),
              .IIN_AVG(iin), .VOUT_AVG(vavg), .RIPPLE(ripple), .EFFICIENCY(eff));
 
@@ -48,6 +48,20 @@ module probe #(
             calm = (vavg - earlier < SETTLED && earlier - vavg < SETTLED) ? calm + 1 : 0;
             earlier = vavg;
         end
+        // the parameters as compiled, for ransc/model.py to compare with those it gave
+        $display("CFLY = %.17g", CFLY);
+        $display("CRES = %.17g", CRES);
+        $display("CLOAD = %.17g", CLOAD);
+        $display("CPT = %.17g", CPT);
+        $display("CPB = %.17g", CPB);
+        $display("RSW = %.17g", RSW);
+        $display("RV = %.17g", RV);
+        $display("F0 = %.17g", F0);
+        $display("FA = %.17g", FA);
+        $display("FV = %.17g", FV);
+        $display("TDEAD = %.17g", TDEAD);
+        $display("IQ0 = %.17g", IQ0);
+        $display("IQV = %.17g", IQV);
         $display("vout_avg = %.9g", vavg);
         $display("ripple = %.9g", ripple);
         $display("iin_avg = %.9g", iin);

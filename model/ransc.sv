@@ -1,11 +1,11 @@
 // ransc: real-number model of RANSC, the 2:1 interleaved switched-capacitor step-down
 // converter, stepped phase by phase with the charge-sharing equations of T. Hirose, T. Asai,
 // Y. Amemiya, "Switched-Capacitor DC-DC Voltage Converter for Subthreshold MOS LSIs",
-// sections 3.3 and 3.4. At every phase boundary both branches move (design review R12):
-// one flying capacitor enters series (VIN..VOUT), the other parallel (VOUT..VSS), and both
-// share charge with the reservoir and the load capacitance. The parameters are fitted by
-// the model bench (ransc/model.py) from block simulations; the defaults are round design
-// values, not a fit.
+// sections 3.3 and 3.4. In every phase both branches conduct (design review R12): one flying
+// capacitor in series (VIN..VOUT), the other in parallel (VOUT..VSS), each sharing its charge
+// with the reservoir and the load capacitance through the resistance of its two switches.
+// The parameters are fitted by the model bench (ransc/model.py) from block simulations; the
+// defaults are round design values, not a fit.
 `timescale 1ns / 1fs
 
 module ransc #(
@@ -14,7 +14,8 @@ module ransc #(
     parameter real CLOAD  = 10.0e-12,  // F, the supplied domain's own capacitance
     parameter real CPT    = 60.0e-15,  // F, top plate (CT) to ground
     parameter real CPB    = 150.0e-15, // F, bottom plate (CB) to ground
-    parameter real RFSL   = 0.0,       // Ohm, switch term: VOUT sits ILOAD RFSL below the shared node
+    parameter real RSW    = 0.0,       // Ohm, a branch's two conducting switches in series at 1.2 V
+    parameter real RV     = 0.0,       // 1/V, relative change of RSW per volt of VIN
     parameter real F0     = 1.0e6,     // Hz, clock at code 4, VIN = 1.2 V, IBIAS = 50 nA
     parameter real FA     = 14.0,      // the clock grows as (FA + code): the bias's fixed legs
     parameter real FV     = 0.0,       // 1/V, relative change of the clock per volt of VIN
@@ -36,13 +37,12 @@ module ransc #(
     output real        EFFICIENCY  // VOUT_AVG ILOAD / (VIN IIN_AVG) over that period
 );
     localparam real CO = CRES + CLOAD;                   // on VOUT with every switch open
-    localparam real CN = CO + 2.0 * CFLY + CPT + CPB;    // on VOUT while a phase conducts
-    localparam int  NSUB = 8;                            // steps of a conducting interval
+    localparam real CN = CO + 2.0 * CFLY;                // on VOUT and both branches in a phase
+    localparam int  NSUB = 32;                           // steps of a conducting interval
     localparam real T_STOPPED = 100.0e-9;                // s, step while the clock is stopped
 
-    real vo = 0.0;                    // the shared node, above VSS
-    real vt_a = 0.0, vb_a = 0.0;      // branch A's top and bottom plates, above VSS
-    real vt_b = 0.0, vb_b = 0.0;      // branch B's
+    real vo = 0.0;                    // VOUT above VSS
+    real vc_a = 0.0, vc_b = 0.0;      // the flying capacitors' voltages, top plate over bottom
     real qin = 0.0;                   // input charge since the period began
     real area = 0.0;                  // integral of VOUT since the period began
     real t_period = 0.0;              // s, time since the period began
@@ -77,63 +77,87 @@ module ransc #(
         return IQ0 + IQV * (vin_now() - 1.2);
     endfunction
 
-    // VOUT follows the node less the switch term; the period's mean and extremes follow VOUT
-    task automatic advance(input real dt, input real v_before);
-        real v_after;
-        v_after = vo - ILOAD * RFSL;
-        area = area + 0.5 * (v_before + v_after) * dt;
+    // R = RSW (1 + RV (VIN - 1.2))
+    function automatic real r_switch();
+        real r;
+        r = RSW * (1.0 + RV * (vin_now() - 1.2));
+        return (r > 0.0) ? r : 0.0;
+    endfunction
+
+    // exp(-dt / tau), zero for tau = 0 (switches of no resistance share at once)
+    function automatic real decay(input real dt, input real tau);
+        return (tau > 0.0) ? $exp(-dt / tau) : 0.0;
+    endfunction
+
+    // the period's mean and extremes follow VOUT
+    task automatic advance(input real dt, input real integral);
+        area = area + integral;
         t_period = t_period + dt;
-        if (v_after < vmin) vmin = v_after;
-        if (v_after > vmax) vmax = v_after;
-        VOUT = v_after;
+        if (vo < vmin) vmin = vo;
+        if (vo > vmax) vmax = vo;
+        VOUT = vo;
     endtask
 
     // Every switch open: the reservoir and the load capacitance alone carry the load.
     task automatic dead(input real dt);
         real v_before;
-        v_before = VOUT;
+        v_before = vo;
         #(dt * 1.0e9);
         vo = vo - ILOAD * dt / CO;
         if (vo < 0.0) vo = 0.0;          // a load cannot pull VOUT below VSS
         qin = qin + iq() * dt;
-        advance(dt, v_before);
+        advance(dt, 0.5 * (v_before + vo) * dt);
     endtask
 
-    // Phase boundary: the series branch (top t_s, bottom b_s) goes VIN..VOUT, the parallel
-    // branch (t_p, b_p) VOUT..VSS. The charge on VOUT's plates is kept (section 3.3):
-    //   CO vo + CFLY (b_s - t_s) + CPB b_s + CFLY (t_p - b_p) + CPT t_p
-    //     = CO V + CFLY (V - VIN) + CPB V + CFLY V + CPT V
-    // and VIN gives the series top plate what it gains.
-    task automatic share(inout real t_s, inout real b_s, inout real t_p, inout real b_p);
-        real q, v_in, v_before;
-        v_before = VOUT;
+    // Phase boundary, every switch still open: each branch's floating plate keeps its charge
+    // while the other plate is driven. Entering series, the top goes to VIN and the bottom
+    // rises, charging CPB through CFLY from VIN; entering parallel, the bottom goes to VSS and
+    // the top falls, CPT giving its charge to CFLY.
+    task automatic boundary(inout real vc_s, inout real vc_p);
+        real v_in, v_bottom, vc_new;
         v_in = vin_now();
-        q = CO * vo + CFLY * (b_s - t_s) + CPB * b_s + CFLY * (t_p - b_p) + CPT * t_p;
-        vo = (q + CFLY * v_in) / CN;
-        qin = qin + (CFLY * (v_in - vo) + CPT * v_in) - (CFLY * (t_s - b_s) + CPT * t_s);
-        t_s = v_in;
-        b_s = vo;
-        t_p = vo;
-        b_p = 0.0;
-        advance(0.0, v_before);
+        v_bottom = CFLY * (v_in - vc_s) / (CFLY + CPB);
+        vc_new = v_in - v_bottom;
+        qin = qin + CFLY * (vc_new - vc_s) + CPT * (v_in - vc_s);
+        vc_s = vc_new;
+        vc_p = (CPT * v_in + CFLY * vc_p) / (CPT + CFLY);
     endtask
 
-    // A phase conducting for dt: the load drains VOUT's node (CN); VIN refills the series
+    // A phase conducting for dt. The series branch offers a = VIN - vc_s, the parallel one
+    // b = vc_p, each to VOUT through R (section 3.3 with the switches' resistance):
+    //   CFLY da/dt = -(a - vo)/R,  CFLY db/dt = -(b - vo)/R,  CO dvo/dt = (a + b - 2 vo)/R - ILOAD.
+    // The difference d = a - b decays with R CFLY; e = (a + b)/2 - vo tends to
+    // ILOAD R CFLY / CN with R CFLY CO / CN; the charge on VOUT's node,
+    // CN vo + 2 CFLY e, falls by the load's. Each step is exact; VIN refills the series
     // capacitor by what its voltage gains, CFLY dV, and the quiescent current flows.
-    task automatic conduct(input real dt, inout real t_s, inout real b_s, inout real t_p);
-        real q, v_in, v_before, step;
+    task automatic conduct(input real dt, inout real vc_s, inout real vc_p);
+        real v_in, r, step, a, b, d, e, e_end, q, k_d, k_e, tau_e, v_before, e_area;
         step = dt / NSUB;
         repeat (NSUB) begin
-            v_before = VOUT;
+            v_before = vo;
             #(step * 1.0e9);
             v_in = vin_now();
-            q = CN * vo - CFLY * t_s - ILOAD * step;       // node charge, series top at t_s
-            vo = (q + CFLY * v_in) / CN;
-            qin = qin + CFLY * ((v_in - vo) - (t_s - b_s)) + CPT * (v_in - t_s) + iq() * step;
-            t_s = v_in;
-            b_s = vo;
-            t_p = vo;
-            advance(step, v_before);
+            r = r_switch();
+            a = v_in - vc_s;
+            b = vc_p;
+            d = a - b;
+            e = 0.5 * (a + b) - vo;
+            q = CN * vo + 2.0 * CFLY * e;
+            tau_e = r * CFLY * CO / CN;
+            e_end = ILOAD * r * CFLY / CN;
+            k_d = decay(step, r * CFLY);
+            k_e = decay(step, tau_e);
+            e_area = e_end * step + (e - e_end) * tau_e * (1.0 - k_e);   // integral of e over the step
+            d = d * k_d;
+            e = e_end + (e - e_end) * k_e;
+            vo = (q - ILOAD * step - 2.0 * CFLY * e) / CN;
+            if (vo < 0.0) vo = 0.0;
+            a = vo + e + 0.5 * d;
+            b = vo + e - 0.5 * d;
+            qin = qin + CFLY * ((v_in - a) - vc_s) + iq() * step;
+            vc_s = v_in - a;
+            vc_p = b;
+            advance(step, ((q - 0.5 * ILOAD * step) * step - 2.0 * CFLY * e_area) / CN);
         end
     endtask
 
@@ -164,14 +188,14 @@ module ransc #(
             close_period();
             dead(TDEAD);
             PH1 = 1'b1;
-            share(vt_a, vb_a, vt_b, vb_b);
-            conduct(half - TDEAD, vt_a, vb_a, vt_b);
+            boundary(vc_a, vc_b);
+            conduct(half - TDEAD, vc_a, vc_b);
             // phase 2: branch B series, branch A parallel
             PH1 = 1'b0;
             half = half_period();
             dead(TDEAD);
-            share(vt_b, vb_b, vt_a, vb_a);
-            conduct(half - TDEAD, vt_b, vb_b, vt_a);
+            boundary(vc_b, vc_a);
+            conduct(half - TDEAD, vc_b, vc_a);
         end
     end
 endmodule

@@ -1,14 +1,16 @@
 """The model bench: the real-number model (model/ransc.sv) fitted from block simulations
-at the corner, then compared with the whole converter's transistors at 5 uA (design
-review R12, R23; the Model section of the architecture).
+at the corner, then compared with the whole converter's transistors at 5 uA and at two
+points off the fit, 1 and 15 uA at 1.08 V (design review R12, R23, R29; the Model section
+of the architecture).
 
 The fit never sees the whole converter: Cfly, Cres and the plate wiring are read from
 the power core's netlist, with the kit's MIM measured at this corner; the clock
 f(code, VIN), the dead time and the quiescent current Iq(VIN) come from the clock path
 (benches/clock.sp: bias, ring, non-overlap generator and drivers with the switch gates as
 load) at two supplies, and the code law from the ring-only deck at codes 0 and 7; the
-bottom-plate parasitic and the switch term R_FSL come from the core alone
-(benches/core.sp) driven at the clock path's own period and dead time.
+bottom-plate parasitic and the switch resistance RSW(VIN) come from the core alone
+(benches/core.sp) driven at the clock path's own period and dead time, at 2 and 10 uA and
+at two supplies.
 """
 
 import pathlib
@@ -24,9 +26,12 @@ from ransc.bench import (ROOT, TOP, BenchError, command, compose, environment, l
 from ransc.trim import clock_figures, nominal, ring_frequency
 
 MODEL = ROOT / "model"
-PARAMS = ("CFLY", "CRES", "CLOAD", "CPT", "CPB", "RFSL", "F0", "FA", "FV", "TDEAD", "IQ0", "IQV")
-REF_VIN, REF_CODE = 1.2, 4      # F0 and IQ0 are given at 1.2 V and code 4 (model/ransc.sv)
+PARAMS = ("CFLY", "CRES", "CLOAD", "CPT", "CPB", "RSW", "RV", "F0", "FA", "FV", "TDEAD", "IQ0", "IQV")
+REF_VIN, REF_CODE = 1.2, 4      # F0, IQ0 and RSW are given at 1.2 V and code 4 (model/ransc.sv)
 SECOND_VDD_STEP = 0.12          # the clock path's second supply, for the VIN laws
+FIT_LOADS = (2e-6, 10e-6)       # A, the core alone's sink currents for the switch resistance
+CORE_VDD_STEP = -0.12           # the core alone's second supply, toward the low end of the range
+OFFFIT = ((1.08, 1e-6), (1.08, 15e-6))   # (V, A): whole-converter points the fit never sees
 
 
 def run_model(folder, params, vin, iload, trim, ibias=50e-9):
@@ -39,18 +44,23 @@ def run_model(folder, params, vin, iload, trim, ibias=50e-9):
     folder.mkdir(parents=True, exist_ok=True)
     vvp = folder / "probe.vvp"
     build = subprocess.run(["iverilog", "-g2012", "-o", str(vvp),
-                            *(f"-Pprobe.{name}={params[name]!r}" for name in PARAMS),
+                            *(f"-Pprobe.{name}={float(params[name])!r}" for name in PARAMS),
                             str(MODEL / "ransc.sv"), str(MODEL / "probe.sv")], capture_output=True, text=True)
-    if build.returncode:
-        raise BenchError(f"iverilog failed on the model: {build.stderr.strip()[:300]}")
+    # iverilog exits 0 on a -P value it cannot read and keeps the default: refuse its message
+    if build.returncode or re.search(r"\berror\b", build.stdout + build.stderr, re.I):
+        raise BenchError(f"iverilog failed on the model: {(build.stdout + build.stderr).strip()[:300]}")
     done = subprocess.run(["vvp", "-n", str(vvp), f"+vin={vin!r}", f"+iload={iload!r}", f"+trim={int(trim)}",
                            f"+ibias={ibias!r}"], capture_output=True, text=True, timeout=600)
     figures = dict((m.group(1), float(m.group(2))) for m in
                    re.finditer(r"^(\w+) = (\S+)$", done.stdout, re.M))
-    need = ("vout_avg", "ripple", "iin_avg", "efficiency", "freq")
+    need = ("vout_avg", "ripple", "iin_avg", "efficiency", "freq") + PARAMS
     if done.returncode or any(name not in figures for name in need):
         raise BenchError(f"the model did not run at VIN {vin} V, {iload * 1e6:g} uA, code {trim}: "
                          f"{(done.stdout + done.stderr).strip()[-300:]}")
+    wrong = [name for name in PARAMS if not abs(figures[name] - params[name]) <= 1e-12 * abs(params[name])]
+    if wrong:
+        raise BenchError("iverilog did not take the model's parameters as given: "
+                         + ", ".join(f"{name} {figures[name]!r} for {params[name]!r}" for name in wrong))
     return figures
 
 
@@ -180,19 +190,68 @@ def clock_path(folder, header_text, netlist, code, vdd, temp, name, tstop=None):
     return vin, figures["freq"], figures["dead_time"], iq
 
 
-def core_alone(folder, header, netlist, period, tdead):
-    """The core driven at the given period and dead time, 5 uA: means over settled whole
-    periods of VIN, VOUT, the input current and the load current."""
+def with_supply(header_text, vdd):
+    """The header with its `.param vdd=` line set to vdd (the corner's libraries kept)."""
+    text, n = re.subn(r"(?im)^\s*\.param\s+vdd\s*=.*$", f".param vdd={vdd!r}", header_text)
+    if n != 1:
+        raise BenchError(f"the header has {n} `.param vdd=` lines, not one")
+    return text
+
+
+def core_alone(folder, header, netlist, period, tdead, iload, name):
+    """The core driven at the given period and dead time, sinking iload: means over settled
+    whole periods of VIN, VOUT, the input current and the load current, and VOUT's ripple."""
     deck = ROOT / "benches" / "core.sp"
-    text = compose("core alone for the model", [header, netlist], deck, REF_CODE)
-    run_ngspice(folder, "core", with_params(text, period=period, tdead=tdead))
-    w = measure.read_wrdata(pathlib.Path(folder) / "core.txt")
+    text = compose(f"core alone for the model, {iload * 1e6:g} uA", [header, netlist], deck, REF_CODE,
+                   wave=f"{name}.txt")
+    # wrdata at 7 digits prints two close time points alike (seen at 10 uA, 1.08 V): 12 digits
+    text, n = re.subn(r"(?im)^option numdgt=\d+$", "option numdgt=12", text)
+    if n != 1:
+        raise BenchError(f"{deck} has no single `option numdgt=` line")
+    run_ngspice(folder, name, with_params(text, period=period, tdead=tdead, iload=iload))
+    w = measure.read_wrdata(pathlib.Path(folder) / f"{name}.txt")
     t = w["time"]
     rises = measure.edges(t, w["v(p1)"], 0.5, rising=True)
     rises = rises[measure.settled_start(t, w["v(vout)"], rises):]
     t0, t1 = rises[0], rises[-1]
-    return {key: measure.mean_between(t, y, t0, t1) for key, y in
-            (("vin", w["v(vin)"]), ("vout", w["v(vout)"]), ("iin", -w["i(vsrc)"]), ("iload", w["i(vsink)"]))}
+    out = {key: measure.mean_between(t, y, t0, t1) for key, y in
+           (("vin", w["v(vin)"]), ("vout", w["v(vout)"]), ("iin", -w["i(vsrc)"]), ("iload", w["i(vsink)"]))}
+    out["ripple"] = measure.ripple_pp(t, w["v(vout)"], rises)
+    return out
+
+
+def output_slope(folder, params, points, code):
+    """The model's fall of mean VOUT per ampere between two core points (Ohm), each run at
+    that point's VIN and load current."""
+    (low, high) = points
+    v_low = run_model(folder, params, low["vin"], low["iload"], code)["vout_avg"]
+    v_high = run_model(folder, params, high["vin"], high["iload"], code)["vout_avg"]
+    return (v_low - v_high) / (high["iload"] - low["iload"])
+
+
+def fit_switch(folder, params, points, code):
+    """RSW such that the model's output falls between the two loads as the core's does:
+    the slope grows with RSW, so a secant search from 0 finds it."""
+    (low, high) = points
+    want = (low["vout"] - high["vout"]) / (high["iload"] - low["iload"])
+    trial = lambda r: output_slope(folder, dict(params, RSW=r, RV=0.0), points, code) - want
+    r_a, g_a = 0.0, trial(0.0)
+    if g_a > 0:
+        raise BenchError(f"the core's output falls by {want:.0f} Ohm between {low['iload'] * 1e6:.2f} and "
+                         f"{high['iload'] * 1e6:.2f} uA, less than the model's with switches of no resistance "
+                         f"({want + g_a:.0f} Ohm): the model misses a term")
+    r_b = 5e3
+    g_b = trial(r_b)
+    for _ in range(12):
+        if abs(g_b) < 0.5:
+            return r_b
+        if g_b == g_a:
+            break
+        r_a, g_a, r_b = r_b, g_b, max(0.0, r_b - g_b * (r_b - r_a) / (g_b - g_a))
+        g_b = trial(r_b)
+    if abs(g_b) < 0.5:
+        return r_b
+    raise BenchError(f"the switch resistance did not converge: {r_b:.0f} Ohm leaves {g_b:.1f} Ohm of slope")
 
 
 def fit(folder, header, netlist, code, vdd, temp, log=print):
@@ -223,23 +282,53 @@ def fit(folder, header, netlist, code, vdd, temp, log=print):
         f"ring {f_lo / 1e6:.4f} (code 0), {f_hi / 1e6:.4f} MHz (code 7); dead time {td * 1e9:.1f} ns; "
         f"Iq {iq1 * 1e9:.1f} nA, {iq2 * 1e9:.1f} nA")
 
-    core = core_alone(folder, header, netlist, 1.0 / f1, td)
-    # the core's own clock: f1 at every VIN, no quiescent current, no switch term yet
-    at_core = dict(p, F0=f1, FV=0.0, IQ0=0.0, IQV=0.0, RFSL=0.0)
-    trials = {}
-    for cpb in (0.0, 2.0 * cpb_drawn):
-        trials[cpb] = run_model(folder, dict(at_core, CPB=cpb), core["vin"], core["iload"], REF_CODE)["iin_avg"]
-    (c_a, i_a), (c_b, i_b) = sorted(trials.items())
-    cpb = c_a + (core["iin"] - i_a) * (c_b - c_a) / (i_b - i_a)      # the input current is linear in CPB
-    if cpb < 0:
-        raise BenchError(f"the core's input current {core['iin'] * 1e6:.4f} uA is below the model's with no "
-                         f"bottom-plate parasitic ({i_a * 1e6:.4f} uA): the model misses a term")
-    p["CPB"] = cpb
-    check = run_model(folder, dict(at_core, CPB=cpb), core["vin"], core["iload"], REF_CODE)
-    p["RFSL"] = (check["vout_avg"] - core["vout"]) / core["iload"]
-    log(f"model fit: core alone at {f1 / 1e6:.4f} MHz, {td * 1e9:.1f} ns: VOUT {core['vout']:.5f} V, "
-        f"input {core['iin'] * 1e6:.4f} uA (model {check['iin_avg'] * 1e6:.4f} uA), load {core['iload'] * 1e6:.4f} uA; "
-        f"bottom plate drawn {cpb_drawn * 1e15:.1f} fF, fitted {cpb * 1e15:.1f} fF")
+    # the core alone at two loads and two supplies, at the clock path's own period and dead time
+    supplies = (vdd, vdd + CORE_VDD_STEP)
+    cores = {}
+    for v in supplies:
+        supply = folder.resolve() / f"core_{v:g}v.header.spice"
+        supply.write_text(with_supply(header_text, v) + "\n")
+        cores[v] = [core_alone(folder, supply, netlist, 1.0 / f1, td, i, f"core_{v:g}v_{i * 1e6:g}ua")
+                    for i in FIT_LOADS]
+    # the core's own clock: f1 at every VIN, no quiescent current
+    at_core = dict(p, F0=f1, FV=0.0, IQ0=0.0, IQV=0.0, RSW=0.0, RV=0.0)
+    base = cores[vdd]
+
+    def input_current(params):
+        return sum(run_model(folder, params, c["vin"], c["iload"], REF_CODE)["iin_avg"] for c in base)
+
+    def fit_cpb(params):
+        # the input current is linear in CPB
+        i_a, i_b = input_current(dict(params, CPB=0.0)), input_current(dict(params, CPB=2.0 * cpb_drawn))
+        cpb = (sum(c["iin"] for c in base) - i_a) * 2.0 * cpb_drawn / (i_b - i_a)
+        if cpb < 0:
+            raise BenchError(f"the core's input current is below the model's with no bottom-plate parasitic "
+                             f"({sum(c['iin'] for c in base) * 1e6:.4f} against {i_a * 1e6:.4f} uA, both loads): "
+                             f"the model misses a term")
+        return cpb
+
+    # CPB hardly moves RSW, RSW a little CPB: one more round settles both
+    at_core["CPB"] = fit_cpb(at_core)
+    at_core["RSW"] = fit_switch(folder, at_core, base, REF_CODE)
+    at_core["CPB"] = fit_cpb(at_core)
+    r_base = fit_switch(folder, at_core, base, REF_CODE)
+    r_second = fit_switch(folder, at_core, cores[supplies[1]], REF_CODE)
+    v_base = float(np.mean([c["vin"] for c in base]))
+    v_second = float(np.mean([c["vin"] for c in cores[supplies[1]]]))
+    p["CPB"] = at_core["CPB"]
+    slope = (r_second - r_base) / (v_second - v_base)             # RSW linear in VIN between the two
+    p["RSW"] = r_base + slope * (REF_VIN - v_base)
+    p["RV"] = slope / p["RSW"]
+    at_core.update(RSW=p["RSW"], RV=p["RV"])
+    residual = {}
+    for v in supplies:
+        for c in cores[v]:
+            m = run_model(folder, at_core, c["vin"], c["iload"], REF_CODE)
+            residual[(v, c["iload"])] = (m["vout_avg"] - c["vout"], m["ripple"] / c["ripple"])
+    log(f"model fit: core alone at {f1 / 1e6:.4f} MHz, {td * 1e9:.1f} ns: switches {r_base:.0f} Ohm at "
+        f"{v_base:.4f} V, {r_second:.0f} Ohm at {v_second:.4f} V; bottom plate drawn {cpb_drawn * 1e15:.1f} fF, "
+        f"fitted {p['CPB'] * 1e15:.1f} fF; model minus core, VOUT and ripple ratio: "
+        + ", ".join(f"{v:g} V {i * 1e6:.2f} uA {dv * 1e3:+.3f} mV {rr:.3f}" for (v, i), (dv, rr) in residual.items()))
     return p, cpb_drawn
 
 
@@ -262,14 +351,32 @@ def model_bench():
     code = trim_code(env["SIGNOFF_PROCESS"])
     p, cpb_drawn = fit(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], code, float(env["SIGNOFF_VDD"]),
                        float(env["SIGNOFF_TEMP"]))
+    (folder / "model_params.txt").write_text("".join(f"{name} = {p[name]!r}\n" for name in PARAMS))
     vin, iload, tr = transistors(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], code)
     m = run_model(folder, p, vin, iload, code)
-    (folder / "model_params.txt").write_text("".join(f"{name} = {p[name]!r}\n" for name in PARAMS))
+    offfit = []
+    header_text = pathlib.Path(env["SIGNOFF_HEADER"]).read_text()
+    for v, i in OFFFIT:
+        point = folder / f"offfit_{v:g}v_{i * 1e6:g}ua"
+        point.mkdir(parents=True, exist_ok=True)
+        header = point.resolve() / "header.spice"
+        header.write_text(with_supply(header_text, v) + "\n")
+        v_measured, i_measured, figures = transistors(point, header, env["SIGNOFF_NETLIST"], code, i)
+        at = run_model(point, p, v_measured, i_measured, code)
+        offfit.append((v, i, v_measured, i_measured, at["vout_avg"], figures["vout_v"]))
     print(f"trim_code = {code}")
     print(f"vout_error_mv = {1e3 * abs(m['vout_avg'] - tr['vout_v']):.6g}")
+    print(f"vout_offfit_error_mv = {max(1e3 * abs(mv - tv) for *_, mv, tv in offfit):.6g}")
+    print(f"ripple_ratio = {m['ripple'] / (1e-3 * tr['ripple_mv']):.6g}")
     print(f"vout_model_v = {m['vout_avg']:.6g}")
     print(f"vout_transistor_v = {tr['vout_v']:.6g}")
     print(f"iload_ua = {iload * 1e6:.6g}")
+    for v, i, v_measured, i_measured, mv, tv in offfit:
+        name = f"offfit_{i * 1e6:g}ua"
+        print(f"{name}_vin_v = {v_measured:.6g}")
+        print(f"{name}_iload_ua = {i_measured * 1e6:.6g}")
+        print(f"{name}_vout_model_v = {mv:.6g}")
+        print(f"{name}_vout_transistor_v = {tv:.6g}")
     print(f"efficiency_model_pct = {100 * m['efficiency']:.6g}")
     print(f"efficiency_transistor_pct = {tr['efficiency_pct']:.6g}")
     print(f"ripple_model_mv = {1e3 * m['ripple']:.6g}")
@@ -279,7 +386,8 @@ def model_bench():
     print(f"cpt_ff = {p['CPT'] * 1e15:.6g}")
     print(f"cpb_ff = {p['CPB'] * 1e15:.6g}")
     print(f"cpb_drawn_ff = {cpb_drawn * 1e15:.6g}")
-    print(f"rfsl_kohm = {p['RFSL'] * 1e-3:.6g}")
+    print(f"rsw_kohm = {p['RSW'] * 1e-3:.6g}")
+    print(f"rv_per_v = {p['RV']:.6g}")
     print(f"f0_mhz = {p['F0'] * 1e-6:.6g}")
     print(f"fa = {p['FA']:.6g}")
     print(f"fv_per_v = {p['FV']:.6g}")

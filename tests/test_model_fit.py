@@ -60,14 +60,17 @@ def test_with_params_sets_one_line_or_refuses():
         model.with_params(text, nothere=1.0)
 
 
+PRODUCT = dict(CFLY=21.6e-12, CRES=76e-12, CLOAD=10e-12, CPT=0.0, CPB=0.0, RSW=0.0, RV=0.0, F0=1.0e6, FA=14.0,
+               FV=0.0, TDEAD=45e-9, IQ0=0.1e-6, IQV=0.0)
+
+
 def test_model_run_meets_the_exact_closed_form(tmp_path):
-    cf, co, r, f, td, i, vin = 21.6e-12, 86e-12, 1.5e3, 1.0e6, 45e-9, 5e-6, 1.2
-    p = dict(CFLY=cf, CRES=co - 10e-12, CLOAD=10e-12, CPT=0.0, CPB=0.0, RFSL=r, F0=f, FA=14.0, FV=0.0,
-             TDEAD=td, IQ0=0.1e-6, IQV=0.0)
-    got = model.run_model(tmp_path, p, vin, i, 4)
+    # switches of no resistance: the charge is shared at once and the closed form is exact
+    cf, co, f, td, i, vin = 21.6e-12, 86e-12, 1.0e6, 45e-9, 5e-6, 1.2
+    got = model.run_model(tmp_path, PRODUCT, vin, i, 4)
     cn, tp, t = co + 2 * cf, 0.5 / f - td, 1 / f
     v1 = vin / 2 - ((co - 2 * cf) * tp / cn + td) * i / (4 * cf)
-    mean = (tp * (v1 - i * tp / (2 * cn)) + td * (v1 - i * tp / cn - i * td / (2 * co))) / (t / 2) - i * r
+    mean = (tp * (v1 - i * tp / (2 * cn)) + td * (v1 - i * tp / cn - i * td / (2 * co))) / (t / 2)
     assert got["vout_avg"] == pytest.approx(mean, abs=5e-6)
     assert got["iin_avg"] == pytest.approx(i / 2 + 0.1e-6, rel=1e-5)
     assert got["freq"] == pytest.approx(f, rel=1e-6)
@@ -76,3 +79,37 @@ def test_model_run_meets_the_exact_closed_form(tmp_path):
 def test_model_run_refuses_missing_parameters(tmp_path):
     with pytest.raises(BenchError, match="missing"):
         model.run_model(tmp_path, {"CFLY": 1e-12}, 1.2, 5e-6, 4)
+
+
+def test_switch_resistance_is_found_from_two_loads(tmp_path):
+    # two points the model itself made at 3 kOhm: the search must give them back
+    truth = dict(PRODUCT, RSW=3e3, IQ0=0.0)
+    points = [dict(vin=1.2, iload=i, vout=model.run_model(tmp_path, truth, 1.2, i, 4)["vout_avg"])
+              for i in (2e-6, 10e-6)]
+    assert model.fit_switch(tmp_path, dict(truth, RSW=0.0), points, 4) == pytest.approx(3e3, rel=2e-3)
+
+
+def test_switch_resistance_below_zero_is_refused(tmp_path):
+    flat = [dict(vin=1.2, iload=2e-6, vout=0.59), dict(vin=1.2, iload=10e-6, vout=0.589)]
+    with pytest.raises(BenchError, match="misses a term"):
+        model.fit_switch(tmp_path, PRODUCT, flat, 4)
+
+
+def test_switches_lower_the_ripple(tmp_path):
+    at_once = model.run_model(tmp_path, PRODUCT, 1.2, 5e-6, 4)
+    through = model.run_model(tmp_path, dict(PRODUCT, RSW=3e3), 1.2, 5e-6, 4)
+    assert through["ripple"] < 0.8 * at_once["ripple"]
+    assert through["vout_avg"] < at_once["vout_avg"]
+
+
+def test_with_supply_sets_one_line_or_refuses():
+    header = '.lib "kit/cornerMOSlv.lib" mos_tt_mismatch\n.temp 27\n.param vdd=1.2\n'
+    out = model.with_supply(header, 1.08)
+    assert ".param vdd=1.08" in out and "mos_tt_mismatch" in out and ".temp 27" in out
+    with pytest.raises(BenchError):
+        model.with_supply(".temp 27\n", 1.08)
+
+
+def test_model_run_refuses_a_parameter_iverilog_cannot_read(tmp_path):
+    with pytest.raises(BenchError, match="iverilog did not take"):
+        model.run_model(tmp_path, dict(PRODUCT, RSW=float("nan")), 1.2, 5e-6, 4)
