@@ -21,13 +21,17 @@ Every figure below names its run. The runs are:
   **extracted** power core with the **schematic** bias, ring, non-overlap
   generator and drivers; the clock benches simulate the schematic clock path.
 ``MODEL``
-  the model bench in the same CI run (``signoff sim signoff/ransc.toml model
-  --corner tt`` on commit 5af8604 gave the same figures): the model fitted from
-  block runs and compared with one whole-converter run.
+  ``signoff sim signoff/ransc.toml model --corner tt --samples 0`` on commit
+  b90a4e0 (10 min 49 s on one core of a shared machine): the model fitted from
+  block runs and compared with three whole-converter runs, 5.26 uA at 1.2 V and
+  1.14 and 14.82 uA at 1.08 V (**extracted** power core, **schematic** clock
+  path). Not yet a CI run.
 ``RECORDS``
-  ``make records``: the model fitted the same way at tt, run over load and
-  supply, with transistor points beside it (doc/model_load.csv,
-  doc/model_clock.csv; their first lines name the commit).
+  ``make records`` on commit 5af8604: the model fitted the same way at tt, run
+  over load and supply, with transistor points beside it (doc/model_load.csv,
+  doc/model_clock.csv; their first lines name the commit). They were made with
+  the earlier model (charge shared at once, an output offset R_FSL) and have
+  not been regenerated with the present one.
 ``SWEEP``
   ``make sweeps``: the ring-only deck at each process's trim code over
   1.08/1.2/1.32 V and 0/27/70 C (doc/clock_sweep.csv, first line).
@@ -133,7 +137,9 @@ phase 1 duty                    corner's own supply      37.8      44.0      44.
 phase balance (high times)      corner's own supply                2.6       7.4       %      schematic   CI
 series/parallel overlap         start-up, every corner             0                   ns     extracted   CI
 CB lowest at start-up           every corner             -0.199                        V      extracted   CI
-model output minus transistors  tt, 1.2 V, 5.26 uA                 0.29                mV     model       MODEL
+model output minus transistors  tt, 1.2 V, 5.26 uA                 0.28                mV     model       MODEL
+the same, off the fit (worst)   tt, 1.08 V, 1.14/14.82 uA           2.08                mV     model       MODEL
+model ripple over transistors'  tt, 1.2 V, 5.26 uA                 1.016                      model       MODEL
 clock against the trim table    tt, the process's code             +0.41               %      extracted   CI
 ==============================  =======================  ========  ========  ========  =====  ==========  =========
 
@@ -142,7 +148,8 @@ Over load (RECORDS, tt, 1.2 V): see `Load`_.
 Limits of the specification that these meet: output at least 0.45 V at 1.08 V;
 efficiency at least 60% (stretch 75%); ripple at most 30 mV; clock within 20% of
 1 MHz after trim; start-up within 100 us; no-load current at most 0.4 uA at tt;
-the model within 15 mV. The clock before trim (a reported stretch row) reads
+the model within 15 mV (and, the project's rows, within 15 mV off its fit and
+its ripple within 20%). The clock before trim (a reported stretch row) reads
 1.337 MHz at fast, outside 0.8-1.2 MHz: the trim exists for that.
 
 Load
@@ -152,9 +159,10 @@ Load
    :alt: mean output, efficiency and ripple against load current at tt, 1.2 V: model
          curve and transistor points
 
-The model's curve is fitted at tt from block runs at 5 uA (see `Model`_); the
-points are the whole converter at 1, 5 and 20 uA set (1.17, 5.26 and 19.75 uA
-measured), with the model run again at each measured current (RECORDS):
+The model's curve is the earlier model's, fitted at tt from block runs at 5 uA
+(RECORDS, not regenerated; see `Model`_); the points are the whole converter at
+1, 5 and 20 uA set (1.17, 5.26 and 19.75 uA measured), with that model run again
+at each measured current (RECORDS):
 
 ===========  ==================  =================  ==================
 load, uA     mean VOUT, V        efficiency, %      ripple p-p, mV
@@ -165,14 +173,18 @@ load, uA     mean VOUT, V        efficiency, %      ripple p-p, mV
 19.75        0.50154 / 0.49785   80.46 / 79.80      56.94 / 79.02
 ===========  ==================  =================  ==================
 
-The output falls by about 5.1 mV per uA (1/(8 Cfly f) and R_FSL with the
-reservoir); at 20 uA it is still 0.50 V at 1.2 V. The efficiency is best near
-10 uA (84.6%, model) and falls at light load, where the 0.27 uA of the bias,
-clock and drivers weighs more (59% at 1.17 uA). The model holds the mean output
-within 0.3 mV up to 5 uA and 3.7 mV at 20 uA, and the efficiency within 0.7
-points; its ripple is 1.4-1.5 times the transistors', since it shares charge at
-once at each boundary where the switches spread it over tens of nanoseconds.
-Use the model for mean output and efficiency, not for ripple.
+The output falls by about 5.1 mV per uA (1/(8 Cfly f) and the switches'
+resistance with the reservoir); at 20 uA it is still 0.50 V at 1.2 V. The
+efficiency is best near 10 uA (84.6%, model) and falls at light load, where the
+0.27 uA of the bias, clock and drivers weighs more (59% at 1.17 uA). That model
+held the mean output within 0.3 mV up to 5 uA and 3.7 mV at 20 uA, and the
+efficiency within 0.7 points, but its ripple was 1.4-1.5 times the
+transistors': it shared the charge at once at each boundary, where the switches
+spread it over about a hundred nanoseconds (doc/failures/61). The present
+model shares it through the switches' resistance: at 5.26 uA, 1.2 V it gives
+0.57281 V, 82.84% and 14.88 mV against the transistors' 0.57252 V, 82.99% and
+14.64 mV (MODEL), and at 1.08 V 0.53359 V at 1.14 uA and 0.46310 V at 14.82 uA
+against 0.53347 V and 0.46518 V (MODEL).
 
 Trim procedure
 --------------
@@ -267,12 +279,23 @@ Model
 
 model/ransc.sv is a real-number SystemVerilog model for a system testbench,
 stepped phase by phase with the charge-sharing equations of section 3.3 of
-Hirose et al. At each phase boundary both branches move: the flying capacitor
-entering series and the one entering parallel each share charge with the
-reservoir, the load capacitance and their plate parasitics; the load drains its
-charge over the rest of the half period; VOUT sits ILOAD R_FSL below the shared
-node; the input charge and the quiescent charge are counted. The clock is the
-model's own: f = F0 (IBIAS / 50 nA) (FA + code) / (FA + 4) (1 + FV (VIN - 1.2)).
+Hirose et al. In every phase both branches conduct: the flying capacitor in
+series offers a = VIN - vc, the one in parallel b = vc, each to VOUT through R,
+the two switches of its path in series, so that::
+
+  CFLY da/dt = -(a - VOUT)/R,   CFLY db/dt = -(b - VOUT)/R,
+  (CRES + CLOAD) dVOUT/dt = (a + b - 2 VOUT)/R - ILOAD,
+
+solved exactly in 32 steps a phase (the difference a - b decays with R CFLY,
+the sum with R CFLY (CRES + CLOAD)/(CRES + CLOAD + 2 CFLY)). With R = 0 this is
+the instantaneous sharing of the reference. During the dead time every switch
+is open and the reservoir and load capacitance alone carry the load; at each
+edge the plate parasitics move with the plates (entering series, CPB is charged
+through CFLY from VIN; entering parallel, CPT gives its charge to CFLY). The
+input charge and the quiescent charge are counted. The switches' resistance
+and the clock are the model's own laws:
+R = RSW (1 + RV (VIN - 1.2)) and
+f = F0 (IBIAS / 50 nA) (FA + code) / (FA + 4) (1 + FV (VIN - 1.2)).
 
 Ports: ``VIN``, ``VSS``, ``IBIAS`` and ``ILOAD`` (real inputs, volts and amperes),
 ``TRIM`` (3 bits), ``VOUT`` (real), ``PH1`` (phase 1) and the figures of the last
@@ -288,8 +311,10 @@ CFLY        21.66 pF     the core's netlist: four MIM units a branch, the kit's 
 CRES        76.21 pF     the netlist: nine units and VOUT's wiring to VSS
 CLOAD       10 pF        the benches' load capacitor
 CPT         61.7 fF      the netlist: CT's wiring to other nets
-CPB         170.9 fF     fitted: the core alone's input current (156.2 fF drawn)
-RFSL        967 Ohm      fitted: the core alone's output
+CPB         146.1 fF     fitted: the core alone's input current at 2 and 10 uA
+                         (156.2 fF drawn)
+RSW         3053 Ohm     fitted: the core alone's output at 2 and 10 uA, 1.2 V
+RV          -1.93 /V     the same at 1.08 V (3759 Ohm)
 F0          1.0088 MHz   the clock path at 1.2 V, code 4
 FA          15.41        the ring-only deck at codes 0 and 7
 FV          -0.240 /V    the clock path at 1.2 and 1.32 V
@@ -298,23 +323,35 @@ IQ0         265.6 nA     the clock path's input current at 1.2 V, less its rail 
 IQV         289 nA/V     the same at 1.32 V
 ==========  ===========  =========================================================
 
-The core alone runs at the clock path's own period and dead time, so R_FSL and
-CPB are fitted at the conditions the whole converter meets. The whole
-converter is never used in the fit; it is compared with the model at the end
-(0.29 mV at tt, MODEL). ``make model-test`` runs model/tb_ransc.sv in Icarus:
-the steady state against the exact closed form of these equations over 0.5-20 uA
-and 1.08-1.32 V, the limit VIN/2 - I/(8 Cfly f) - I R_FSL with a large
-reservoir, the input current against charge conservation, and a ramp from VIN
-= 0; it fails on a single-branch update and on Cfly counted twice (both planted
-in tests).
+The core alone runs at the clock path's own period and dead time, at 2 and
+10 uA and at the corner's supply and 0.12 V below it. At each supply RSW is the
+resistance at which the model's output falls between the two loads as the
+core's does (the output's slope, not its level, so no point is matched by
+construction); CPB makes the model's input current the core's at the corner's
+supply. The model then stands 0.37 mV above the core at both loads at 1.2 V,
+0.59 mV at 1.08 V, and its ripple is 1.01-1.04 times the core's (MODEL, the
+bench's log). The whole converter is never used in the fit; it is compared with
+the model at the end: 0.28 mV at 5.26 uA, 1.2 V (row model_vout), 0.12 mV at
+1.14 uA and 2.08 mV at 14.82 uA, 1.08 V (row model_offfit), ripple 1.016 times
+the transistors' at 5.26 uA (row model_ripple; all MODEL). ``make model-test``
+runs model/tb_ransc.sv in Icarus: with R = 0, the steady state against the
+exact closed form of instantaneous sharing over 0.5-20 uA and 1.08-1.32 V; with
+a large reservoir, no dead time and R = 10 kOhm (RV 0.5 /V), the limit
+VIN/2 - I coth(1/(4 f R CFLY)) / (8 CFLY f), which is VIN/2 - I/(8 CFLY f) for
+small R and VIN/2 - I R/2 for large; the input current against charge
+conservation with and without R; and a ramp from VIN = 0. It fails on a
+single-branch update and on Cfly counted twice (both planted in tests).
 
-Where it holds: the mean output and efficiency over 1-20 uA at tt (`Load`_), the
-clock over supply at 27 C. Where it does not: ripple (1.4-1.5 times too large),
-temperature (no term), start-up (the clock is taken as running from 0.6 V at
-once; the transistors hold both phases until the bias is up), and any corner but
-the one it was fitted at. The fit (ransc/model.py) reads its corner from the
-header it is given, but it has been run at tt only. Its long records are ``make
-records``.
+Where it holds: the mean output and efficiency at tt over 1-15 uA and
+1.08-1.2 V, the ripple at 5 uA, the clock over supply at 27 C. Beyond the
+fitted loads R stays at its 2-10 uA value, while S2 and S3, driven by
+VIN - VOUT, conduct better as VOUT falls: at 14.8 uA, 1.08 V the model is
+2.1 mV low. Where it does not hold: temperature (no term), start-up (the clock
+is taken as running from 0.6 V at once; the transistors hold both phases until
+the bias is up), and any corner but the one it was fitted at. The fit
+(ransc/model.py) reads its corner from the header it is given, but it has been
+run at tt only. Its long records are ``make records`` (not regenerated with
+this model).
 
 Logic
 -----

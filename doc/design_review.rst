@@ -130,14 +130,16 @@ First review (R1-R12)
      - minor
      - A single-branch model update gives VIN/2 - I/(4 Cf f), 26 mV off the
        interleaved circuit.
-     - model/ransc.sv updates both branches at every phase boundary, each
-       sharing charge with the reservoir, the load capacitance and the plate
-       parasitics; the switch term R_FSL and the quiescent charge are counted.
+     - model/ransc.sv moves both branches in every phase, each sharing charge
+       with the reservoir and the load capacitance through its switches'
+       resistance RSW(VIN) (the earlier model shared at once and lowered the
+       output by an offset R_FSL); the plate parasitics and the quiescent
+       charge are counted.
      - model_vout row (the model bench, ransc/model.py); model/tb_ransc.sv
-       checks the steady state against the exact closed form (and the limit
-       VIN/2 - I/(8 Cf f) - I R_FSL at a large reservoir), and fails on the
-       two planted model bugs (a single-branch update, Cfly counted twice;
-       tests/test_model.py).
+       checks the steady state against the exact closed form at RSW = 0 (and
+       the limit VIN/2 - I coth(1/(4 f RSW Cf)) / (8 Cf f) at a large
+       reservoir), and fails on the two planted model bugs (a single-branch
+       update, Cfly counted twice; tests/test_model.py).
      - Met: model_vout 0.29 mV at tt (MODEL, CI); the testbench passes and
        fails on both planted bugs (make test in CI); the model fault (the top
        cell's S1 gate pins swapped) caught by model_vout, 102 mV (CI).
