@@ -14,8 +14,8 @@ module ransc #(
     parameter real CLOAD  = 10.0e-12,  // F, the supplied domain's own capacitance
     parameter real CPT    = 60.0e-15,  // F, top plate (CT) to ground
     parameter real CPB    = 150.0e-15, // F, bottom plate (CB) to ground
-    parameter real RSW    = 0.0,       // Ohm, a branch's two conducting switches in series at 1.2 V
-    parameter real RV     = 0.0,       // 1/V, relative change of RSW per volt of VIN
+    parameter real RSW    = 3.0e3,     // Ohm, a branch's two conducting switches in series at 1.2 V
+    parameter real RV     = -2.0,      // 1/V, relative change of RSW per volt of VIN
     parameter real F0     = 1.0e6,     // Hz, clock at code 4, VIN = 1.2 V, IBIAS = 50 nA
     parameter real FA     = 14.0,      // the clock grows as (FA + code): the bias's fixed legs
     parameter real FV     = 0.0,       // 1/V, relative change of the clock per volt of VIN
