@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/ransc.toml
 
-.PHONY: all setup test model-test trim sweeps budget crossings records plots ibias-open layout layout-png signoff clean
+.PHONY: all setup test model-test trim sweeps budget crossings records ramps plots ibias-open layout layout-png signoff clean
 
 # the whole converter at the typical corner, on the drawn core's extracted netlist
 all: setup layout
@@ -41,6 +41,11 @@ crossings: setup layout
 records: setup layout
 	signoff extract signoff/ransc_power.toml ransc_power
 	$(PYTHON) -m ransc.records build/extracted/ransc_power.spice doc/model_load.csv doc/model_clock.csv
+
+# the converter from a 1 ms input ramp and through a dip to 0.5 V, three corners, outside CI (R27)
+ramps: setup layout
+	signoff extract signoff/ransc_power.toml ransc_power
+	$(PYTHON) -m ransc.ramps build/extracted/ransc_power.spice doc/ramps.csv
 
 # the datasheet's curves from those records, make sweeps' table and a start-up run at slow
 plots: setup layout

@@ -13,18 +13,20 @@ RT0 t0 trim0 1k
 VIBIAS vin vbias 0
 VIRING vin vring 0
 VINOV  vin vnov 0
+VIUVLO vin vuvlo 0
 VIDRV1 vin vdrv1 0
 VIDRV2 vin vdrv2 0
 VIPWR  vin vpwr 0
 XBIAS vbias 0 ibias trim2 trim1 trim0 vn vp ransc_bias
 XRING vring 0 vn vp ck ransc_ring
-XNOV  vnov 0 vn vp ck p1 p2 ransc_nov
+XUVLO vuvlo 0 vn vp hold ransc_uvlo
+XNOV  vnov 0 vn vp ck hold p1 p2 ransc_nov
 XDRV1 vdrv1 0 vout p1 g1 g1b g1h ransc_drv
 XDRV2 vdrv2 0 vout p2 g2 g2b g2h ransc_drv
 XPWR  vpwr 0 vout g1 g1b g1h g2 g2b g2h ransc_power
 CLOAD vout 0 10p
 .option num_threads=1 method=gear reltol=1e-4
-.save v(vout) i(vsrc) i(vibias) i(viring) i(vinov) i(vidrv1) i(vidrv2) i(vipwr)
+.save v(vout) i(vsrc) i(vibias) i(viring) i(vinov) i(viuvlo) i(vidrv1) i(vidrv2) i(vipwr)
 .tran 2n 40u
 .control
 run
@@ -32,17 +34,19 @@ meas tran i_total avg i(vsrc) from=20u to=40u
 meas tran i_bias avg i(vibias) from=20u to=40u
 meas tran i_ring avg i(viring) from=20u to=40u
 meas tran i_nov avg i(vinov) from=20u to=40u
+meas tran i_uvlo avg i(viuvlo) from=20u to=40u
 meas tran i_drv1 avg i(vidrv1) from=20u to=40u
 meas tran i_drv2 avg i(vidrv2) from=20u to=40u
 meas tran i_power avg i(vipwr) from=20u to=40u
 meas tran vout_v avg v(vout) from=20u to=40u
 echo "budget, nA (mean over 20-40 us, whole converter, no load; bench bias = total less the blocks):"
-let i_bench_bias = -i_total-i_bias-i_ring-i_nov-i_drv1-i_drv2-i_power
+let i_bench_bias = -i_total-i_bias-i_ring-i_nov-i_uvlo-i_drv1-i_drv2-i_power
 print -i_total*1e9
 print i_bench_bias*1e9
 print i_bias*1e9
 print i_ring*1e9
 print i_nov*1e9
+print i_uvlo*1e9
 print i_drv1*1e9
 print i_drv2*1e9
 print i_power*1e9

@@ -1,7 +1,7 @@
 * ransc_nov: current-starved NAND non-overlap generator with a two-inverter delay in
 * each feedback (T. Hirose, T. Asai, Y. Amemiya, "Switched-Capacitor DC-DC Voltage
 * Converter for Subthreshold MOS LSIs", section 3.2)
-.subckt ransc_nov VIN VSS VN VP CK P1 P2
+.subckt ransc_nov VIN VSS VN VP CK HOLD P1 P2
 .subckt ransc_nov_inv VIN VSS VN VP A Y
 XMPs xp VP  VIN VIN sg13_lv_pmos w=1.53u l=0.5u ng=3 ; ~15 Is: rising delay; l=0.5 most current per area
 XMPi Y  A   xp  VIN sg13_lv_pmos w=0.15u l=0.13u ; switch, min size: low node C
@@ -33,47 +33,26 @@ XMNs xn VN  VSS VSS sg13_lv_nmos w=0.42u l=4u ; ~10 Is pull-down
 C_Y Y VSS 1f ; estimate: wire
 .ends ransc_nov_nand
 XCKB VIN VSS VN VP CK  ckb  ransc_nov_invb  ; starved: CK edges too slow for a plain gate
-* power-up hold: both phases held low until Is is up; no static current once released
-XMPK  hb   rdy  k1  VIN sg13_lv_pmos w=0.15u l=0.13u ; keeper switch, small gate: rdy not coupled to VIN
-XMPK1 k1   VSS  k2  VIN sg13_lv_pmos w=0.15u l=10u   ; keeper limit, 40 um in all: under the release leg
-XMPK2 k2   VSS  k3  VIN sg13_lv_pmos w=0.15u l=10u
-XMPK3 k3   VSS  k4  VIN sg13_lv_pmos w=0.15u l=10u
-XMPK4 k4   VSS  VIN VIN sg13_lv_pmos w=0.15u l=10u
-XMCH  VIN  hb   VIN VIN sg13_lv_pmos w=1u l=1u      ; gate cap to VIN: hb rides the ramp
-XMNR  hb   VN   VSS VSS sg13_lv_nmos w=8.4u l=0.5u ng=28 ; release leg, ~50 Is: beats the keeper at every corner
-XMNQ1 q    VN   q1  VSS sg13_lv_nmos w=0.15u l=8u    ; ~Is/4, the VN diode's stack at half W, twice L: the hold's only static current
-XMNQ2 q1   VN   q2  VSS sg13_lv_nmos w=0.15u l=8u
-XMNQ3 q2   VN   q3  VSS sg13_lv_nmos w=0.15u l=8u
-XMNQ4 q3   VN   q4  VSS sg13_lv_nmos w=0.15u l=8u
-XMNQ5 q4   VN   q5  VSS sg13_lv_nmos w=0.15u l=8u
-XMNQ6 q5   VN   VSS VSS sg13_lv_nmos w=0.15u l=8u
-XMPQ  q    q    VIN VIN sg13_lv_pmos w=0.3u l=1u    ; diode of the Is/4 leg
-XMPM  rdy  q    VIN VIN sg13_lv_pmos w=0.6u l=1u    ; 1:2, ~Is/2: raises rdy once hb is down
-XMNL  rdy  VSS  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; off: out-leaks the mirror with no Is
-XMNY  rdy  hb   VSS VSS sg13_lv_nmos w=0.15u l=0.13u ; holds rdy low while hb is high
-XMPH  hold rdy  VIN VIN sg13_lv_pmos w=0.3u l=0.13u  ; rail-fed: hold at VIN while rdy is low
-XMNH  hold rdy  VSS VSS sg13_lv_nmos w=0.15u l=1u    ; weak: hold falls only once rdy is well up
-XCH   hold VIN  cap_cmim w=7u l=7u                  ; 74 fF: hold rides the ramp while all is subthreshold
-* phase 1: C-element of n1 and fb1, pull-up also gated by hold and by P2 low
+* phase 1: C-element of n1 and fb1, pull-up also gated by HOLD and by P2 low
 XNA1 VIN VSS VN VP CK  fb2 n1 ransc_nov_nand
 XI11 VIN VSS VN VP n1  a1  ransc_nov_inv   ; delay
 XI12 VIN VSS VN VP a1  fb1 ransc_nov_invf  ; delay
-XMPO1h po1h hold VIN  VIN sg13_lv_pmos w=0.6u l=0.13u ; cut while held
+XMPO1h po1h HOLD VIN  VIN sg13_lv_pmos w=0.6u l=0.13u ; cut while held
 XMPO1x po1x P2   po1h VIN sg13_lv_pmos w=0.6u l=0.13u ; interlock: P1 rises only with P2 low
 XMPO1a po1  n1   po1x VIN sg13_lv_pmos w=0.3u l=0.13u ; early input n1: min load on the starved node
 XMPO1b P1   fb1  po1  VIN sg13_lv_pmos w=0.3u l=0.13u ; late input fb1 next to the output
 XMNO1a no1  n1   VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ; pull-down, early input n1
 XMNO1b P1   fb1  no1  VSS sg13_lv_nmos w=0.3u l=0.13u ; late input fb1
-XMNO1h P1   hold VSS  VSS sg13_lv_nmos w=0.6u l=0.13u ; holds P1 low until released
+XMNO1h P1   HOLD VSS  VSS sg13_lv_nmos w=0.6u l=0.13u ; holds P1 low until released
 * phase 2: as phase 1
 XNA2 VIN VSS VN VP ckb fb1 n2 ransc_nov_nand
 XI21 VIN VSS VN VP n2  a2  ransc_nov_inv   ; delay
 XI22 VIN VSS VN VP a2  fb2 ransc_nov_invf  ; delay
-XMPO2h po2h hold VIN  VIN sg13_lv_pmos w=0.6u l=0.13u ; cut while held
+XMPO2h po2h HOLD VIN  VIN sg13_lv_pmos w=0.6u l=0.13u ; cut while held
 XMPO2x po2x P1   po2h VIN sg13_lv_pmos w=0.6u l=0.13u ; interlock: P2 rises only with P1 low
 XMPO2a po2  n2   po2x VIN sg13_lv_pmos w=0.3u l=0.13u ; early input n2
 XMPO2b P2   fb2  po2  VIN sg13_lv_pmos w=0.3u l=0.13u ; late input fb2
 XMNO2a no2  n2   VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ; pull-down, early input n2
 XMNO2b P2   fb2  no2  VSS sg13_lv_nmos w=0.3u l=0.13u ; late input fb2
-XMNO2h P2   hold VSS  VSS sg13_lv_nmos w=0.6u l=0.13u ; holds P2 low until released
+XMNO2h P2   HOLD VSS  VSS sg13_lv_nmos w=0.6u l=0.13u ; holds P2 low until released
 .ends ransc_nov

@@ -190,7 +190,22 @@ def noload_figures(w):
     return {"iin_ua": 1e6 * measure.mean_between(t, -w["i(vsrc)"], periods[0], periods[-1])}
 
 
-def startup_figures(w):
+def deck_param(deck, name):
+    """A number set by `.param NAME=...` in a deck (SPICE suffixes n, u, m read), so that
+    a figure is timed from what the deck itself drives."""
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+    found = re.findall(rf"^\.param\b.*?\b{name}\s*=\s*([0-9.eE+-]+)(meg|[fpnumk])?\b", 
+                       pathlib.Path(deck).read_text(), re.I | re.M)
+    if len(found) != 1:
+        raise BenchError(f"{deck} sets .param {name} {len(found)} times, not once")
+    number, suffix = found[0]
+    return float(number) * scale.get(suffix.lower(), 1.0)
+
+
+def startup_figures(w, ramp_end=0.0):
+    """Start-up figures; t90 is timed from ramp_end (s), the start of the record for
+    the 5 us ramp. On a slow ramp the output may stay above 90% before the ramp ends:
+    t90 is then negative."""
     t, periods = w["time"], steady(w)
     final = measure.mean_between(t, w["v(vout)"], periods[0], periods[-1])
     cb_min, ct_over = [], []
@@ -199,12 +214,20 @@ def startup_figures(w):
         cb_min.append(low)
         ct_over.append(over)
     return {
-        "t90_us": 1e6 * measure.t90(t, w["v(vout)"], 0.0, final),
+        "t90_us": 1e6 * (measure.t90(t, w["v(vout)"], 0.0, final) - ramp_end),
         "vout_final_v": final,
         "cb_min_v": min(cb_min),
         "ct_over_vin_v": max(ct_over),
         "phase_overlap_ns": 1e9 * measure.phase_overlap(t, w, GATE_PREFIX, w["v(vin)"], w["v(vout)"]),
     }
+
+
+def startup_slow_figures(w):
+    """The start-up figures from the slow ramp, t90 timed from the end of the ramp, and
+    the input's peak current."""
+    figures = startup_figures(w, deck_param(ROOT / "benches" / "startup_slow.sp", "tramp"))
+    figures["iin_peak_ua"] = 1e6 * float(np.max(-w["i(vsrc)"]))
+    return figures
 
 
 def ibias_open_figures(w):
@@ -219,9 +242,10 @@ def ibias_open_figures(w):
     }
 
 
-FIGURES = {"load": load_figures, "noload": noload_figures, "startup": startup_figures}
+FIGURES = {"load": load_figures, "noload": noload_figures, "startup": startup_figures,
+           "startup_slow": startup_slow_figures}
 OUTSIDE = {"ibias_open": ibias_open_figures}
-CELLS = ("ransc_bias", "ransc_ring", "ransc_nov", "ransc_drv", "ransc_power")
+CELLS = ("ransc_bias", "ransc_ring", "ransc_uvlo", "ransc_nov", "ransc_drv", "ransc_power")
 
 
 def outside_files(folder, process, vdd=1.2, temp=27, cap="typ", res="typ", cells=CELLS, core=None):

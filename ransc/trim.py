@@ -19,7 +19,7 @@ from ransc.bench import (CODES, ROOT, SEARCH_TEMP, SEARCH_VDD, BenchError, comma
 TARGET_HZ = 1.0e6          # trim target at 1.2 V, 27 C: the middle of the 0.8-1.2 MHz window
 PROCESSES = ("tt", "ss", "ff")
 KIT = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
-CELLS = ("ransc_bias", "ransc_ring", "ransc_nov", "ransc_drv")
+CELLS = ("ransc_bias", "ransc_ring", "ransc_uvlo", "ransc_nov", "ransc_drv")
 
 
 def nominal(header, vdd=SEARCH_VDD, temp=SEARCH_TEMP):

@@ -77,6 +77,38 @@ def test_t90_is_tau_ln10_from_the_ramp_start(record):
     assert f["t90_us"] == pytest.approx(1e6 * K.BENCH_TAU * math.log(10), abs=0.1)
 
 
+def test_t90_from_the_end_of_a_slow_ramp(record, monkeypatch):
+    # the same rise timed from 0.5 us on is 0.5 us shorter; the peak input current is
+    # the record's constant one
+    monkeypatch.setattr(bench, "deck_param", lambda deck, name: 0.5e-6)
+    f = bench.startup_slow_figures(record)
+    assert f["t90_us"] == pytest.approx(1e6 * K.BENCH_TAU * math.log(10) - 0.5, abs=0.1)
+    assert f["iin_peak_ua"] == pytest.approx(1e6 * K.BENCH_IIN, abs=1e-9)
+    assert f["phase_overlap_ns"] == 0.0
+    # an output settled before the ramp ends gives a negative t90
+    monkeypatch.setattr(bench, "deck_param", lambda deck, name: 3e-6)
+    assert bench.startup_slow_figures(record)["t90_us"] == pytest.approx(1e6 * K.BENCH_TAU * math.log(10) - 3, abs=0.1)
+
+
+def test_deck_param_reads_suffixes_and_refuses_a_missing_or_repeated_one(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title\n.param tramp=100u tstop=1.6m iload=5u\n.param cload=10p\n")
+    assert bench.deck_param(deck, "tramp") == pytest.approx(100e-6)
+    assert bench.deck_param(deck, "tstop") == pytest.approx(1.6e-3)
+    assert bench.deck_param(deck, "cload") == pytest.approx(10e-12)
+    with pytest.raises(bench.BenchError):
+        bench.deck_param(deck, "tdip")
+    deck.write_text(deck.read_text() + ".param tramp=5u\n")
+    with pytest.raises(bench.BenchError):
+        bench.deck_param(deck, "tramp")
+
+
+def test_the_slow_ramp_deck_is_the_start_up_deck_with_a_slower_ramp():
+    fast, slow = (bench.deck_param(bench.ROOT / "benches" / f"{name}.sp", "tramp") for name in ("startup", "startup_slow"))
+    assert slow >= 20 * fast
+    assert bench.deck_param(bench.ROOT / "benches" / "startup_slow.sp", "tstop") > slow
+
+
 def test_a_record_that_never_settles_gives_no_figure(record):
     t = record["time"]
     record["v(vout)"] = 0.05 + 0.6 * t / t[-1]
