@@ -52,9 +52,11 @@ plots: setup layout
 	signoff extract signoff/ransc_power.toml ransc_power
 	$(PYTHON) -m ransc.plots build/extracted/ransc_power.spice
 
-# the converter with its bias pin open (design review R15, R20)
-ibias-open: setup
-	$(PYTHON) -m ransc.bench --outside ibias_open tt
+# the converter with its bias pin open from a slow ramp, at CORNER (tt, slow or fast; design review R15, R20, R27)
+CORNER ?= tt
+ibias-open: setup layout
+	signoff extract signoff/ransc_power.toml ransc_power
+	$(PYTHON) -m ransc.bench --outside ibias_open $(CORNER) build/extracted/ransc_power.spice
 
 # every row at every corner, the core's own configuration first (minutes; CI runs both)
 signoff: setup layout

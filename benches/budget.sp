@@ -27,19 +27,19 @@ XPWR  vpwr 0 vout g1 g1b g1h g2 g2b g2h ransc_power
 CLOAD vout 0 10p
 .option num_threads=1 method=gear reltol=1e-4
 .save v(vout) i(vsrc) i(vibias) i(viring) i(vinov) i(viuvlo) i(vidrv1) i(vidrv2) i(vipwr)
-.tran 2n 40u
+.tran 2n 70u
 .control
 run
-meas tran i_total avg i(vsrc) from=20u to=40u
-meas tran i_bias avg i(vibias) from=20u to=40u
-meas tran i_ring avg i(viring) from=20u to=40u
-meas tran i_nov avg i(vinov) from=20u to=40u
-meas tran i_uvlo avg i(viuvlo) from=20u to=40u
-meas tran i_drv1 avg i(vidrv1) from=20u to=40u
-meas tran i_drv2 avg i(vidrv2) from=20u to=40u
-meas tran i_power avg i(vipwr) from=20u to=40u
-meas tran vout_v avg v(vout) from=20u to=40u
-echo "budget, nA (mean over 20-40 us, whole converter, no load; bench bias = total less the blocks):"
+meas tran i_total avg i(vsrc) from=40u to=70u
+meas tran i_bias avg i(vibias) from=40u to=70u
+meas tran i_ring avg i(viring) from=40u to=70u
+meas tran i_nov avg i(vinov) from=40u to=70u
+meas tran i_uvlo avg i(viuvlo) from=40u to=70u
+meas tran i_drv1 avg i(vidrv1) from=40u to=70u
+meas tran i_drv2 avg i(vidrv2) from=40u to=70u
+meas tran i_power avg i(vipwr) from=40u to=70u
+meas tran vout_v avg v(vout) from=40u to=70u
+echo "budget, nA (mean over 40-70 us, whole converter, no load; bench bias = total less the blocks):"
 let i_bench_bias = -i_total-i_bias-i_ring-i_nov-i_uvlo-i_drv1-i_drv2-i_power
 print -i_total*1e9
 print i_bench_bias*1e9

@@ -1,8 +1,8 @@
-* RANSC with the IBIAS pin left open: the start-up bench's converter from the input ramp
+* RANSC with the IBIAS pin left open: the start-up bench's converter from a 100 us input ramp
 * With no bias current every switch must stay off (design review R15, R20): G1 and G2 stay
 * low, G1B and G2B at VIN, G1H and G2H at VOUT, and the input draws only leakage.
 .param trim_code=4
-.param tramp=5u tstop=40u iload=5u
+.param tramp=100u tstop=140u iload=5u
 VSRC vsrc 0 pwl(0 0 {tramp} {vdd})
 RSRC vsrc vin 10
 BT2 t2 0 v=v(vin)*floor(trim_code/4)
@@ -25,7 +25,7 @@ CLOAD vout 0 10p
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=10
 run
 wrdata ibias_open.txt v(vin) v(vout) i(vsrc) v(xdut.g1) v(xdut.g2) v(xdut.g1b) v(xdut.g2b) v(xdut.g1h) v(xdut.g2h)
 .endc

@@ -8,7 +8,7 @@ XMPR3 r3  VP  r2  VIN sg13_lv_pmos w=0.15u l=8u
 XMPR4 ref VP  r3  VIN sg13_lv_pmos w=0.15u l=8u
 XMPD  ref VSS VSS ref sg13_lv_pmos w=0.15u l=2u  ; reference diode, own well: l=2 spreads least over process
 * detector: a few Is through a switch that opens once VIN - ref passes its Vsg
-XMPU  up  VP  VIN VIN sg13_lv_pmos w=0.9u l=0.5u ng=3 ; about 9 Is, thrice the sink: the switch alone decides; small gate on VP
+XMPU  up  VP  VIN VIN sg13_lv_pmos w=0.9u l=0.5u ng=3 ; about 9 Is, thrice the sink, on a small gate
 XMPS  det ref up  VIN sg13_lv_pmos w=0.15u l=8u  ; threshold switch, as the diode
 * sink: about Is/4 always and 3 Is more while held, so the release needs more input than the hold
 XMNB1  det VN  b1  VSS sg13_lv_nmos w=0.15u l=8u ; about Is/4: twelve at half the VN diode's unit W, twice its L

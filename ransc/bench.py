@@ -276,15 +276,25 @@ def outside_run(folder, name, deck, process, vdd=1.2, temp=27, cap="typ", cells=
     return code
 
 
+# corner: (process, vdd, temp, cap, res), as the locked corners, for runs outside signoff
+CORNERS = {"tt": ("tt", 1.2, 27, "typ", "typ"), "slow": ("ss", 1.08, 0, "bcs", "wcs"),
+           "fast": ("ff", 1.32, 70, "wcs", "bcs")}
+
+
 def outside(argv):
-    """python3 -m ransc.bench --outside NAME [PROCESS]: a deck of OUTSIDE at 1.2 V, 27 C."""
-    if len(argv) not in (3, 4) or argv[2] not in OUTSIDE:
-        raise BenchError(f"usage: python3 -m ransc.bench --outside {{{','.join(OUTSIDE)}}} [PROCESS]")
-    name, process = argv[2], (argv[3] if len(argv) == 4 else "tt")
-    folder = ROOT / "build" / name / process
-    code = outside_run(folder, name, ROOT / "benches" / f"{name}.sp", process)
+    """python3 -m ransc.bench --outside NAME [CORNER [CORE]]: a deck of OUTSIDE at a corner
+    of CORNERS (tt when none), the power core from CORE when given (its extracted netlist)."""
+    if len(argv) not in (3, 4, 5) or argv[2] not in OUTSIDE or (len(argv) > 3 and argv[3] not in CORNERS):
+        raise BenchError(f"usage: python3 -m ransc.bench --outside {{{','.join(OUTSIDE)}}} "
+                         f"[{{{','.join(CORNERS)}}} [EXTRACTED_CORE.spice]]")
+    name, corner = argv[2], (argv[3] if len(argv) > 3 else "tt")
+    core = argv[4] if len(argv) > 4 else None
+    process, vdd, temp, cap, res = CORNERS[corner]
+    folder = ROOT / "build" / name / corner
+    code = outside_run(folder, name, ROOT / "benches" / f"{name}.sp", process, vdd, temp, cap, core=core, res=res)
     figures = OUTSIDE[name](measure.read_wrdata(folder / f"{name}.txt"))
-    print(f"{name}: schematic of every block, process {process}, 1.2 V, 27 C, trim code {code}")
+    print(f"{name}: corner {corner} (process {process}, {vdd} V, {temp} C, MIM {cap}, resistors {res}), "
+          f"trim code {code}, power core {'extracted' if core else 'schematic'}, commit {revision()}")
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
 

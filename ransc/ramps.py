@@ -9,13 +9,10 @@ import sys
 import numpy as np
 
 from ransc import measure
-from ransc.bench import ROOT, BenchError, command, outside_files, revision, run_ngspice, compose, startup_figures, \
+from ransc.bench import CORNERS, ROOT, BenchError, command, outside_files, revision, run_ngspice, compose, startup_figures, \
     trim_code
 
 DECK = ROOT / "benches" / "startup_slow.sp"
-# corner: (process, vdd, temp, cap, res), as the locked corners
-CORNERS = {"tt": ("tt", 1.2, 27, "typ", "typ"), "slow": ("ss", 1.08, 0, "bcs", "wcs"),
-           "fast": ("ff", 1.32, 70, "wcs", "bcs")}
 PARAMS = ".param tramp=100u tstop=160u iload=5u"
 SOURCE = "VSRC vsrc 0 pwl(0 0 {tramp} {vdd})"
 DIP_LOW, DIP_START, DIP_FALL, DIP_HOLD, DIP_RISE = 0.5, 60e-6, 20e-6, 50e-6, 20e-6
