@@ -85,7 +85,8 @@ Electronics for Integrated Circuit Design", section 2).
 The clock is a seven-stage current-starved ring oscillator (ransc_ring) whose
 stages are starved from the trimmed bias (ransc_bias: Is = IBIAS (14 + code) /
 96, 9.4 nA at code 4), followed by a current-starved NAND non-overlap generator
-(ransc_nov) that holds both phases low until a mirrored leg of Is releases it,
+(ransc_nov) whose phases an undervoltage lockout (ransc_uvlo) holds low until
+the input and a mirrored leg of Is release them,
 so the series and parallel switches of a branch never conduct together, from
 VIN = 0 and with IBIAS absent at tt and slow. Two inverter drivers (ransc_drv)
 make three gate nets per phase: G (0..VIN) for S2 and the other branch's S4, GB
@@ -227,16 +228,24 @@ Start-up
    :alt: VIN, VOUT and branch A's bottom plate during start-up at the slow corner
 
 From the input ramp (0 to VIN in 5 us) the output reaches 90% of its final
-value in 12.5 us at tt, 14.8 us at slow and 7.1 us at fast (CI). The
-non-overlap generator holds both phases low until the bias is up, so no
-series and parallel switch of one branch are both driven past half swing at
-any time once VIN passes 0.4 V (0 ns at every corner, CI). S4 pulls CB to
+value in 16.6 us at tt, 18.7 us at slow and 13.0 us at fast (``signoff sim
+... startup --corner C --samples 0``, extracted core, cells of commit
+1a4b391; CI on commit 5704465, before the lockout, gave 12.5, 14.8 and
+7.1 us). An undervoltage lockout (ransc_uvlo) holds both phases low until
+the input passes two PMOS thresholds (0.77 V at tt, 0.95 V at ss 0 C, 0.49 V
+at ff 70 C, rising; about 0.15-0.25 V of hysteresis) and Is has charged its
+timer, so no series and parallel switch of one branch are both driven past
+half swing at any time once VIN passes 0.4 V, from a 5 us or a 100 us ramp
+(0 ns at tt, slow and fast, the same runs and ``startup_slow``). From the
+100 us ramp the output is above 90% for good 7.0-8.5 us before the ramp
+ends at every corner. S4 pulls CB to
 VSS harder than S3 pulls CT, so CB dips to -0.199 V at worst (fast, CI) and
 CT never exceeds VIN by more than 7 mV.
 The picture is a run of the start-up bench at slow made by ``make plots`` (its
-footnote names the commit): the switches stay off until about 10.5 us after the
-ramp starts, 5.5 us after VIN has reached 1.08 V, while the cold bias comes up
-and releases the hold; the output then settles within about 4 us.
+footnote names the commit, before the lockout): the switches stay off until
+about 10.5 us after the ramp starts, 5.5 us after VIN has reached 1.08 V, while
+the cold bias comes up and releases the hold; the output then settles within
+about 4 us.
 
 With the IBIAS pin open at tt the phases never overlap and the input draws
 23 nA (``make ibias-open``, commit e99f3a9). At ff and 70 C the bias cell

@@ -299,3 +299,34 @@ own conditions (1.2 V, 27 C: the typical corner), and the project's row
 ``trim_order`` holds it within +-5%; a [[fault]] with the trim pins reversed in
 the top cell must fail it. Status: met at tt, +0.41%, and the fault caught at
 -15.2% (CI).
+
+After the ramps (R27)
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 6 22 24 18 26
+
+   * - id
+     - severity
+     - failing case
+     - fix taken here
+     - covered by
+     - status
+   * - R27
+     - serious
+     - The power-up hold rode the 5 us ramp through capacitors to VIN; from a
+       100 us ramp at slow the phases overlapped for 5.3 us.
+     - An undervoltage lockout (cells/ransc_uvlo.spice) with hysteresis and a
+       timer on Is drives the NOV's hold; the capacitors, the keeper latch and
+       its Is/4 leg are gone, the rail-fed pull-downs and the interlock stay
+       (doc/failures/51, 52).
+     - startup_slow bench and its four rows at every corner; ``make ramps``
+       (doc/ramps.csv); ``make ibias-open CORNER=...`` from a 100 us ramp.
+     - startup_slow (``signoff sim``, extracted core, cells of 1a4b391): 0 ns
+       overlap at tt, slow and fast; t90 from the end of the ramp -7.9, -7.0
+       and -8.5 us (settled before the ramp ends); CB min -0.081, -0.089,
+       -0.068 V; CT over VIN 3.5, 6.9, 1.8 mV. The 5 us start-up: 0 ns at the
+       three corners, t90 16.6, 18.7, 13.0 us. No-load 0.3955 uA at tt
+       (0.3975 before). IBIAS open: see signoff/pending ibias-open-fast.
+

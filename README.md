@@ -129,7 +129,8 @@ at each process's code), `make budget` (the no-load current block by block),
 `make crossings` (doc/crossings.csv), `make records` (the model over load and
 supply beside transistor points: doc/model_load.csv, doc/model_clock.csv),
 `make plots` (the datasheet's curves: doc/load.png, doc/clock.png,
-doc/startup.png), `make ibias-open` (the converter with its bias pin open) and
+doc/startup.png), `make ibias-open CORNER=tt|slow|fast` (the converter with its bias pin open, from a
+100 us ramp), `make ramps` (a 1 ms input ramp and a dip to 0.5 V at three corners: doc/ramps.csv) and
 `make signoff` (both configurations, every row at every corner). Icarus
 Verilog (iverilog, vvp) runs the model.
 
@@ -141,11 +142,11 @@ is on the pending list, signoff/pending.
 
 ## Layout of the repository
 
-    cells/      one block a file: ransc_bias, ransc_ring, ransc_nov, ransc_drv, ransc_power; ransc (top)
-    benches/    plain ngspice decks (load, noload, startup, clock, ring, core, budget, ibias_open) and the trim table
+    cells/      one block a file: ransc_bias, ransc_ring, ransc_uvlo, ransc_nov, ransc_drv, ransc_power; ransc (top)
+    benches/    plain ngspice decks (load, noload, startup, startup_slow, clock, ring, core, budget, ibias_open) and the trim table
     ransc/      product Python: measure.py (figures from waveforms), bench.py (the whole-converter benches and
                 runs outside signoff), trim.py (the trim procedure and the clock bench), model.py (the model
-                bench and its fit), records.py, plots.py, budget.py, crossings.py
+                bench and its fit), records.py, plots.py, budget.py, crossings.py, ramps.py
     model/      ransc.sv (the real-number model), tb_ransc.sv (its self-checking testbench), probe.sv (one
                 settled run, for the model bench and the records)
     layout/     ransc_power.py (the klayout.db script of the core), rules.py (LU.b and wide-metal spaces), png.py
