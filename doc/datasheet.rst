@@ -247,10 +247,12 @@ about 10.5 us after the ramp starts, 5.5 us after VIN has reached 1.08 V, while
 the cold bias comes up and releases the hold; the output then settles within
 about 4 us.
 
-With the IBIAS pin open at tt the phases never overlap and the input draws
-23 nA (``make ibias-open``, commit e99f3a9). At ff and 70 C the bias cell
-self-biases from its own leakage and the converter runs slowly (not yet
-mended: signoff/pending, ibias-open-fast).
+With the IBIAS pin open, from a 100 us ramp on the extracted core (``make
+ibias-open CORNER=tt|slow|fast``, commit c496f10), the phases never overlap
+and VOUT stays below 1 mV at tt, slow and fast; the input draws 8.4 nA at tt
+but 0.37 uA at slow and 0.23 uA at fast, through the lockout's comparator
+(doc/failures/54), and at ff and 70 C the bias cell still self-biases from its
+own leakage (not yet mended: signoff/pending, ibias-open-fast).
 
 Layout
 ------
