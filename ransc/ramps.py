@@ -16,20 +16,21 @@ DECK = ROOT / "benches" / "startup_slow.sp"
 PARAMS = ".param tramp=100u tstop=160u iload=5u"
 SOURCE = "VSRC vsrc 0 pwl(0 0 {tramp} {vdd})"
 DIP_LOW, DIP_START, DIP_FALL, DIP_HOLD, DIP_RISE = 0.5, 60e-6, 20e-6, 50e-6, 20e-6
-# case: (deck parameters, input source, when the figures' t90 starts in s)
+# case: (deck parameters, input source, the end of the ramp or of the dip's return in s, when
+# the input leaves its level in s)
 CASES = {
-    "ramp_1ms": (".param tramp=1m tstop=1.15m iload=5u", SOURCE, 1e-3),
+    "ramp_1ms": (".param tramp=1m tstop=1.15m iload=5u", SOURCE, 1e-3, 0.0),
     "dip_0.5v": (".param tramp=5u tstop=250u iload=5u",
                  f"VSRC vsrc 0 pwl(0 0 {{tramp}} {{vdd}} {DIP_START} {{vdd}} {DIP_START + DIP_FALL} {DIP_LOW} "
                  f"{DIP_START + DIP_FALL + DIP_HOLD} {DIP_LOW} {DIP_START + DIP_FALL + DIP_HOLD + DIP_RISE} {{vdd}})",
-                 DIP_START + DIP_FALL + DIP_HOLD + DIP_RISE),
+                 DIP_START + DIP_FALL + DIP_HOLD + DIP_RISE, DIP_START),
 }
 COLUMNS = ("phase_overlap_ns", "cb_min_v", "ct_over_vin_v", "t90_us", "iin_peak_ua")
 WORKERS = 2          # ngspice runs side by side, one thread each
 
 
 def deck_for(case):
-    params, source, _ = CASES[case]
+    params, source, _, _ = CASES[case]
     text = DECK.read_text()
     if text.count(PARAMS) != 1 or text.count(SOURCE) != 1:
         raise BenchError(f"{DECK} no longer has the lines {PARAMS!r} and {SOURCE!r} that make ramps replaces")
@@ -45,8 +46,27 @@ def run(folder, corner, case, core):
     code = trim_code(process)
     run_ngspice(folder, DECK.stem, compose(f"{case}, corner {corner}, trim code {code}",
                                            [header, netlist, ROOT / "cells" / "ransc.spice"], deck, code))
-    w = measure.read_wrdata(folder / f"{DECK.stem}.txt")
-    figures = startup_figures(w, CASES[case][2])
+    return figures_of(measure.read_wrdata(folder / f"{DECK.stem}.txt"), *CASES[case][2:])
+
+
+def after(w, t0):
+    """The record from its last sample at or before t0 on, its time counted from t0."""
+    first = int(np.searchsorted(w["time"], t0, side="right")) - 1
+    if first < 0 or first > w["time"].size - 2:
+        raise BenchError(f"the record does not run on past {t0:g} s")
+    part = {name: values[first:] for name, values in w.items()}
+    part["time"] = part["time"] - t0
+    return part
+
+
+def figures_of(w, t_end, t_leave=0.0):
+    """Overlap, stress and peak input current over the whole record; the settled output
+    from t_leave on, and t90 from t_end (the end of the ramp or of the dip's return),
+    negative when the output is back above 90% before t_end."""
+    whole = startup_figures(w, 0.0)
+    figures = startup_figures(after(w, t_leave), t_end - t_leave)
+    for name in ("phase_overlap_ns", "cb_min_v", "ct_over_vin_v"):
+        figures[name] = whole[name]
     figures["iin_peak_ua"] = 1e6 * float(np.max(-w["i(vsrc)"]))
     return figures
 
@@ -72,7 +92,8 @@ def main(argv):
             "# benches/startup_slow.sp with the power core extracted, 5 uA: ramp_1ms ramps the input in 1 ms,",
             f"# dip_0.5v ramps it in 5 us, then takes it to {DIP_LOW} V in {DIP_FALL * 1e6:g} us from "
             f"{DIP_START * 1e6:g} us, holds {DIP_HOLD * 1e6:g} us, returns in {DIP_RISE * 1e6:g} us;",
-            "# t90 from the end of the ramp or of the dip's return; overlap once VIN first passes 0.4 V.",
+            "# t90 from the end of the ramp or of the dip's return (negative: back above 90% before it);",
+            "# overlap once VIN first passes 0.4 V; peak input current over the whole run.",
             "corner,case," + ",".join(COLUMNS) + ",status"]
     pathlib.Path(out).write_text("\n".join(lead + rows) + "\n")
     print("\n".join(rows))
