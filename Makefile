@@ -2,8 +2,8 @@
 PYTHON ?= python3
 CONFIG := signoff/ransc.toml
 
-.PHONY: all setup test model-test trim sweeps budget crossings records plots loadline loadstep ibias-range trim-pins ibias-open standalone \
-	layout layout-png signoff clean
+.PHONY: all setup test model-test trim sweeps budget crossings records ramps plots loadline loadstep ibias-range \
+	trim-pins ibias-open standalone layout layout-png signoff clean
 
 # the whole converter at the typical corner, on the drawn core's extracted netlist
 all: setup layout
@@ -43,6 +43,11 @@ records: setup layout
 	signoff extract signoff/ransc_power.toml ransc_power
 	$(PYTHON) -m ransc.records build/extracted/ransc_power.spice doc/model_load.csv doc/model_clock.csv
 
+# the converter from a 1 ms input ramp and through a dip to 0.5 V, three corners, outside CI (R27)
+ramps: setup layout
+	signoff extract signoff/ransc_power.toml ransc_power
+	$(PYTHON) -m ransc.ramps build/extracted/ransc_power.spice doc/ramps.csv
+
 # the datasheet's curves from those records, make sweeps' table and a start-up run at slow
 plots: setup layout
 	signoff extract signoff/ransc_power.toml ransc_power
@@ -69,9 +74,11 @@ standalone: layout
 	signoff extract signoff/ransc_power.toml ransc_power
 	SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice PDK=ihp-sg13g2 ngspice -b benches/standalone.sp
 
-# the converter with its bias pin open (design review R15, R20)
-ibias-open: setup
-	$(PYTHON) -m ransc.bench --outside ibias_open tt
+# the converter with its bias pin open from a slow ramp, at CORNER (tt, slow or fast; design review R15, R20, R27)
+CORNER ?= tt
+ibias-open: setup layout
+	signoff extract signoff/ransc_power.toml ransc_power
+	$(PYTHON) -m ransc.bench --outside ibias_open $(CORNER) build/extracted/ransc_power.spice
 
 # every row at every corner, the core's own configuration first (minutes; CI runs both)
 signoff: setup layout

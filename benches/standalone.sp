@@ -11,6 +11,7 @@
 * the clock path as schematics, the power core as extracted from its layout, the top cell's wiring
 .include ../cells/ransc_bias.spice
 .include ../cells/ransc_ring.spice
+.include ../cells/ransc_uvlo.spice
 .include ../cells/ransc_nov.spice
 .include ../cells/ransc_drv.spice
 .include ../build/extracted/ransc_power.spice

@@ -17,7 +17,7 @@ CORNERS = {"tt": ("tt", 1.2, 27, "typ", "typ"), "slow": ("ss", 1.08, 0, "bcs", "
 LOADS_UA = (1, 2, 5, 10, 15)
 CLOADS_PF = (0, 100)          # at tt and 5 uA, beside the benches' 10 pF
 IBIAS_NA = (40, 50, 60)
-CLOCK_CELLS = ("ransc_bias", "ransc_ring", "ransc_nov", "ransc_drv")
+CLOCK_CELLS = ("ransc_bias", "ransc_ring", "ransc_uvlo", "ransc_nov", "ransc_drv")
 WORKERS = 3                   # ngspice runs side by side, one thread each
 
 
@@ -76,29 +76,32 @@ def settling(means, final, tol):
     return means[bad[-1] + 1][0] if bad else means[0][0]
 
 
+def step_figures(folder, corner, core, tstep, tback, tol):
+    w = run(folder, "loadstep", "loadstep", corner, core=core)
+    t, vout = w["time"], w["v(vout)"]
+    vin = float(np.median(w["v(vin)"][t > t[-1] / 2]))
+    rises = measure.edges(t, w["v(xdut.g1)"], vin / 2, rising=True)
+    low = period_means(t, vout, rises, tstep - 10e-6, tstep)
+    high = period_means(t, vout, rises, tstep, tback)
+    back = period_means(t, vout, rises, tback, t[-1])
+    v_low, v_high, v_back = low[-1][1], np.mean([m for _, m in high[-5:]]), np.mean([m for _, m in back[-5:]])
+    up, down = (t >= tstep) & (t <= tback), t >= tback
+    return [f"{corner},vout at 1 uA before the step,{v_low:.4f},V",
+            f"{corner},vout at 10 uA settled,{v_high:.4f},V",
+            f"{corner},lowest vout after the step up,{vout[up].min():.4f},V",
+            f"{corner},settling after the step up (period means within {tol * 1e3:g} mV),"
+            f"{1e6 * (settling(high, v_high, tol) - tstep):.2f},us",
+            f"{corner},highest vout after the step down,{vout[down].max():.4f},V",
+            f"{corner},settling after the step down,{1e6 * (settling(back, v_back, tol) - tback):.2f},us",
+            f"{corner},vout at 1 uA after the step down,{v_back:.4f},V",
+            f"{corner},load current high,{1e6 * np.median(w['i(vsink)'][up]):.3f},uA"]
+
+
 def loadstep(core, tstep=50e-6, tback=90e-6, tol=1e-3):
-    rows = ["corner,quantity,value,unit"]
-    for corner in CORNERS:
-        w = run(ROOT / "build" / "loadstep" / corner, "loadstep", "loadstep", corner, core=core)
-        t, vout = w["time"], w["v(vout)"]
-        vin = float(np.median(w["v(vin)"][t > t[-1] / 2]))
-        rises = measure.edges(t, w["v(xdut.g1)"], vin / 2, rising=True)
-        low = period_means(t, vout, rises, tstep - 10e-6, tstep)
-        high = period_means(t, vout, rises, tstep, tback)
-        back = period_means(t, vout, rises, tback, t[-1])
-        v_low, v_high, v_back = low[-1][1], np.mean([m for _, m in high[-5:]]), np.mean([m for _, m in back[-5:]])
-        keep = (t >= tstep) & (t <= tback)
-        after = (t >= tback)
-        rows += [f"{corner},vout at 1 uA before the step,{v_low:.4f},V",
-                 f"{corner},vout at 10 uA settled,{v_high:.4f},V",
-                 f"{corner},lowest vout after the step up,{vout[keep].min():.4f},V",
-                 f"{corner},settling after the step up (period means within {tol * 1e3:g} mV),"
-                 f"{1e6 * (settling(high, v_high, tol) - tstep):.2f},us",
-                 f"{corner},highest vout after the step down,{vout[after].max():.4f},V",
-                 f"{corner},settling after the step down,{1e6 * (settling(back, v_back, tol) - tback):.2f},us",
-                 f"{corner},vout at 1 uA after the step down,{v_back:.4f},V",
-                 f"{corner},load current high,{1e6 * np.median(w['i(vsink)'][keep]):.3f},uA"]
-    return rows
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        jobs = [pool.submit(step_figures, ROOT / "build" / "loadstep" / c, c, core, tstep, tback, tol)
+                for c in CORNERS]
+        return ["corner,quantity,value,unit", *(row for job in jobs for row in job.result())]
 
 
 def ibias_point(folder, corner, ibias_na):
