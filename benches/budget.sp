@@ -16,9 +16,9 @@ VINOV  vin vnov 0
 VIDRV1 vin vdrv1 0
 VIDRV2 vin vdrv2 0
 VIPWR  vin vpwr 0
-XBIAS vbias 0 ibias trim2 trim1 trim0 vn vp ransc_bias
+XBIAS vbias 0 ibias trim2 trim1 trim0 vn vp vpfixed ransc_bias
 XRING vring 0 vn vp ck ransc_ring
-XNOV  vnov 0 vn vp ck p1 p2 ransc_nov
+XNOV  vnov 0 vn vp ibias vpfixed ck p1 p2 ransc_nov
 XDRV1 vdrv1 0 vout p1 g1 g1b g1h ransc_drv
 XDRV2 vdrv2 0 vout p2 g2 g2b g2h ransc_drv
 XPWR  vpwr 0 vout g1 g1b g1h g2 g2b g2h ransc_power

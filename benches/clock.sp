@@ -12,9 +12,9 @@ BT0 t0 0 v=v(vin)*(trim_code-2*floor(trim_code/2))
 RT2 t2 trim2 1k
 RT1 t1 trim1 1k
 RT0 t0 trim0 1k
-XBIAS vin 0 ibias trim2 trim1 trim0 vn vp ransc_bias
+XBIAS vin 0 ibias trim2 trim1 trim0 vn vp vpfixed ransc_bias
 XRING vin 0 vn vp ck ransc_ring
-XNOV  vin 0 vn vp ck p1 p2 ransc_nov
+XNOV  vin 0 vn vp ibias vpfixed ck p1 p2 ransc_nov
 XDRV1 vin 0 vo p1 g1 g1b g1h ransc_drv
 XDRV2 vin 0 vo p2 g2 g2b g2h ransc_drv
 * switch gates of ransc_power, phase 1: S2 of A and S4 of B on G1, S1 of A on G1B, S3 of B on G1H

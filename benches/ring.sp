@@ -9,10 +9,10 @@ BT0 t0 0 v=v(vin)*(trim_code-2*floor(trim_code/2))
 RT2 t2 trim2 1k
 RT1 t1 trim1 1k
 RT0 t0 trim0 1k
-XBIAS vin 0 ibias trim2 trim1 trim0 vn vp ransc_bias
+XBIAS vin 0 ibias trim2 trim1 trim0 vn vp vpfixed ransc_bias
 XRING vin 0 vn vp ck ransc_ring
 * the ring's load: the non-overlap generator itself, on CK and on the bias nodes
-XNOV vin 0 vn vp ck p1 p2 ransc_nov
+XNOV vin 0 vn vp ibias vpfixed ck p1 p2 ransc_nov
 .option num_threads=1 method=gear reltol=1e-4
 .save v(vin) v(ck)
 .tran 2n 34u

@@ -2,9 +2,9 @@
 * (T. Hirose, T. Asai, Y. Amemiya, "Switched-Capacitor DC-DC Voltage Converter for
 * Subthreshold MOS LSIs", sections 3.1-3.4); wiring only
 .subckt ransc VIN VSS VOUT IBIAS TRIM2 TRIM1 TRIM0
-XBIAS VIN VSS IBIAS TRIM2 TRIM1 TRIM0 VN VP ransc_bias
+XBIAS VIN VSS IBIAS TRIM2 TRIM1 TRIM0 VN VP VPFIXED ransc_bias
 XRING VIN VSS VN VP CK ransc_ring
-XNOV  VIN VSS VN VP CK P1 P2 ransc_nov
+XNOV  VIN VSS VN VP IBIAS VPFIXED CK P1 P2 ransc_nov    ; starved from the untrimmed ibias diode and vpfixed
 XDRV1 VIN VSS VOUT P1 G1 G1B G1H ransc_drv     ; phase 1: branch A series, B parallel
 XDRV2 VIN VSS VOUT P2 G2 G2B G2H ransc_drv     ; phase 2: branch B series, A parallel
 XPWR  VIN VSS VOUT G1 G1B G1H G2 G2B G2H ransc_power

@@ -1,26 +1,26 @@
 * ransc_nov: current-starved NAND non-overlap generator with a two-inverter delay in
 * each feedback (T. Hirose, T. Asai, Y. Amemiya, "Switched-Capacitor DC-DC Voltage
 * Converter for Subthreshold MOS LSIs", section 3.2)
-.subckt ransc_nov VIN VSS VN VP CK P1 P2
+.subckt ransc_nov VIN VSS VN VP VNFIXED VPFIXED CK P1 P2
 .subckt ransc_nov_inv VIN VSS VN VP A Y
 XMPs xp VP  VIN VIN sg13_lv_pmos w=1.53u l=0.5u ng=3 ; ~15 Is: rising delay; l=0.5 most current per area
 XMPi Y  A   xp  VIN sg13_lv_pmos w=0.15u l=0.13u ; switch, min size: low node C
 XMNi Y  A   xn  VSS sg13_lv_nmos w=0.15u l=0.13u ; switch, min size
-XMNs xn VN  VSS VSS sg13_lv_nmos w=0.42u l=4u ; ~10 Is: falling delay; l=4 tracks the VN diode
+XMNs xn VN  VSS VSS sg13_lv_nmos w=0.42u l=8u ; ~10 Is: falling delay; l=8 as the ibias diode it copies
 C_Y Y VSS 1f ; estimate: wire
 .ends ransc_nov_inv
 .subckt ransc_nov_invf VIN VSS VN VP A Y
 XMPs xp VP  VIN VIN sg13_lv_pmos w=2.16u l=0.5u ng=3 ; ~21 Is: centres the dead time in 20-60 ns
 XMPi Y  A   xp  VIN sg13_lv_pmos w=0.15u l=0.13u ; switch, min size: low node C
 XMNi Y  A   xn  VSS sg13_lv_nmos w=0.15u l=0.13u ; switch, min size
-XMNs xn VN  VSS VSS sg13_lv_nmos w=0.56u l=4u ; ~14 Is
+XMNs xn VN  VSS VSS sg13_lv_nmos w=0.56u l=8u ; ~14 Is
 C_Y Y VSS 1f ; estimate: wire
 .ends ransc_nov_invf
 .subckt ransc_nov_invb VIN VSS VN VP A Y
 XMPs xp VP  VIN VIN sg13_lv_pmos w=1.53u l=0.5u ng=3 ; ~15 Is: bounds the crowbar on slow CK edges
 XMPi Y  A   xp  VIN sg13_lv_pmos w=0.15u l=0.13u ; switch, min size
 XMNi Y  A   xn  VSS sg13_lv_nmos w=0.15u l=0.13u ; switch, min size
-XMNs xn VN  VSS VSS sg13_lv_nmos w=0.94u l=4u ng=2 ; ~23 Is: fast fall, its delay lengthens phase 2
+XMNs xn VN  VSS VSS sg13_lv_nmos w=0.94u l=8u ng=2 ; ~23 Is: fast fall, its delay lengthens phase 2
 C_Y Y VSS 1f ; estimate: wire
 .ends ransc_nov_invb
 .subckt ransc_nov_nand VIN VSS VN VP A B Y
@@ -29,10 +29,10 @@ XMPA Y  A   xp  VIN sg13_lv_pmos w=0.15u l=0.13u ; parallel pull-up switch A
 XMPB Y  B   xp  VIN sg13_lv_pmos w=0.15u l=0.13u ; parallel pull-up switch B
 XMNA Y  A   xm  VSS sg13_lv_nmos w=0.3u l=0.13u  ; series pull-down switch A, 2x wide for the stack
 XMNB xm B   xn  VSS sg13_lv_nmos w=0.3u l=0.13u  ; series pull-down switch B
-XMNs xn VN  VSS VSS sg13_lv_nmos w=0.42u l=4u ; ~10 Is pull-down
+XMNs xn VN  VSS VSS sg13_lv_nmos w=0.42u l=8u ; ~10 Is pull-down
 C_Y Y VSS 1f ; estimate: wire
 .ends ransc_nov_nand
-XCKB VIN VSS VN VP CK  ckb  ransc_nov_invb  ; starved: CK edges too slow for a plain gate
+XCKB VIN VSS VNFIXED VPFIXED CK  ckb  ransc_nov_invb  ; starved from the untrimmed bias: the dead time holds over trim codes
 * power-up hold: both phases held low until Is is up; no static current once released
 XMPK  hb   rdy  k1  VIN sg13_lv_pmos w=0.15u l=0.13u ; keeper switch, small gate: rdy not coupled to VIN
 XMPK1 k1   VSS  k2  VIN sg13_lv_pmos w=0.15u l=10u   ; keeper limit, 40 um in all: under the release leg
@@ -55,9 +55,9 @@ XMPH  hold rdy  VIN VIN sg13_lv_pmos w=0.3u l=0.13u  ; rail-fed: hold at VIN whi
 XMNH  hold rdy  VSS VSS sg13_lv_nmos w=0.15u l=1u    ; weak: hold falls only once rdy is well up
 XCH   hold VIN  cap_cmim w=7u l=7u                  ; 74 fF: hold rides the ramp while all is subthreshold
 * phase 1: C-element of n1 and fb1, pull-up also gated by hold and by P2 low
-XNA1 VIN VSS VN VP CK  fb2 n1 ransc_nov_nand
-XI11 VIN VSS VN VP n1  a1  ransc_nov_inv   ; delay
-XI12 VIN VSS VN VP a1  fb1 ransc_nov_invf  ; delay
+XNA1 VIN VSS VNFIXED VPFIXED CK  fb2 n1 ransc_nov_nand
+XI11 VIN VSS VNFIXED VPFIXED n1  a1  ransc_nov_inv   ; delay
+XI12 VIN VSS VNFIXED VPFIXED a1  fb1 ransc_nov_invf  ; delay
 XMPO1h po1h hold VIN  VIN sg13_lv_pmos w=0.6u l=0.13u ; cut while held
 XMPO1x po1x P2   po1h VIN sg13_lv_pmos w=0.6u l=0.13u ; interlock: P1 rises only with P2 low
 XMPO1a po1  n1   po1x VIN sg13_lv_pmos w=0.3u l=0.13u ; early input n1: min load on the starved node
@@ -66,9 +66,9 @@ XMNO1a no1  n1   VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ; pull-down, early input n
 XMNO1b P1   fb1  no1  VSS sg13_lv_nmos w=0.3u l=0.13u ; late input fb1
 XMNO1h P1   hold VSS  VSS sg13_lv_nmos w=0.6u l=0.13u ; holds P1 low until released
 * phase 2: as phase 1
-XNA2 VIN VSS VN VP ckb fb1 n2 ransc_nov_nand
-XI21 VIN VSS VN VP n2  a2  ransc_nov_inv   ; delay
-XI22 VIN VSS VN VP a2  fb2 ransc_nov_invf  ; delay
+XNA2 VIN VSS VNFIXED VPFIXED ckb fb1 n2 ransc_nov_nand
+XI21 VIN VSS VNFIXED VPFIXED n2  a2  ransc_nov_inv   ; delay
+XI22 VIN VSS VNFIXED VPFIXED a2  fb2 ransc_nov_invf  ; delay
 XMPO2h po2h hold VIN  VIN sg13_lv_pmos w=0.6u l=0.13u ; cut while held
 XMPO2x po2x P1   po2h VIN sg13_lv_pmos w=0.6u l=0.13u ; interlock: P2 rises only with P1 low
 XMPO2a po2  n2   po2x VIN sg13_lv_pmos w=0.3u l=0.13u ; early input n2

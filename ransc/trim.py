@@ -16,7 +16,10 @@ from ransc import measure
 from ransc.bench import (CODES, ROOT, SEARCH_TEMP, SEARCH_VDD, BenchError, command, compose, revision, run_ngspice,
                          trim_code)
 
-TARGET_HZ = 1.0e6          # trim target at 1.2 V, 27 C: the middle of the 0.8-1.2 MHz window
+# Trim target at 1.2 V, 27 C, placed in the window from the measured law: at each process's code
+# the crossings run from 6% under it (1.32 V, 0 C) to 16.5% over it (ff, 70 C), and mismatch
+# and the nearest-code step come on top of both ends (doc/clock.rst).
+TARGET_HZ = 0.94e6
 PROCESSES = ("tt", "ss", "ff")
 KIT = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
 CELLS = ("ransc_bias", "ransc_ring", "ransc_nov", "ransc_drv")
@@ -113,8 +116,14 @@ def clock_bench():
     folder = pathlib.Path(env["SIGNOFF_DIR"])
     header = pathlib.Path(env["SIGNOFF_HEADER"]).read_text()
     netlist = env["SIGNOFF_NETLIST"]
-    code = checked_code(env["SIGNOFF_PROCESS"], lambda c: ring_frequency(folder, nominal(header), netlist, c,
-                                                                         f"search{c}"))
+    if is_sample(header):
+        # the sample's search would repeat its corner's own run for run (nominal devices, 1.2 V,
+        # 27 C), and that run makes the search and the table check: the sample takes the table's code
+        code = trim_code(env["SIGNOFF_PROCESS"])
+        print(f"search: none on a mismatch sample, code {code} from {CODES.name} as checked at the corner")
+    else:
+        code = checked_code(env["SIGNOFF_PROCESS"], lambda c: ring_frequency(folder, nominal(header), netlist, c,
+                                                                             f"search{c}"))
     untrimmed = ring_frequency(folder, header, netlist, 4, "untrimmed")
     run_ngspice(folder, "clock", compose(f"clock bench, trim code {code}", [env["SIGNOFF_HEADER"], netlist],
                                          ROOT / "benches" / "clock.sp", code))
@@ -125,6 +134,11 @@ def clock_bench():
     print(f"nonoverlap_ns = {figures['dead_time'] * 1e9:.6g}")
     print(f"duty_pct = {figures['duty'] * 100:.4g}")
     print(f"phase_balance_pct = {figures['balance'] * 100:.4g}")
+
+
+def is_sample(header):
+    """A header of a mismatch sample: the kit's MOS libraries with mismatch."""
+    return re.search(r"(?im)^\s*\.lib\s+\S+\s+\w+_mismatch\b", header) is not None
 
 
 def checked_code(process, measure_at):

@@ -23,24 +23,24 @@ def linear(f0, step):
 def test_search_picks_the_nearest_code(f0, step, expected):
     f = linear(f0, step)
     nearest = min(range(8), key=lambda c: abs(f(c) - 1e6))
-    code, seen = trim.search(f)
+    code, seen = trim.search(f, target=1e6)
     assert code == nearest
     assert len(seen) <= 4, "the search takes four runs at most, not eight"
 
 
 def test_search_expected_codes():
-    assert trim.search(linear(0.80e6, 0.05e6))[0] == 4
-    assert trim.search(linear(0.84e6, 0.05e6))[0] == 3     # 0.99 beats 1.04
-    assert trim.search(linear(0.86e6, 0.05e6))[0] == 3     # 1.01 beats 0.96
-    assert trim.search(linear(0.70e6, 0.03e6))[0] == 7
-    assert trim.search(linear(1.10e6, 0.05e6))[0] == 0
+    assert trim.search(linear(0.80e6, 0.05e6), target=1e6)[0] == 4
+    assert trim.search(linear(0.84e6, 0.05e6), target=1e6)[0] == 3     # 0.99 beats 1.04
+    assert trim.search(linear(0.86e6, 0.05e6), target=1e6)[0] == 3     # 1.01 beats 0.96
+    assert trim.search(linear(0.70e6, 0.03e6), target=1e6)[0] == 7
+    assert trim.search(linear(1.10e6, 0.05e6), target=1e6)[0] == 0
 
 
 def test_search_follows_an_uneven_law():
     law = {0: 0.70e6, 1: 0.74e6, 2: 0.79e6, 3: 0.85e6, 4: 0.92e6, 5: 1.03e6, 6: 1.12e6, 7: 1.20e6}
-    assert trim.search(law.__getitem__)[0] == 5
+    assert trim.search(law.__getitem__, target=1e6)[0] == 5
     law[5] = 1.09e6                                       # now 0.92 is nearer than 1.09
-    assert trim.search(law.__getitem__)[0] == 4
+    assert trim.search(law.__getitem__, target=1e6)[0] == 4
 
 
 def test_a_clock_that_falls_with_the_code_is_refused():
@@ -49,6 +49,13 @@ def test_a_clock_that_falls_with_the_code_is_refused():
     with pytest.raises(bench.BenchError, match="does not rise"):
         trim.check_monotonic({2: 1.0e6, 3: 1.0e6})
     trim.check_monotonic({0: 0.8e6, 4: 1.0e6, 6: 1.1e6})
+
+
+def test_a_sample_is_told_from_its_header():
+    corner = '.lib "/k/cornerMOSlv.lib" mos_ff\n.lib "/k/cornerRES.lib" res_bcs\n.option seed=1\n'
+    assert not trim.is_sample(corner)
+    assert trim.is_sample(corner.replace("mos_ff", "mos_ff_mismatch"))
+    assert not trim.is_sample(trim.nominal(corner.replace("mos_ff", "mos_ff_mismatch")))
 
 
 def test_nominal_header_takes_search_conditions():
@@ -118,9 +125,11 @@ def test_a_code_off_the_table_is_refused_before_any_figure(tmp_path, monkeypatch
     table = tmp_path / "codes.csv"
     table.write_text("process,code\ntt,4\n")
     monkeypatch.setattr(trim, "trim_code", lambda process: bench.trim_code(process, table))
-    assert trim.checked_code("tt", linear(0.80e6, 0.05e6)) == 4
+    # the product's own target: code 4 lands on it, and a law 0.04 MHz faster picks code 3
+    f0 = trim.TARGET_HZ - 4 * 0.05e6
+    assert trim.checked_code("tt", linear(f0, 0.05e6)) == 4
     with pytest.raises(bench.BenchError, match="picked code 3 for process tt, but"):
-        trim.checked_code("tt", linear(0.84e6, 0.05e6))
+        trim.checked_code("tt", linear(f0 + 0.04e6, 0.05e6))
     assert "freq_mhz" not in capsys.readouterr().out
 
 
