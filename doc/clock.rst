@@ -5,8 +5,8 @@ Seven current-starved inverters (ransc_ring) run from a trimmed bias
 (ransc_bias). The weak side of each stage is one PMOS unit of the VP diode
 (Ip); the strong side is k = 8 times that, from the VN diode. A starved
 two-stage buffer makes CK. The trim code is picked per process corner at
-1.2 V, 27 C, nearest 1 MHz (ransc/trim.py), and then holds over supply and
-temperature.
+1.2 V, 27 C, nearest 0.94 MHz (ransc/trim.py, section "Trim target"), and
+then holds over supply and temperature.
 
 Runs named "scratch" below are design decks outside signoff (ransc_bias alone,
 or bias + ring with an inverter or the non-overlap generator as load), not
@@ -18,10 +18,27 @@ Bias
 
 ::
 
-  IBIAS -> NMOS diode, 8 units  --(8:1)-->  6.25 nA -> PMOS diode vt, 12 units
+  IBIAS -> NMOS diode, 8 units  --(8:1)-->  6.25 nA -> PMOS diode vt, 13 units
   vt -> PMOS legs 14 + 1 + 2 + 4 units, switched by TRIM into VN
-  Is = IBIAS (14 + code) / 96 into the VN diode; a copy into the VP diode (3 x 2 units)
-  ring weak side, one VP unit: Ip = 2/3 Is = 6.25 nA at code 4
+  Is = IBIAS (14 + code) / 104 into the VN diode; a copy into the VP diode (3 x 2 units)
+  ring weak side, one VP unit: Ip = 2/3 Is = 5.77 nA at code 4
+  IBIAS -> half-size copy of the 8:1 output, 3.1 nA -> VPFIXED diode (2 units)
+
+The VN diode and its copy into the VP diode are each two w = 0.3 um, l = 4 um
+fingers by 12 in series: the W/L of the first cut's single-finger stack of 6,
+at four times its area, since that pair was the largest term of the clock's
+mismatch (doc/failures/16-clock-mismatch-doubled.rst, 71). The trim diode's
+13th unit (12 before) scales every code by 12/13 and so places the codes
+about the trim target with each process keeping its code (section "Trim
+target").
+
+The non-overlap generator is starved from untrimmed references, so that its
+dead time does not follow the ring's trim code: its NMOS starving devices
+mirror the IBIAS diode itself, whose gate sits at the VN diode's voltage at
+code 4 (247.7 against 246.3 mV at tt, 1.2 V, 27 C), and its PMOS ones the
+VPFIXED diode (869.6 against VP 871.8 mV; scratch .op of ransc_bias, the
+cells of the commit that added it). A first version with its own diodes on
+Is/3 started too slowly (doc/failures/72-untrimmed-reference-slow-start.rst).
 
 Why it divides in PMOS: doc/failures/11-bias-diode-triode-at-ff-hot.rst; why
 Is is 9.4 nA and the trim units are single l = 4 um devices:
@@ -106,7 +123,10 @@ bias + ring + non-overlap generator; ``python3 -m ransc.trim --table``):
 ss 0.908, tt 1.017, ff 1.183 MHz, S = 1.30. With one code spare at each end,
 a <= (6.5 - 0.5 S) / (S - 1) = 19.5. a = 14 is kept: range 1.41, step 1/14 at
 code 0, nearest-code error at most 1/(2 (a + 1)) = 3.3%. Codes picked:
-tt 4, ss 6, ff 1 (benches/trim_codes.csv).
+tt 4, ss 6, ff 1 (benches/trim_codes.csv). With the bias of
+doc/failures/71 and the trim diode at 13 units (``make trim``, cells of
+commit f45d984) code 4 gives ss 0.832, tt 0.928, ff 1.086 MHz (S = 1.31),
+and the codes picked are still tt 4, ss 6, ff 1 (0.928, 0.919, 0.929 MHz).
 
 Drift at each process's own code
 --------------------------------
@@ -138,6 +158,24 @@ bias adds about 2% of it (Ip at code 0, ff: 5.19 nA at 27 C, 5.32 nA at
 70 C). It stays open: an Is that falls with temperature (a PMOS mirror whose
 output devices sit a threshold step below the diode) would cancel it, at a
 cost in matching or start-up time not yet worked out.
+
+Trim target
+-----------
+
+The target at 1.2 V, 27 C is a design choice inside the window, taken from
+the measured law rather than the window's middle. At each process's own code
+the crossings lie between about 6% under the search's figure (1.32 V, 0 C,
+every process) and 16.5% over it (ff, 1.32 V, 70 C, the hot coefficient of
+the NMOS switch threshold), and mismatch and the nearest-code step come on
+top of both ends; the later 3:2 mode runs the fast corner at 1.65 V, where
+the ring-only deck at code 1 read 1.1996 MHz against 1.0109 at 1.2 V, 27 C.
+With the target at 1 MHz the fast corner ran 1.9% under 1.2 MHz and its
+mismatch samples could not all hold. The target is 0.94 MHz
+(ransc/trim.py TARGET_HZ), and the trim diode's 13th unit moves the codes
+down with it, so every process keeps the code it had and its spare codes:
+fast then reads 1.0885 MHz (clock bench, below), and the 3:2 sketch scales to
+about 1.1996 x 0.929 / 1.0109 = 1.10 MHz, under 1.14. The low end pays:
+slow, 1.32 V, 0 C is the lowest crossing (table below).
 
 CK duty
 -------
