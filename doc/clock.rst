@@ -229,3 +229,55 @@ twice the plan's 3-4% (first cut: 0.919-1.061 MHz). The bias alone is not
 the cause: one ring unit's current on VP varies by 6.4% over 30 seeds of
 ransc_bias (scratch .op, the probe's own mismatch included) against 6.0% for
 the first-cut bias. Open: doc/failures/16-clock-mismatch-doubled.rst.
+
+After the bias change
+---------------------
+
+The bias of doc/failures/71 (vn diode and its copy at four times the area,
+trim diode at 13 units), the trim target at 0.94 MHz and the non-overlap
+generator on the untrimmed references (doc/failures/72), schematic of the
+clock path, commit ea9d060:
+
+===================================  ====  ========  =========  ==========  ========
+run                                  code  freq MHz  untrimmed  dead time   balance
+===================================  ====  ========  =========  ==========  ========
+tt (1.2 V, 27 C)                     4     0.9298    0.9287     48.4 ns     2.63 %
+fast (1.32 V, 70 C)                  1     1.0887    1.2554     73.6 ns     8.36 %
+fast, 1.08 V, 0 C                    1     0.8944    1.0542     71.2 ns     2.88 %
+fast, 1.32 V, 0 C                    1     0.8710    1.0192     86.7 ns     2.64 %
+===================================  ====  ========  =========  ==========  ========
+
+(``signoff sim signoff/ransc.toml clock --corner tt`` and ``--corner fast
+--samples 0``; the search picked the table's code in each.) Slow at its own
+1.08 V, 0 C (``--corner slow --samples 0 --at vdd=1.08 --at temp=0``, same
+commit): code 6, 0.9442 MHz, untrimmed 0.8510, dead time 26.4 ns, balance
+7.38%. The crossings at 70 C at fast and those of tt and slow were not
+rerun on this commit. A corner's run takes about 4.5 minutes here (search,
+untrimmed ring and clock deck, six simulations, on a shared machine); a
+mismatch sample about 2 minutes, since it takes its code from the table. Fast now runs
+9% under 1.2 MHz where it ran 1.9% under. Dead time is still over 60 ns at
+fast (doc/failures/74).
+
+Mismatch, scratch ring-only deck at tt, code 4, seeds 1-6 (doc/failures/16):
+sigma(f) 3.80% against 6.91% with the cells of commit fcf886b. On the
+clock bench's own samples at tt (same run as the table):
+ten fixed-seed samples at code 4 span 0.855-1.051 MHz, mean 0.932, sigma
+6.2% (8.1% before), inside 0.8-1.2 MHz; dead time 44.4-51.3 ns (at least
+10 ns); phase balance up to 18.2% (sample 10). Sample 1 stopped on a
+waveform whose last point ngspice wrote twice; read again with
+ransc/measure.py taking such a point once (commit of this page), the same
+run in its own folder gives 0.8621 MHz, 48.3 ns, 5.1%. The scratch seeds
+read lower than the bench's sigma; the trim mirror's term (3.1% alone) is
+still in, and the plan's 3-4% is not reached.
+The samples' mean sits a few per cent under the corner's nominal figure in
+both the scratch runs (0.886 against 0.928 MHz) and the bench. Phase balance
+exceeds 10% on samples 3 and 6 (doc/failures/73).
+
+No-load current at tt (``signoff sim signoff/ransc.toml noload --corner tt
+--samples 0``, extracted core, commit ea9d060): 0.3724 uA against 0.3975 uA
+on 5704465, 25.1 nA freed. ``make budget`` (schematic core, which has no
+plate loss) finds 15.2 nA of it in the blocks; the rest is the extracted
+core's plate loss, which scales with the clock (not split by a run). Block
+by block, nA, commit fcf886b then ea9d060: bias 25.6 / 27.1,
+ring 49.9 / 45.9, non-overlap 55.3 / 50.5, drivers 39.1 + 39.8 / 35.0 +
+35.8, total 257.1 / 241.9 (bench bias 50 in both).

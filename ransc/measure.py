@@ -104,6 +104,8 @@ def read_wrdata(path):
             raise MeasureError(f"{path}:{lineno}: not a number: {e}") from e
         if not all(math.isfinite(x) for x in row):
             raise MeasureError(f"{path}:{lineno}: NaN or infinite value")
+        if rows and row == rows[-1]:
+            continue   # ngspice may write its last point twice, every value alike: no new data
         rows.append(row)
     if not rows:
         raise MeasureError(f"{path}: header but no data rows")

@@ -542,3 +542,15 @@ def test_cases_match_generator(tmp_path):
     assert sorted(written) == committed
     for name in written:
         assert filecmp.cmp(tmp_path / name, CASES / name, shallow=False), name
+
+
+def test_a_last_point_written_twice_is_read_once(tmp_path):
+    """ngspice can end a run with its last row twice, every value alike (seen on a
+    clock-bench sample); a repeated time with other values still fails."""
+    path = tmp_path / "twice.txt"
+    path.write_text(" time  v(a)\n 0.0  0.0\n 1e-9  0.5\n 1e-9  0.5\n")
+    w = m.read_wrdata(path)
+    assert list(w["time"]) == [0.0, 1e-9]
+    path.write_text(" time  v(a)\n 0.0  0.0\n 1e-9  0.5\n 1e-9  0.6\n")
+    with pytest.raises(MeasureError, match="time does not increase"):
+        m.read_wrdata(path)

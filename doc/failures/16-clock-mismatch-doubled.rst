@@ -44,5 +44,8 @@ Status
   the vn diode and its copy into vp at two 0.3 um fingers by 12 devices
   (4 times the area, the same W/L and unit, so the strong-side copies
   track as before). The same six seeds then give 3.80 % (scratch, commit
-  of note 71); the trim mirror's term is left, since 4 times its area
-  would load vt with about 96 um2 on 6.25 nA at start-up (note 13).
+  of note 71), but the clock bench's own ten samples at tt give 6.2 %
+  (0.855-1.051 MHz, commit ea9d060, doc/clock.rst), against 8.1 %. The
+  trim mirror's term is left, since 4 times its area would load vt with
+  about 96 um2 on 6.25 nA at start-up (note 13). Still open at the plan's
+  3-4 %.
