@@ -173,8 +173,9 @@ With the target at 1 MHz the fast corner ran 1.9% under 1.2 MHz and its
 mismatch samples could not all hold. The target is 0.94 MHz
 (ransc/trim.py TARGET_HZ), and the trim diode's 13th unit moves the codes
 down with it, so every process keeps the code it had and its spare codes:
-fast then reads 1.0885 MHz (clock bench, below), and the 3:2 sketch scales to
-about 1.1996 x 0.929 / 1.0109 = 1.10 MHz, under 1.14. The low end pays:
+fast then reads 1.0887 MHz (clock bench, below), and the ring-only deck at
+ff, 1.65 V, 70 C, code 1 (resistors bcs, MIM wcs; ransc.trim's ring_frequency
+outside signoff, commit b08e2b6) reads 1.1303 MHz, under 1.14. The low end pays:
 slow, 1.32 V, 0 C is the lowest crossing (table below).
 
 CK duty
