@@ -4,7 +4,7 @@ IB vin ibias 50n
 VT2 trim2 0 0
 VT1 trim1 0 0
 VT0 trim0 0 0
-XB vin 0 ibias trim2 trim1 trim0 vn vp ransc_bias
+XB vin 0 ibias trim2 trim1 trim0 vn vp vpfixed ransc_bias
 * one ring unit on VP as the probe of the starving current, its drain held mid-rail
 VPR vin pr 0
 XP pp vp pr vin sg13_lv_pmos w=0.3u l=4u
