@@ -25,11 +25,11 @@ model-test:
 trim: setup
 	$(PYTHON) -m ransc.trim --table
 
-# the clock over supply and temperature at each process's code (design review R3)
+# the clock over supply and temperature at each process's code
 sweeps: setup
 	$(PYTHON) -m ransc.trim --sweep doc/clock_sweep.csv
 
-# the no-load input current block by block at tt (design review R6)
+# the no-load input current block by block at tt
 budget: setup
 	$(PYTHON) -m ransc.budget tt
 
@@ -43,7 +43,7 @@ records: setup layout
 	signoff extract signoff/ransc_power.toml ransc_power
 	$(PYTHON) -m ransc.records build/extracted/ransc_power.spice doc/model_load.csv doc/model_clock.csv
 
-# the converter from a 1 ms input ramp and through a dip to 0.5 V, three corners, outside CI (R27)
+# the converter from a 1 ms input ramp and through a dip to 0.5 V, three corners, outside CI
 ramps: setup layout
 	signoff extract signoff/ransc_power.toml ransc_power
 	$(PYTHON) -m ransc.ramps build/extracted/ransc_power.spice doc/ramps.csv
@@ -74,7 +74,7 @@ standalone: layout
 	signoff extract signoff/ransc_power.toml ransc_power
 	SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice PDK=ihp-sg13g2 ngspice -b benches/standalone.sp
 
-# the converter with its bias pin open from a slow ramp, at CORNER (tt, slow or fast; design review R15, R20, R27)
+# the converter with its bias pin open from a slow ramp, at CORNER (tt, slow or fast)
 CORNER ?= tt
 ibias-open: setup layout
 	signoff extract signoff/ransc_power.toml ransc_power

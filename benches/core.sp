@@ -1,6 +1,6 @@
 * RANSC core bench: the drawn power core alone, its gates from a bench source through 1 kOhm
 * Figure: vout_ratio, mean VOUT over VIN/2 over whole settled periods (20-40 us); not
-* printed unless the two 10-period means agree within 0.5% (design review R2).
+* printed unless the two 10-period means agree within 0.5%.
 .param tramp=1u tstop=40.0025u iload=5u
 * the clock: period and dead time (the model bench runs this deck at the clock path's own)
 .param period=1u tdead=40n

@@ -1,5 +1,5 @@
 * RANSC with the IBIAS pin left open: the start-up bench's converter from a 100 us input ramp
-* With no bias current every switch must stay off (design review R15, R20): G1 and G2 stay
+* With no bias current every switch must stay off: G1 and G2 stay
 * low, G1B and G2B at VIN, G1H and G2H at VOUT, and the input draws only leakage.
 .param trim_code=4
 .param tramp=100u tstop=140u iload=5u

@@ -4,7 +4,7 @@
 * input: ramp from 0 through 10 Ohm of source resistance
 VSRC vsrc 0 pwl(0 0 {tramp} {vdd})
 RSRC vsrc vin 10
-* 50 nA bias, hung on the input node: zero at VIN = 0, full from 0.8 V (design review R10)
+* 50 nA bias, hung on the input node: zero at VIN = 0, full from 0.8 V
 BIB vin ibias i=50n*min(1, max(0, v(vin)/0.8))
 * trim pins through 1 kOhm to VIN (1) or VSS (0)
 BT2 t2 0 v=v(vin)*floor(trim_code/4)

@@ -4,14 +4,14 @@
 * only; wire and MIM-plate loads come from the extracted netlist (signoff extract).
 * Branch A is series in phase 1 and parallel in phase 2, branch B the reverse.
 * GkH swings VOUT..VIN: S3's terminals never fall below VOUT, so its gate charge returns to the
-* output (design review R6). S2 stays an NMOS on full swing: a PMOS on 0..VOUT is 16x worse at
+* output. S2 stays an NMOS on full swing: a PMOS on 0..VOUT is 16x worse at
 * ss, 0 C (doc/failures/03-s2-device.rst). Sizes: doc/power.rst.
 .subckt ransc_power VIN VSS VOUT G1 G1B G1H G2 G2B G2H
 * branch a
 XS1A  CTA G1B VIN  VIN sg13_lv_pmos w=3u l=0.13u    ; S1: VIN-CT, full Vsg: 7k at tt, 9k at slow
-XS2A  CBA G1  VOUT VSS sg13_lv_nmos w=2u l=0.5u     ; S2: CB-VOUT, Vgs ~ VIN/2; long L for a lower Vt (R7); 2 um: gate charge (no-load row)
-XS3A  CTA G2H VOUT VSS sg13_lv_nmos w=2u l=0.5u     ; S3: CT-VOUT, Vgs ~ VIN/2, gate VOUT..VIN (R6); 2 um as S2
-XS4A  CBA G2  VSS  VSS sg13_lv_nmos w=1.5u l=0.13u  ; S4: CB-VSS, full Vgs: out-pulls S3 at start-up (R8)
+XS2A  CBA G1  VOUT VSS sg13_lv_nmos w=2u l=0.5u     ; S2: CB-VOUT, Vgs ~ VIN/2; long L for a lower Vt; 2 um: gate charge (no-load row)
+XS3A  CTA G2H VOUT VSS sg13_lv_nmos w=2u l=0.5u     ; S3: CT-VOUT, Vgs ~ VIN/2, gate VOUT..VIN; 2 um as S2
+XS4A  CBA G2  VSS  VSS sg13_lv_nmos w=1.5u l=0.13u  ; S4: CB-VSS, full Vgs: out-pulls S3 at start-up
 XCFA1 CTA CBA cap_cmim w=60u l=60u                  ; Cfly A, 4 x 5.41 pF = 21.6 pF: R_SSL = 1/(8 Cfly f) ~ 5.8k
 XCFA2 CTA CBA cap_cmim w=60u l=60u
 XCFA3 CTA CBA cap_cmim w=60u l=60u

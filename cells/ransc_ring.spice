@@ -6,7 +6,7 @@
 XMPs xp  VP  VIN VIN sg13_lv_pmos w=0.3u l=4u    ; weak side, 2/3 Is: one unit of the vp diode, sets the period
 XMPi OUT IN  xp  VIN sg13_lv_pmos w=0.15u l=0.13u ; switch, min size for a small node
 XMNi OUT IN  xn  VSS sg13_lv_nmos w=0.15u l=0.13u ; min size; its threshold is the rising node's travel
-XMNs xn  VN  VSS VSS sg13_lv_nmos w=0.27u l=4u   ; strong side, k = 8 times the weak: least process spread; narrow, small C_X (R4)
+XMNs xn  VN  VSS VSS sg13_lv_nmos w=0.27u l=4u   ; strong side, k = 8 times the weak: least process spread; narrow, so a small node capacitance
 C_OUT OUT VSS 1f ; estimate: wire
 .ends ransc_ring_stage
 X1 VIN VSS VN VP r7 r1 ransc_ring_stage

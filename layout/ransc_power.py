@@ -7,7 +7,7 @@ import klayout.db as db
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "gds", "ransc_power.gds")
 
-# gate net of each switch (design review R22: a core fault patches this table and the schematic)
+# gate net of each switch; a core fault patches this table and the schematic
 GATES = {
     "S1A": "G1B", "S2A": "G1", "S3A": "G2H", "S4A": "G2",
     "S1B": "G2B", "S2B": "G2", "S3B": "G1H", "S4B": "G1",
@@ -26,7 +26,7 @@ PORT_X = {"G1B": -12.8, "G2H": -9.9, "G1": -4.4, "G2": 4.4, "G1H": 9.9, "G2B": 1
 TRACK_Y = {"G1B": 7.4, "G2H": 8.2, "G1": 9.0, "G2": 9.8, "G1H": 10.6, "G2B": 11.4}
 TOP = 12.5
 
-# supply straps below the switches, so the gate nets reach the top edge in a few um (R24):
+# supply straps below the switches, so the gate nets reach the top edge in a few um:
 # VOUT on TopMetal2, VSS on Metal5, VIN on TopMetal1
 VOUT_Y, VSS_Y, VIN_Y = (-11.0, -7.5), (-15.5, -12.5), (-20.0, -17.0)
 # channel straps, narrow and thin, the two branches' more than Magic's 8 um side halo apart:
@@ -138,7 +138,7 @@ def switches(branch, f):
 
 
 def guard_ring(x1, y1, x2, y2, w=0.6):
-    """P+ ring on VSS round the NMOS switches (the N+ on CB, design review R8)."""
+    """P+ ring on VSS round the NMOS switches (the N+ on CB)."""
     for bx in ((x1, y1, x2, y1 + w), (x1, y2 - w, x2, y2), (x1, y1, x1 + w, y2), (x2 - w, y1, x2, y2)):
         box("Activ", *bx)
         box("pSD", bx[0] - 0.03, bx[1] - 0.03, bx[2] + 0.03, bx[3] + 0.03)

@@ -1,7 +1,7 @@
 // ransc: real-number model of RANSC, the 2:1 interleaved switched-capacitor step-down
 // converter, stepped phase by phase with the charge-sharing equations of T. Hirose, T. Asai,
 // Y. Amemiya, "Switched-Capacitor DC-DC Voltage Converter for Subthreshold MOS LSIs",
-// sections 3.3 and 3.4. In every phase both branches conduct (design review R12): one flying
+// sections 3.3 and 3.4. In every phase both branches conduct: one flying
 // capacitor in series (VIN..VOUT), the other in parallel (VOUT..VSS), each sharing its charge
 // with the reservoir and the load capacitance through the resistance of its two switches.
 // The parameters are fitted by the model bench (ransc/model.py) from block simulations; the

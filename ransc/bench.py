@@ -3,7 +3,7 @@
 
 The code comes from benches/trim_codes.csv, the table that the clock bench
 checks, so the part is measured as it would be trimmed. No figure is printed
-from a run that failed or never settled (design review R2).
+from a run that failed or never settled.
 """
 
 import os
@@ -154,7 +154,7 @@ def command(main, argv):
 
 def steady(w):
     """Whole clock periods of the steady state: phase-1 rising edges at half the
-    input, from the first window where the output mean has settled (R2)."""
+    input, from the first window where the output mean has settled."""
     t = w["time"]
     vin = float(np.median(w["v(vin)"][t > t[-1] / 2]))
     rises = measure.edges(t, w["v(xdut.g1)"], vin / 2, rising=True)
@@ -233,7 +233,7 @@ def startup_slow_figures(w):
 
 def ibias_open_figures(w):
     """The converter with its bias pin open: the phases must stay exclusive and
-    the input draw no more than leakage and the bias legs (R15, R20)."""
+    the input draw no more than leakage and the bias legs."""
     t = w["time"]
     t0 = t[-1] - 20e-6
     return {

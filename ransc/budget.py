@@ -1,4 +1,4 @@
-"""The no-load current of RANSC block by block, from one transient (design review R6)."""
+"""The no-load current of RANSC block by block, from one transient."""
 
 import sys
 

@@ -202,7 +202,7 @@ def mean_between(t, y, t0, t1):
 def settled_start(t, y, period_edges, n=5, tol=0.005):
     """Index s into ``period_edges`` where the steady-state window starts.
 
-    Design review R2.  Window W(j) is the n whole periods
+    Window W(j) is the n whole periods
     period_edges[j] .. period_edges[j+n]; m(j) its time-weighted mean of y.
     The first j (from 0) with
 
@@ -245,7 +245,7 @@ def settled_start(t, y, period_edges, n=5, tol=0.005):
 def settled_period_start(period_edges, n=3, tol=0.002):
     """Index s into ``period_edges`` from which the period has settled for good.
 
-    Design review R25.  A clock's period, not a phase's mean level, says
+    A clock's period, not a phase's mean level, says
     whether it has settled: the mean level follows the duty, which may hold
     still while the period is still relaxing.  P(j) is the mean period of the
     n whole periods period_edges[j] .. period_edges[j+n].  The first j from

@@ -1,7 +1,6 @@
 """The model bench: the real-number model (model/ransc.sv) fitted from block simulations
 at the corner, then compared with the whole converter's transistors at 5 uA and at two
-points off the fit, 1 and 15 uA at 1.08 V (design review R12, R23, R29; the Model section
-of the architecture).
+points off the fit, 1 and 15 uA at 1.08 V.
 
 The fit never sees the whole converter: Cfly, Cres and the plate wiring are read from
 the power core's netlist, with the kit's MIM measured at this corner; the clock

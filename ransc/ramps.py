@@ -1,5 +1,5 @@
 """The converter from a 1 ms input ramp and through a dip of the input to 0.5 V, at the
-three corners, outside CI (make ramps, design review R27). Writes doc/ramps.csv, naming its
+three corners, outside CI (make ramps). Writes doc/ramps.csv, naming its
 run in its first line; a run that fails is a row that says so."""
 
 import concurrent.futures

@@ -1,4 +1,4 @@
-"""The RANSC trim procedure and the clock bench (design review R3, R14, R18, R21).
+"""The RANSC trim procedure and the clock bench.
 
 One 3-bit bias trim code per process corner: the code whose clock lies
 nearest the target at 1.2 V and 27 C on nominal devices, found by successive
@@ -75,7 +75,7 @@ def check_monotonic(seen):
     for low, high in zip(codes, codes[1:]):
         if not seen[high] > seen[low]:
             raise BenchError(f"clock does not rise with the trim code: f({low}) = {seen[low]:.4g} Hz, "
-                             f"f({high}) = {seen[high]:.4g} Hz (design review R4)")
+                             f"f({high}) = {seen[high]:.4g} Hz")
 
 
 def clock_figures(w):

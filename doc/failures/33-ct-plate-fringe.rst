@@ -23,5 +23,5 @@ Fix
   a unit from CT to CB, but adds about 2.8 fF of plate to VSS by area; a CB strap
   under the CT strap gave nothing (31-ct-strap-crossings.rst). Fewer and larger flying-capacitor units (less edge per
   picofarad, fewer rows, shorter straps) would change the cell's Cfly units, which is
-  the lead's call; the no-load budget (architecture.md, R6, R24) should count the
+  the lead's call; the no-load budget of the architecture plan (section Budgets) should count the
   top-plate fringe.

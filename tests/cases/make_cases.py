@@ -98,7 +98,7 @@ OVL_PULSES = {
     "g2h": [(12.0, 12.3, VDD), (14.0, 14.3, 0.75)],     # 0.75 V: past VDD/2 but not past (VIN + VOUT)/2
     "g1h": [],
 }
-# A clock whose period relaxes exponentially at a constant 50% duty (design review R25):
+# A clock whose period relaxes exponentially at a constant 50% duty:
 # period k is T_CLK (1 + RELAX_A exp(-k / RELAX_K)), so a phase's mean level never moves.
 RELAX_NPER = 60
 RELAX_A = 0.2
