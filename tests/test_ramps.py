@@ -46,3 +46,4 @@ def test_the_dip_and_the_ramp_replace_lines_the_deck_has():
     dip = ramps.deck_for("dip_0.5v")
     assert "tstop=250u" in dip and f" {ramps.DIP_LOW} " in dip
     assert ".param tramp=1m" in ramps.deck_for("ramp_1ms")
+    assert ".param tramp=1u tstop=70u" in ramps.deck_for("ramp_1us")

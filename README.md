@@ -130,7 +130,7 @@ at each process's code), `make budget` (the no-load current block by block),
 supply beside transistor points: doc/model_load.csv, doc/model_clock.csv),
 `make plots` (the datasheet's curves: doc/load.png, doc/clock.png,
 doc/startup.png), `make ibias-open CORNER=tt|slow|fast` (the converter with its bias pin open, from a
-100 us ramp), `make ramps` (a 1 ms input ramp and a dip to 0.5 V at three corners: doc/ramps.csv) and
+100 us ramp), `make ramps` (1 ms and 1 us input ramps and a dip to 0.5 V at three corners: doc/ramps.csv) and
 `make signoff` (both configurations, every row at every corner). Icarus
 Verilog (iverilog, vvp) runs the model.
 
