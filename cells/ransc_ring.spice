@@ -3,7 +3,7 @@
 * Subthreshold MOS LSIs", section 3.2). Clock law and sizes: doc/clock.rst.
 .subckt ransc_ring VIN VSS VN VP CK
 .subckt ransc_ring_stage VIN VSS VN VP IN OUT
-XMPs xp  VP  VIN VIN sg13_lv_pmos w=0.3u l=4u    ; weak side, 2/3 Is: one unit of the vp diode, sets the period
+XMPs xp  VP  VIN VIN sg13_lv_pmos w=0.3u l=4.24u ; weak side, a vp-diode unit 6% longer: 4% under 2/3 Is keeps fast with mismatch under 1.2 MHz
 XMPi OUT IN  xp  VIN sg13_lv_pmos w=0.15u l=0.13u ; switch, min size for a small node
 XMNi OUT IN  xn  VSS sg13_lv_nmos w=0.15u l=0.13u ; min size; its threshold is the rising node's travel
 XMNs xn  VN  VSS VSS sg13_lv_nmos w=0.27u l=4u   ; strong side, k = 8 times the weak: least process spread; narrow, so a small node capacitance

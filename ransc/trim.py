@@ -18,8 +18,9 @@ from ransc.bench import (CODES, ROOT, SEARCH_TEMP, SEARCH_VDD, BenchError, comma
 
 # Trim target at 1.2 V, 27 C, placed in the window from the measured law: at each process's code
 # the crossings run from 6% under it (1.32 V, 0 C) to 16.5% over it (ff, 70 C), and mismatch
-# and the nearest-code step come on top of both ends (doc/clock.rst).
-TARGET_HZ = 0.94e6
+# (a fast sample 10.5% over its corner) and the nearest-code step come on top of both ends
+# (doc/clock.rst, doc/failures/75).
+TARGET_HZ = 0.89e6
 PROCESSES = ("tt", "ss", "ff")
 CELLS = ("ransc_bias", "ransc_ring", "ransc_uvlo", "ransc_nov", "ransc_drv")
 
