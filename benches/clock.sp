@@ -2,7 +2,7 @@
 * Run by ransc/trim.py at the picked trim_code, at the corner's own supply, temperature
 * and mismatch sample; writes clock.txt.
 .param trim_code=4
-.param tstop=38u
+.param tstop=46u
 VSRC vsrc 0 pwl(0 0 2u {vdd})
 RSRC vsrc vin 10
 BIB vin ibias i=50n*min(1, max(0, v(vin)/0.8))

@@ -16,7 +16,7 @@ XUVLO vin 0 vn vp hold ransc_uvlo
 XNOV vin 0 ibias vpfixed ck hold p1 p2 ransc_nov
 .option num_threads=1 method=gear reltol=1e-4
 .save v(vin) v(ck)
-.tran 2n 34u
+.tran 2n 44u
 .control
 set wr_singlescale
 set wr_vecnames
