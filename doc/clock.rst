@@ -178,6 +178,17 @@ ff, 1.65 V, 70 C, code 1 (resistors bcs, MIM wcs; ransc.trim's ring_frequency
 outside signoff, commit b08e2b6) reads 1.1303 MHz, under 1.14. The low end pays:
 slow, 1.32 V, 0 C is the lowest crossing (table below).
 
+Settled and on the mismatch samples of every corner, 0.94 MHz still left
+the top end short: fast's sample 6 read 1.2012 MHz (clock fast, commit
+611bab7; doc/failures/75-fast-clock-samples-over-window.rst), and the
+no-load current on the tt sample whose clock runs 13% fast read 0.4079 uA
+(doc/failures/76-noload-on-samples.rst). The target is now 0.89 MHz and the
+ring's weak side 6% longer than a vp-diode unit (4% less current), so that
+every process keeps its code: tt 4, ss 6, ff 1 at 0.8905, 0.8790 and
+0.8990 MHz (``make trim``, benches/trim_codes.csv). The room that this leaves
+at each end, the lowest and highest of the samples and crossings against
+0.8 and 1.2 MHz, is in the datasheet (run CI).
+
 CK duty
 -------
 
