@@ -57,9 +57,16 @@ def loadline(core):
     points = [(c, i, 10) for c in CORNERS for i in LOADS_UA] + [("tt", 5, c) for c in CLOADS_PF]
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         jobs = [pool.submit(load_point, folder / f"{c}_{i}ua_{cl}pf", c, core, i, cl) for c, i, cl in points]
-        rows = [job.result() for job in jobs]
-    return ["corner,iload_ua,cload_pf,vout_v,vout_ratio,efficiency_pct,ripple_mv,freq_mhz,t90_us",
-            *(",".join(str(x) for x in row) for row in rows)]
+        rows = [point_row(job, c, i, cl) for job, (c, i, cl) in zip(jobs, points)]
+    return ["corner,iload_ua,cload_pf,vout_v,vout_ratio,efficiency_pct,ripple_mv,freq_mhz,t90_us,status", *rows]
+
+
+def point_row(job, corner, iload_ua, cload_pf):
+    """A load point's row; a run that failed is kept as a row that says why, with the load set, not measured."""
+    try:
+        return ",".join(str(x) for x in job.result()) + ",ran"
+    except (BenchError, measure.MeasureError, OSError) as error:
+        return ",".join([corner, f"{iload_ua} set", str(cload_pf), *([""] * 6), f"failed: {error}".replace(",", ";")])
 
 
 def period_means(t, vout, rises, t0, t1):

@@ -1,0 +1,30 @@
+"""Tests of the characterisation records' rows (ransc/characterise.py)."""
+
+import concurrent.futures
+
+from ransc import characterise
+from ransc.bench import BenchError
+
+
+def done(value=None, error=None):
+    job = concurrent.futures.Future()
+    if error is None:
+        job.set_result(value)
+    else:
+        job.set_exception(error)
+    return job
+
+
+def test_a_load_point_that_ran_is_marked_ran():
+    row = characterise.point_row(done(["tt", "5.260", 10, "0.5725", "0.9542", "83.00", "14.64", "0.8900", "12.5"]),
+                                 "tt", 5, 10)
+    assert row == "tt,5.260,10,0.5725,0.9542,83.00,14.64,0.8900,12.5,ran"
+
+
+def test_a_load_point_that_failed_stays_as_a_row_with_its_reason():
+    row = characterise.point_row(done(error=BenchError("ngspice failed, timestep too small")), "tt", 2, 10)
+    fields = row.split(",")
+    assert fields[:3] == ["tt", "2 set", "10"]
+    assert fields[3:9] == [""] * 6
+    assert fields[9] == "failed: ngspice failed; timestep too small"
+    assert len(fields) == 10
