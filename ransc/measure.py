@@ -199,6 +199,17 @@ def mean_between(t, y, t0, t1):
     return float(np.sum(0.5 * (ys[1:] + ys[:-1]) * np.diff(ts)) / (t1 - t0))
 
 
+def _two_windows(e, n, tol):
+    """Whole periods between the edges e, at least the 2 n that two n-period windows need."""
+    if n < 1 or not tol > 0:
+        raise MeasureError(f"need n >= 1 and tol > 0, got n={n}, tol={tol}")
+    nper = e.size - 1
+    if nper < 2 * n:
+        raise MeasureError(f"never settled: record has {nper} whole periods, "
+                           f"needs at least {2 * n} to compare two windows")
+    return nper
+
+
 def settled_start(t, y, period_edges, n=5, tol=0.005):
     """Index s into ``period_edges`` where the steady-state window starts.
 
@@ -218,12 +229,7 @@ def settled_start(t, y, period_edges, n=5, tol=0.005):
     t = _time(t)
     y = _wave(t, y)
     e = _periods(period_edges, t)
-    if n < 1 or not tol > 0:
-        raise MeasureError(f"need n >= 1 and tol > 0, got n={n}, tol={tol}")
-    nper = e.size - 1
-    if nper < 2 * n:
-        raise MeasureError(f"never settled: record has {nper} whole periods, "
-                           f"needs at least {2 * n} to compare two windows")
+    nper = _two_windows(e, n, tol)
     # Running trapezoid integral of y at every sample, then at every period
     # edge (a linear segment integrates to a quadratic); a window mean is
     # then a difference of two values.
@@ -260,12 +266,7 @@ def settled_period_start(period_edges, n=3, tol=0.002):
     still disagrees, or if the record is too short for one pair.
     """
     e = _periods(period_edges)
-    if n < 1 or not tol > 0:
-        raise MeasureError(f"need n >= 1 and tol > 0, got n={n}, tol={tol}")
-    nper = e.size - 1
-    if nper < 2 * n:
-        raise MeasureError(f"never settled: record has {nper} whole periods, "
-                           f"needs at least {2 * n} to compare two windows")
+    nper = _two_windows(e, n, tol)
     p = (e[n:] - e[:-n]) / n                             # P(j), j = 0 .. nper-n
     a, b = p[:-n], p[n:]                                 # P(j), P(j+n)
     bad = np.nonzero(np.abs(b - a) > tol * np.maximum(a, b))[0]
