@@ -14,8 +14,10 @@ from ransc.bench import ROOT, BenchError, command, outside_files, revision, trim
 from ransc.model import clock_path, fit, run_model, transistors
 
 PROCESS, VDD, TEMP = "tt", 1.2, 27
-MODEL_LOADS_UA = (0.5, 1, 2, 3, 5, 7, 10, 14, 20)
-TRANSISTOR_LOADS_UA = (1, 5, 20)
+MODEL_LOADS_UA = (0.5, 1, 2, 3, 5, 7, 10, 15, 20)
+# 15 uA, the top of the model's off-fit row: the tt run at 20 uA stops at 17.5 us in ngspice
+# (doc/failures/79)
+TRANSISTOR_LOADS_UA = (1, 5, 15)
 SUPPLIES = (1.08, 1.2, 1.32)
 TRANSISTOR_CLOCKS = [(0, 1.08, 27), (0, 1.32, 27), (7, 1.08, 27), (7, 1.32, 27), (4, 1.2, 0), (4, 1.2, 70)]
 WORKERS = 3          # ngspice runs side by side, one thread each
