@@ -21,7 +21,7 @@ Bias
   IBIAS -> NMOS diode, 8 units  --(8:1)-->  6.25 nA -> PMOS diode vt, 13 units
   vt -> PMOS legs 14 + 1 + 2 + 4 units, switched by TRIM into VN
   Is = IBIAS (14 + code) / 104 into the VN diode; a copy into the VP diode (3 x 2 units)
-  ring weak side, one VP unit: Ip = 2/3 Is = 5.77 nA at code 4
+  ring weak side, one VP unit 6% longer: Ip = 0.96 x 2/3 Is = 5.5 nA at code 4
   IBIAS -> half-size copy of the 8:1 output, 3.1 nA -> VPFIXED diode (2 units)
 
 The VN diode and its copy into the VP diode are each two w = 0.3 um, l = 4 um
@@ -41,7 +41,7 @@ cells of the commit that added it). A first version with its own diodes on
 Is/3 started too slowly (doc/failures/72-untrimmed-reference-slow-start.rst).
 
 Why it divides in PMOS: doc/failures/11-bias-diode-triode-at-ff-hot.rst; why
-Is is 9.4 nA and the trim units are single l = 4 um devices:
+Is was 9.4 nA (now 8.65 nA at code 4) and the trim units are single l = 4 um devices:
 doc/failures/13-bias-chain-slow-start.rst.
 
 Drain-source voltage of every mirror device, as a stack from its top drain
