@@ -12,8 +12,10 @@ pins; it has no regulation loop, no logic and no external component.
 Every figure below names its run. The runs are:
 
 ``CI``
-  ``bash .ci/run`` in a fresh clone of commit @@CICOMMIT with an empty HOME
-  (@@CIVERDICT): ``signoff run`` of both configurations, every row at the
+  ``bash .ci/run`` in a fresh clone of commit 145f81c with an empty HOME
+  (SIGNOFF PASS for ransc_power, SIGNOFF OPEN for ransc with only
+  phase_balance_samples failing, which is on the pending list; exit 0; 2369 s,
+  228.9 minutes of CPU): ``signoff run`` of both configurations, every row at the
   corners tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, MIM and resistors at
   their slow corners) and fast (ff, 1.32 V, 70 C). The load, no-load,
   start-up and model benches simulate the **extracted** power core with the
@@ -51,8 +53,9 @@ VIN to VSS                   1.65 V         thin-oxide MOS: gate-source voltage 
                                             from rail to rail, so VIN is the gate voltage
 TRIM2..0                     VSS to VIN     gates of thin-oxide switches
 IBIAS                        VSS to VIN     drain and gate of the input mirror's diode
-VOUT                         VSS to VIN     switch terminals; driven from outside above VIN
-                                            it forward-biases the PMOS switches' wells
+VOUT                         VSS to VIN     NMOS switch terminals (S2, S3): below VSS
+                                            their N+ conducts into the substrate, above
+                                            VIN S3's gate drive (GH) no longer turns it on
 ===========================  =============  ===============================================
 
 Recommended operating conditions
@@ -64,10 +67,10 @@ quantity              range             what holds there
 VIN                   1.08-1.32 V       every row of the specification (CI)
 temperature           0-70 C            the same
 IBIAS                 48.7-51.5 nA      the clock scales with IBIAS (section Clock and trim)
-TRIM2..0              the trim table    high at least 0.8 V, low at most 0.1 V; the pins switch between 0.16 and 0.71 V over the corners (PINS); a floating pin is undefined
-load current          0-15 uA           0.45 V or more at 1.08 V up to 9.9 uA at slow (LOADLINE); the rows hold at 5 uA
+TRIM2..0              the trim table    high at least 0.8 V, low at most 0.1 V, never floating (section Clock and trim)
+load current          0-15 uA           section Output against load; the specification's rows are at 5 uA
 load capacitance      0-100 pF          every figure of section Output against load holds (LOADLINE)
-input ramp            1 us to 1 ms      1 us to 1 ms: every ramp that ran at its ends kept the phases exclusive; a dip to 0.5 V at slow did not (section Start-up)
+input ramp            1 us to 1 ms      phases exclusive at both ends where the runs ran; not yet through a dip at slow (section Start-up)
 ====================  ================  =====================================================
 
 Design
@@ -131,7 +134,7 @@ VIN          supply     input; also supplies the bias, clock, lockout and driver
 VSS          supply     ground and p-substrate
 VOUT         output     about VIN/2
 IBIAS        input      reference current, sunk by the IP (from VIN in the benches);
-                        the pin sits at 0.13-0.35 V over the corners and 40-60 nA (section Clock and trim)
+                        its voltage over the corners is in section Clock and trim
 TRIM2..0     input      static trim code, 1 = VIN; each pin is the gate of an NMOS
                         switch that adds a leg to the trim mirror. A floating pin is
                         undefined: its gate charge picks the leg. Tie every pin.
@@ -140,11 +143,40 @@ TRIM2..0     input      static trim code, 1 = VIN; each pin is the gate of an NM
 Electrical characteristics
 --------------------------
 
-At 5 uA load (the benches' NMOS mirror sink, set to 5 uA; @@SINKTEXT) plus
+At 5 uA load (the benches' NMOS mirror sink, set to 5 uA; it measures 5.09 uA at slow, 1.08 V, 5.17-5.25 uA at 1.08 V, 5.18-5.33 uA at 1.2 V and 5.40 uA at fast, 1.32 V) plus
 10 pF, 50 nA into IBIAS, the process's trim code. Min and max are over tt,
 slow and fast; typ is tt. Source: CI.
 
-@@ECTABLE
+==============================  =======================  ======  ===============  ======  ====  =========
+parameter                       condition                min     typ              max     unit  source
+==============================  =======================  ======  ===============  ======  ====  =========
+output                          VIN = 1.08 V             0.5060  0.5100           0.5141  V     extracted
+output over VIN/2               corner's own supply      0.9371  0.9497           0.9613        extracted
+efficiency (all input power)    VIN = 1.2 V              79.53   83.62            84.14   %     extracted
+output ripple, peak to peak     corner's own supply      15.97   17.57            17.57   mV    extracted
+input charge, phase 1 over 2    corner's own supply      0.9950  1.0017           1.0020        extracted
+no-load input current           tt                               0.3601                   uA    extracted
+the same, 10 mismatch samples   tt                       0.3365                   0.3950  uA    extracted
+clock, trimmed                  corner's own supply      0.8919  0.8919           1.0565  MHz   schematic
+clock, trimmed                  1.08/1.32 V, 0/70 C      0.8286                   1.0565  MHz   schematic
+clock, 10 mismatch samples      each corner              0.8212                   1.1656  MHz   schematic
+clock sigma over mean, samples  tt / slow / fast                 5.8 / 6.7 / 5.2          %     schematic
+clock, code 4 (untrimmed)       corner's own supply      0.8135  0.8908           1.2183  MHz   schematic
+dead time at the switch gates   corner's own supply      26.4    48.4             73.6    ns    schematic
+the same, 10 mismatch samples   each corner              23.6                     82.6    ns    schematic
+phase 1 duty                    corner's own supply      37.2    43.9             43.9    %     schematic
+phase balance (high times)      corner's own supply      3.53    3.53             9.81    %     schematic
+the same, 10 mismatch samples   each corner              2.40                     25.71   %     schematic
+model output minus transistors  tt, 1.2 V, 5.26 uA               0.47                     mV    model
+the same, off the fit (worst)   tt, 1.08 V, 1 and 15 uA          1.81                     mV    model
+model ripple over transistors'  tt, 1.2 V, 5.26 uA               0.993                          model
+clock against the trim table    tt, the process's code           -0.02                    %     extracted
+==============================  =======================  ======  ===============  ======  ====  =========
+
+min and max: efficiency 79.53 % is fast's devices at 1.2 V and 70 C; the
+clock's min and typ are tt's, slow runs 0.9026 MHz. The start-up figures
+are in section Start-up, the load and no-load figures by block in the
+sections below.
 
 Limits of the specification that these meet: output at least 0.45 V at 1.08 V;
 efficiency at least 60% (stretch 75%); ripple at most 30 mV; clock within 20% of
@@ -155,19 +187,18 @@ Output against load
 ~~~~~~~~~~~~~~~~~~~
 
 Each process at its own corner and trim code, 10 pF, the extracted core
-(LOADLINE):
+(LOADLINE; at 5 uA the same deck is CI's load bench, whose figures are the
+electrical characteristics above):
 
 ======  ========  =======  ============  =============  ==========  =======
 corner  load, uA  VOUT, V  VOUT/(VIN/2)  efficiency, %  ripple, mV  t90, us
 ======  ========  =======  ============  =============  ==========  =======
 tt      1.173     0.5928   0.9880        61.30          3.85        18.34
 tt      2 set     failed   failed        failed         failed      failed
-tt      5.258     0.5698   0.9497        83.62          17.57       18.33
 tt      10.159    0.5428   0.9047        84.58          34.29       18.89
 tt      14.970    0.5168   0.8614        82.29          51.10       18.89
 slow    1.111     0.5319   0.9850        64.30          3.43        20.94
 slow    2.132     0.5251   0.9724        76.16          6.65        20.93
-slow    5.094     0.5060   0.9371        84.02          16.29       20.91
 slow    9.907     0.4765   0.8825        83.35          32.83       21.45
 slow    14.640    0.4487   0.8310        79.95          49.93       21.46
 fast    1.229     0.6538   0.9906        47.44          3.60        14.02
@@ -178,11 +209,12 @@ fast    15.258    0.5896   0.8934        82.22          45.72       14.44
 ======  ========  =======  ============  =============  ==========  =======
 
 The point at tt, 2 uA set did not run: ngspice stopped at 17.5 us with its
-time step too small at node vin (its row in doc/load_corners.csv says so).
+time step too small at node vin (its row in doc/load_corners.csv says so;
+doc/failures/79-ngspice-stops-at-tt.rst).
 The output stays at 0.45 V or more at 1.08 V (slow) up to 9.9 uA and reads
 0.4487 V at 14.6 uA; the specification's rows are at 5 uA.
 
-Against the load capacitance at tt and 5 uA (LOADLINE): at 0 pF 0.5702 V, 83.69 %, ripple 19.37 mV, t90 18.30 us; at 100 pF 0.5679 V, 83.33 %, ripple 9.54 mV, t90 20.07 us (10 pF: the tt row at 5.258 uA above).
+Against the load capacitance at tt and 5 uA (LOADLINE): at 0 pF 0.5702 V, 83.69 %, ripple 19.37 mV, t90 18.30 us; at 100 pF 0.5679 V, 83.33 %, ripple 9.54 mV, t90 20.07 us (10 pF: the electrical characteristics).
 
 .. image:: load.png
    :alt: mean output, efficiency and ripple against load current at tt, 1.2 V: model
@@ -233,7 +265,7 @@ corner's heat and mismatch raise the clock far more than anything lowers it
 code. The table it writes, benches/trim_codes.csv, is the one the benches
 read, and the clock bench fails when its own search picks another code. The
 whole converter at tt must run within 5% of the table's clock for its code
-(row trim_order, @@TRIMORDER in CI): the clock bench wires the bias cell
+(row trim_order, -0.02 % in CI): the clock bench wires the bias cell
 itself, so this is what checks the order of the trim pins in the top cell.
 
 =======  ====  ===================================
@@ -244,9 +276,13 @@ ss       6     0.8792
 ff       1     0.8993
 =======  ====  ===================================
 
-The trim pins switch at 0.16-0.71 V: a leg has made 10% of its step at 0.164 V at fast and 90% at 0.707 V at slow, its middle at 0.236 (fast), 0.471 (tt) and 0.683 V (slow) (PINS: TRIM2 from VSS to VIN, the pin
-voltages at which the leg's current has made 10 and 90% of its step, over the
-three corners). One ring unit carries 4.59-4.87 nA at code 0 and 5.91-6.24 nA at code 4 over the corners, for a vp-diode unit (w = 0.3, l = 4 um; PINS, commit b688fdd, whose bias cell is the one of the CI commit); the ring's weak side is 6% longer and carries about 4% less.
+The trim pins switch over 0.16-0.71 V (PINS: TRIM2 swept from VSS to VIN at
+each corner): a leg has made 10 % of its step at 0.164 V at fast and 90 % at
+0.707 V at slow, its middle at 0.236, 0.471 and 0.683 V at fast, tt and slow.
+A vp-diode unit (w = 0.3, l = 4 um) carries 4.59-4.87 nA at code 0 and
+5.91-6.24 nA at code 4 over the corners (PINS, commit b688fdd, whose bias
+cell is the CI commit's); the ring's weak side, 6 % longer, carries about
+4 % less.
 
 Over supply and temperature at each process's own code, the ring-only deck
 (SWEEP):
@@ -268,13 +304,13 @@ The clock scales with IBIAS (IBIAS, the clock path at each corner's code):
 corner  IBIAS, nA  clock, MHz  dead time, ns  IBIAS pin, V
 ======  =========  ==========  =============  ============
 tt      40         0.7260      61.9           0.2348
-tt      50         0.8919      48.4           0.2477
+tt      50         (CI)        (CI)           0.2477
 tt      60         1.0556      39.4           0.2589
 slow    40         0.7282      34.0           0.3250
-slow    50         0.9026      26.4           0.3371
+slow    50         (CI)        (CI)           0.3371
 slow    60         1.0762      21.3           0.3477
 fast    40         0.8945      95.4           0.1342
-fast    50         1.0565      73.6           0.1481
+fast    50         (CI)        (CI)           0.1481
 fast    60         1.2141      59.5           0.1603
 ======  =========  ==========  =============  ============
 
@@ -294,11 +330,25 @@ Start-up and input ramps
 The lockout (ransc_uvlo) holds both phases low until the input has passed two
 PMOS thresholds, rising, with hysteresis, and Is has charged its timer, so no
 series and parallel switch of one branch are driven past half swing together
-at any time once VIN passes 0.4 V, whatever the ramp. In CI the start-up rows
+at any time once VIN passes 0.4 V, on every rising ramp that was run. In CI the start-up rows
 run from a 5 us ramp (bench startup) and a 100 us ramp (bench startup_slow)
 at every corner:
 
-@@STARTTABLE
+=====================================  =======  =======  =======  ====
+figure (CI, extracted core, 5 uA)      fast     tt       slow     unit
+=====================================  =======  =======  =======  ====
+5 us ramp: t90 from the ramp's start   14.02    18.33    20.91    us
+100 us ramp: t90 after the ramp's end  -8.36    -7.44    -6.98    us
+series/parallel overlap, either ramp   0        0        0        ns
+CB lowest, 5 us ramp                   -0.1483  -0.1204  -0.0977  V
+CB lowest, 100 us ramp                 -0.0914  -0.0677  -0.0684  V
+CT over VIN, 5 us ramp                 0.0017   0.0032   0.0068   V
+CT over VIN, 100 us ramp               0.0017   0.0032   0.0069   V
+=====================================  =======  =======  =======  ====
+
+All within their rows: t90 at most 100 us, no overlap (at most 1 ns), CB at
+least -0.3 V and CT at most 0.3 V over VIN. S4 pulls CB to VSS harder than S3
+pulls CT, so CB dips at the first parallel phase while CT hardly rises.
 
 The ends of the input ramp range and a dip (RAMPS, the extracted core, 5 uA;
 t90 from the end of the ramp or of the dip's return, negative when the output
@@ -322,8 +372,8 @@ The 1 ms ramp at tt did not run: ngspice stopped at 785 us with its time
 step too small at node vin (its row in doc/ramps.csv says so), and a scratch
 rerun of the same deck with the integration order held at 2 stopped at the
 same instant. A supply that ramps in 1 us must deliver the peak input
-current above, most of it the reservoir's and flying capacitors' charge. Through the
-dip at slow the phases overlapped for 270.8 ns while VIN fell through
+current above, most of it the reservoir's and flying capacitors' charge.
+Through the dip at slow the phases overlapped for 270.8 ns while VIN fell through
 0.66-0.50 V: the lockout did not hold them on the way down
 (doc/failures/78-dip-overlap-at-slow.rst). Every other case kept the phases
 exclusive and the plates inside the start-up rows' limits (CB at least
@@ -398,8 +448,10 @@ netlist, RSW, RV and CPB from the core alone at the clock path's own period
 and dead time at 2 and 10 uA and two supplies, F0, FA and FV from the clock
 path and ring-only deck, and the quiescent current from the clock path. The
 whole converter is never used in the fit; it is compared at the end (CI, tt):
-@@MODELROWS. The fitted parameters and the model beside transistor points
-over 1-20 uA and over supply are in doc/model_load.csv and
+the model's mean output is 0.47 mV from the transistors' at 5.26 uA, 1.2 V
+(row model_vout), at most 1.81 mV at 1 and 15 uA, 1.08 V (row model_offfit),
+and its ripple 0.993 times theirs at 5.26 uA (row model_ripple). The fitted parameters and the model over 0.5-20 uA beside transistor
+points at 1, 5 and 15 uA, and over supply, are in doc/model_load.csv and
 doc/model_clock.csv (RECORDS).
 
 ``make model-test`` runs model/tb_ransc.sv in Icarus: with R = 0, the steady
@@ -443,7 +495,9 @@ Not met, not built
 
 From signoff/pending, which CI prints: the 3:2 mode is later work and not
 designed; the phases' balance on the mismatch samples (the project's row
-phase_balance_samples) misses at every corner, @@BALANCE; the architecture's
-targets for the clock's law over supply and temperature, its mismatch sigma
-and the dead time's spread, and the IBIAS-open current at slow and fast, are
-not met; the clock before trim (a stretch row) misses at fast.
+phase_balance_samples) misses at every corner, 20 of the 30 samples over 10 %; through a dip of the
+input to 0.5 V at slow the phases overlap, and the 1 ms ramp at tt has not run
+(section Start-up); the architecture's targets for the clock's law over supply
+and temperature, its mismatch sigma and the dead time's spread, and the
+IBIAS-open current at slow and fast, are not met; the clock before trim (a
+stretch row) misses at fast.

@@ -43,7 +43,78 @@ parallel branch's S3.
 
 ## Results
 
-@@RESULTS
+Figures below come from one run of CI's script, `bash .ci/run`, in a fresh clone
+of commit 145f81c with an empty HOME (this machine, 8 cores, 2026-12-25): exit 0,
+wall time 2369 s, CPU time 228.9 minutes (user and system time of everything it
+started), against the specification's aim of 30 minutes for CI: the clock bench
+now runs thirty mismatch samples and the start-up benches two ramps at every
+corner. `make test`: the model's Icarus testbench passed and 180 tests passed.
+`signoff run signoff/ransc_power.toml`: **SIGNOFF PASS** (DRC, LVS, extraction,
+core_ratio 0.9396-0.9618, the layout fault caught). `signoff run
+signoff/ransc.toml`: **SIGNOFF OPEN**, spec 26 of 27 rows passed in 1728 s, the
+one row missed, phase_balance_samples, on the pending list; faults 4 of 4
+caught in 584 s (the trim pins reversed by trim_order, -15.5 %; branch A's S4
+on the series phase by function_typ, 0.322; both branches on one phase by
+interleave, 6.3-12.0; the S1 gate pins swapped by model_vout, 109.6 mV). Only
+SIGNOFF PASS is signed off: the converter's configuration is not, until the
+phases' balance holds on the mismatch samples. Everything open is in
+signoff/pending, which CI prints.
+
+Signoff's table marks every row "met on the schematic" (section Commands);
+the load, noload, startup, startup_slow and model rows ran the **extracted**
+power core with the schematic clock path, the clock rows the schematic clock
+path alone. Worst value over the corners tt (1.2 V, 27 C), slow (ss, 1.08 V,
+0 C, MIM and resistors at their slow corners) and fast (ff, 1.32 V, 70 C);
+rows with `at` run at that supply or temperature at each corner.
+
+| row | limit | worst | where (range over corners) | status |
+|---|---|---|---|---|
+| vout_low_input | >= 0.45 V | 0.5060 V | slow, 1.08 V (0.5060-0.5141) | met |
+| efficiency | >= 60 % | 79.53 % | fast, 1.2 V (79.53-84.14) | met |
+| efficiency_stretch (stretch) | >= 75 % | 79.53 % | fast, 1.2 V | met |
+| ripple | <= 30 mV | 17.57 mV | tt (15.97-17.57) | met |
+| clock_freq (after trim) | 0.8-1.2 MHz | 0.8919 MHz | tt (0.8919-1.0565) | met |
+| clock_untrimmed (reported, stretch) | 0.8-1.2 MHz | 1.2183 MHz | fast (0.8135-1.2183) | missed at fast; gates nothing |
+| startup (t90) | <= 100 us | 20.91 us | slow (14.02-20.91) | met |
+| noload_current | <= 0.4 uA | 0.3601 uA | tt | met |
+| model_vout | <= 15 mV | 0.47 mV | tt | met |
+| function_typ | >= 0.93 | 0.9497 | tt | met |
+| function_corners | >= 0.88 | 0.9371 | slow (0.9371-0.9613) | met |
+| clock_mismatch (10 samples) | 0.8-1.2 MHz | 0.8212 MHz | tt sample 3 (0.8212-1.0069) | met |
+| nonoverlap_mismatch (10 samples) | >= 10 ns | 43.6 ns | tt sample 3 (43.6-54.2) | met |
+| startup_cb_min (project) | >= -0.3 V | -0.1483 V | fast | met |
+| startup_ct_over_vin (project) | <= 0.3 V | 0.0068 V | slow | met |
+| clock_crossings (project) | 0.8-1.2 MHz | 0.8286 MHz | slow, 1.32 V, 0 C (0.8286-1.0565) | met |
+| phase_balance (project) | <= 10 % | 9.81 % | fast (3.53-9.81) | met |
+| clock_samples (project, 10 samples at slow and fast) | 0.8-1.2 MHz | 0.8250 MHz | slow sample 1 (0.8250-1.1656) | met |
+| phase_balance_samples (project, 10 samples a corner) | <= 10 % | 25.71 % | fast sample 3 (2.40-25.71, 20 of 30 over) | **missed, pending** |
+| noload_samples (project, 10 samples at tt) | <= 0.4 uA | 0.3950 uA | tt sample 9 (0.3365-0.3950) | met |
+| startup_overlap (project) | <= 1 ns | 0 ns | every corner | met |
+| startup_slow_t90 (project, after a 100 us ramp's end) | <= 100 us | -6.98 us | slow (-8.36 to -6.98) | met |
+| startup_slow_overlap (project) | <= 1 ns | 0 ns | every corner | met |
+| startup_slow_cb_min (project) | >= -0.3 V | -0.0914 V | slow | met |
+| startup_slow_ct_over_vin (project) | <= 0.3 V | 0.0069 V | slow | met |
+| interleave (project) | 0.8-1.25 | 0.9950 | slow (0.9950-1.0020) | met |
+| trim_order (project) | -5 to +5 % | -0.02 % | tt | met |
+| model_offfit (project) | <= 15 mV | 1.81 mV | tt, 1.08 V, 1 and 15 uA | met |
+| model_ripple (project) | 0.8-1.2 | 0.993 | tt | met |
+| core_ratio (signoff/ransc_power.toml) | >= 0.88 | 0.9396 | slow (0.9396-0.9618) | met |
+
+### Runs
+
+The datasheet (doc/datasheet.rst) names a run for every figure. Besides CI:
+`make loadline` on commit ccf2d1d; `make loadstep`, `make ibias-range`,
+`make budget` and `make standalone` on 9d47635; `make crossings` on 9d47635
+(its file says "+uncommitted": its own check counts every tracked file, and
+the changes then were to documents only); `make ramps` on ebf153b; `make
+ibias-open` at the three corners and `make sweeps` on 220d2e8; `make records`
+on 6f7db32; `make trim-pins` on b688fdd. Each generated file names its commit in its first line. The cells
+and decks that each of these ran are those of commit 145f81c, except the
+ring's weak side in `make trim-pins` (which runs the bias cell alone) and
+the ring and clock decks' length in `make ramps` (which runs neither deck).
+Failed runs stay in the records as rows that say so (the tt point at 2 uA of
+`make loadline`, the tt 1 ms ramp of `make ramps`; doc/failures/79).
+
 
 ## Commands
 
