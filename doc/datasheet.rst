@@ -143,8 +143,9 @@ TRIM2..0     input      static trim code, 1 = VIN; each pin is the gate of an NM
 Electrical characteristics
 --------------------------
 
-At 5 uA load (the benches' NMOS mirror sink, set to 5 uA; it measures 5.09 uA at slow, 1.08 V, 5.17-5.25 uA at 1.08 V, 5.18-5.33 uA at 1.2 V and 5.40 uA at fast, 1.32 V) plus
-10 pF, 50 nA into IBIAS, the process's trim code. Min and max are over tt,
+At 5 uA load (the benches' NMOS mirror sink, set to 5 uA; it measures
+5.09-5.25 uA at 1.08 V, 5.18-5.33 uA at 1.2 V and 5.40 uA at fast's
+1.32 V) plus 10 pF, 50 nA into IBIAS, the process's trim code. Min and max are over tt,
 slow and fast; typ is tt. Source: CI.
 
 ==============================  =======================  ======  ===============  ======  ====  =========
@@ -265,7 +266,7 @@ corner's heat and mismatch raise the clock far more than anything lowers it
 code. The table it writes, benches/trim_codes.csv, is the one the benches
 read, and the clock bench fails when its own search picks another code. The
 whole converter at tt must run within 5% of the table's clock for its code
-(row trim_order, -0.02 % in CI): the clock bench wires the bias cell
+(row trim_order; its figure is in the electrical characteristics): the clock bench wires the bias cell
 itself, so this is what checks the order of the trim pins in the top cell.
 
 =======  ====  ===================================
