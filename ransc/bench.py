@@ -131,6 +131,21 @@ def compose(title, includes, deck, code, wave=None):
                       body, f".param trim_code={code}", ".end"])
 
 
+def outcome(job):
+    """A finished run's result and None, or None and why it failed as one CSV field: for the
+    records that keep a failed run as a row that says so."""
+    try:
+        return job.result(), None
+    except (BenchError, measure.MeasureError, OSError) as error:
+        return None, f"failed: {error}".replace(",", ";")
+
+
+def fail_on_failed_rows(rows, out):
+    """Once a record is written, fail if any of its runs failed: the file keeps them, the command does not pass."""
+    if any(",failed: " in row for row in rows):
+        raise BenchError(f"some runs failed: see {out}")
+
+
 def revision():
     """The commit a generated table is made on, marked when the tree differs from it."""
     try:

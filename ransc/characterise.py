@@ -7,8 +7,8 @@ import sys
 import numpy as np
 
 from ransc import measure
-from ransc.bench import ROOT, BenchError, command, compose, load_figures, outside_files, revision, run_ngspice, \
-    trim_code
+from ransc.bench import ROOT, BenchError, command, compose, fail_on_failed_rows, load_figures, outcome, outside_files, \
+    revision, run_ngspice, trim_code
 from ransc.trim import clock_figures
 
 # the locked corners: (process, vdd, temp, MIM corner, resistor corner)
@@ -63,10 +63,10 @@ def loadline(core):
 
 def point_row(job, corner, iload_ua, cload_pf):
     """A load point's row; a run that failed is kept as a row that says why, with the load set, not measured."""
-    try:
-        return ",".join(str(x) for x in job.result()) + ",ran"
-    except (BenchError, measure.MeasureError, OSError) as error:
-        return ",".join([corner, f"{iload_ua} set", str(cload_pf), *([""] * 6), f"failed: {error}".replace(",", ";")])
+    point, failure = outcome(job)
+    if failure:
+        return ",".join([corner, f"{iload_ua} set", str(cload_pf), *([""] * 6), failure])
+    return ",".join(str(x) for x in point) + ",ran"
 
 
 def period_means(t, vout, rises, t0, t1):
@@ -185,6 +185,7 @@ def main(argv):
                               "fast (ff, 1.32 V, 70 C, MIM wcs, resistors bcs).",
                               *rows]) + "\n")
     print(out.read_text(), end="")
+    fail_on_failed_rows(rows, out)
 
 
 if __name__ == "__main__":

@@ -9,8 +9,8 @@ import sys
 import numpy as np
 
 from ransc import measure
-from ransc.bench import CORNERS, ROOT, BenchError, command, outside_files, revision, run_ngspice, compose, startup_figures, \
-    trim_code
+from ransc.bench import CORNERS, ROOT, BenchError, command, compose, fail_on_failed_rows, outcome, outside_files, \
+    revision, run_ngspice, startup_figures, trim_code
 
 DECK = ROOT / "benches" / "startup_slow.sp"
 PARAMS = ".param tramp=100u tstop=160u iload=5u"
@@ -73,10 +73,9 @@ def figures_of(w, t_end, t_leave=0.0):
 
 
 def row(corner, case, job):
-    try:
-        figures = job.result()
-    except (BenchError, measure.MeasureError, OSError) as error:
-        return ",".join([corner, case, *([""] * len(COLUMNS)), f"failed: {error}".replace(",", ";")])
+    figures, failure = outcome(job)
+    if failure:
+        return ",".join([corner, case, *([""] * len(COLUMNS)), failure])
     return ",".join([corner, case, *(f"{figures[c]:.4g}" for c in COLUMNS), "ran"])
 
 
@@ -98,8 +97,7 @@ def main(argv):
             "corner,case," + ",".join(COLUMNS) + ",status"]
     pathlib.Path(out).write_text("\n".join(lead + rows) + "\n")
     print("\n".join(rows))
-    if any(line.endswith("failed") or ",failed: " in line for line in rows):
-        raise BenchError(f"some runs failed: see {out}")
+    fail_on_failed_rows(rows, out)
 
 
 if __name__ == "__main__":

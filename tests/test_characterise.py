@@ -2,8 +2,10 @@
 
 import concurrent.futures
 
+import pytest
+
 from ransc import characterise
-from ransc.bench import BenchError
+from ransc.bench import BenchError, fail_on_failed_rows
 
 
 def done(value=None, error=None):
@@ -28,3 +30,12 @@ def test_a_load_point_that_failed_stays_as_a_row_with_its_reason():
     assert fields[3:9] == [""] * 6
     assert fields[9] == "failed: ngspice failed; timestep too small"
     assert len(fields) == 10
+
+
+def test_a_record_with_a_failed_run_fails_once_written():
+    ran = characterise.point_row(done(["tt", "1.173", 10, "0.5928", "0.9880", "61.30", "3.85", "0.8906", "18.34"]),
+                                 "tt", 1, 10)
+    failed = characterise.point_row(done(error=BenchError("ngspice failed")), "tt", 2, 10)
+    fail_on_failed_rows([ran], "out.csv")
+    with pytest.raises(BenchError, match="some runs failed: see out.csv"):
+        fail_on_failed_rows([ran, failed], "out.csv")
