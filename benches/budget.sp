@@ -19,7 +19,7 @@ VIDRV2 vin vdrv2 0
 VIPWR  vin vpwr 0
 XBIAS vbias 0 ibias trim2 trim1 trim0 vn vp vpfixed ransc_bias
 XRING vring 0 vn vp ck ransc_ring
-XUVLO vuvlo 0 vn vp hold ransc_uvlo
+XUVLO vuvlo 0 ibias vn vp hold ransc_uvlo
 XNOV  vnov 0 ibias vpfixed ck hold p1 p2 ransc_nov
 XDRV1 vdrv1 0 vout p1 g1 g1b g1h ransc_drv
 XDRV2 vdrv2 0 vout p2 g2 g2b g2h ransc_drv

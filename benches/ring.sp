@@ -12,7 +12,7 @@ RT0 t0 trim0 1k
 XBIAS vin 0 ibias trim2 trim1 trim0 vn vp vpfixed ransc_bias
 XRING vin 0 vn vp ck ransc_ring
 * the ring's load: the non-overlap generator itself, on CK and on the bias nodes
-XUVLO vin 0 vn vp hold ransc_uvlo
+XUVLO vin 0 ibias vn vp hold ransc_uvlo
 XNOV vin 0 ibias vpfixed ck hold p1 p2 ransc_nov
 .option num_threads=1 method=gear reltol=1e-4
 .save v(vin) v(ck)

@@ -4,7 +4,7 @@
 .subckt ransc VIN VSS VOUT IBIAS TRIM2 TRIM1 TRIM0
 XBIAS VIN VSS IBIAS TRIM2 TRIM1 TRIM0 VN VP VPFIXED ransc_bias
 XRING VIN VSS VN VP CK ransc_ring
-XUVLO VIN VSS VN VP HOLD ransc_uvlo
+XUVLO VIN VSS IBIAS VN VP HOLD ransc_uvlo
 XNOV  VIN VSS IBIAS VPFIXED CK HOLD P1 P2 ransc_nov  ; starved from the untrimmed references: the IBIAS diode and VPFIXED
 XDRV1 VIN VSS VOUT P1 G1 G1B G1H ransc_drv     ; phase 1: branch A series, B parallel
 XDRV2 VIN VSS VOUT P2 G2 G2B G2H ransc_drv     ; phase 2: branch B series, A parallel

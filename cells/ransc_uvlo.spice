@@ -1,15 +1,16 @@
 * ransc_uvlo: undervoltage lockout, HOLD high until the input can run the clock path and
-* drivers, with hysteresis; HOLD stays high with no Is. Derivation: doc/failures/51-slow-ramp-overlap.rst
-.subckt ransc_uvlo VIN VSS VN VP HOLD
+* drivers, with hysteresis; HOLD stays high with no current into IBIAS.
+* Derivation: doc/failures/51-slow-ramp-overlap.rst, 78 and 77
+.subckt ransc_uvlo VIN VSS IBIAS VN VP HOLD
 * reference: a PMOS diode to VSS on about Is/20; its Vsg and the switch's set the threshold
 XMPR1 r1  VP  VIN VIN sg13_lv_pmos w=0.15u l=8u  ; about Is/20: half the VP diode's unit W, 8x its L
 XMPR2 r2  VP  r1  VIN sg13_lv_pmos w=0.15u l=8u
 XMPR3 r3  VP  r2  VIN sg13_lv_pmos w=0.15u l=8u
 XMPR4 ref VP  r3  VIN sg13_lv_pmos w=0.15u l=8u
-XMPD  ref VSS VSS ref sg13_lv_pmos w=0.15u l=2u  ; reference diode, own well: l=2 spreads least over process
+XMPD  ref VSS VSS ref sg13_lv_pmos w=0.15u l=8u  ; reference diode, own well: its long gate holds ref to VSS
 * detector: a few Is through a switch that opens once VIN - ref passes its Vsg
 XMPU  up  VP  VIN VIN sg13_lv_pmos w=0.9u l=0.5u ng=3 ; about 9 Is, thrice the sink, on a small gate
-XMPS  det ref up  VIN sg13_lv_pmos w=0.15u l=8u  ; threshold switch, as the diode
+XMPS  det ref up  VIN sg13_lv_pmos w=0.15u l=2u  ; threshold switch: a short gate couples ref little to a falling VIN
 * sink: about Is/4 always and 3 Is more while held, so the release needs more input than the hold
 XMNB1  det VN  b1  VSS sg13_lv_nmos w=0.15u l=8u ; about Is/4: twelve at half the VN diode's unit W, twice its L
 XMNB2  b1  VN  b2  VSS sg13_lv_nmos w=0.15u l=8u
@@ -37,6 +38,10 @@ XMNT  late detb VSS VSS sg13_lv_nmos w=0.3u l=0.13u  ; reset at once when det fa
 XMNC  VSS  late VSS VSS sg13_lv_nmos w=1u l=2u      ; about 30 fF to VSS: a few us at full Is
 XMNK  late VSS  VSS VSS sg13_lv_nmos w=0.15u l=0.13u ; off: out-leaks the timer with no Is
 XMPL  late HOLD VIN VIN sg13_lv_pmos w=0.15u l=1u   ; latch: late to VIN once released, a clean edge
+* no bias: with the pin open nothing holds IBIAS up, and leakage alone could run the timer
+XMPX nobias VIN   VIN VIN sg13_lv_pmos w=3u l=0.13u    ; off: its leakage lifts nobias when IBIAS is at VSS
+XMNX nobias IBIAS VSS VSS sg13_lv_nmos w=0.15u l=0.5u  ; on from the pin's 0.13 V at 40 nA, ff 70 C: nobias at VSS
+XMNR late   nobias VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; resets the timer, beats XMPL as XMNT does
 * output: rail-fed, HOLD at VIN until late is up
 XMPW  HOLD late VIN VIN sg13_lv_pmos w=0.15u l=0.13u ; small gate: late little coupled to VIN
 XMNW  HOLD late VSS VSS sg13_lv_nmos w=0.3u l=0.13u
