@@ -60,7 +60,7 @@ CLOAD vo 0 10p
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=10
 run
 wrdata clock.txt v(vin) v(vo) v(g1) v(g1b) v(g1h) v(g2) v(g2b) v(g2h) i(vsrc) i(vdiv)
 .endc

@@ -20,7 +20,7 @@ XNOV vin 0 ibias vpfixed ck hold p1 p2 ransc_nov
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=10
 run
 wrdata ring.txt v(vin) v(ck)
 .endc

@@ -3,33 +3,33 @@
 * Converter for Subthreshold MOS LSIs", section 3.2)
 .subckt ransc_nov VIN VSS VNFIXED VPFIXED CK HOLD P1 P2
 .subckt ransc_nov_inv VIN VSS VN VP A Y
-XMPs xp VP  VIN VIN sg13_lv_pmos w=1.53u l=0.5u ng=3 ; ~15 Is: rising delay; l=0.5 most current per area
+XMPs xp VP  VIN VIN sg13_lv_pmos w=1.5u l=0.5u ng=5 ; ~15 Is: rising delay; l=0.5 most current per area, fingers of 0.3 um as the vpfixed diode's
 XMPi Y  A   xp  VIN sg13_lv_pmos w=0.15u l=0.13u ; switch, min size: low node C
 XMNi Y  A   xn  VSS sg13_lv_nmos w=0.15u l=0.13u ; switch, min size
-XMNs xn VN  VSS VSS sg13_lv_nmos w=0.42u l=4u ; ~10 Is: falling delay; l=4 as the vn diode, whose VGS the ibias diode shares
+XMNs xn VN  VSS VSS sg13_lv_nmos w=0.3u l=4u ng=2 ; ~10 Is: falling delay; fingers of 0.15 um as the IBIAS diode's hold the ratio over process
 C_Y Y VSS 1f ; estimate: wire
 .ends ransc_nov_inv
 .subckt ransc_nov_invf VIN VSS VN VP A Y
-XMPs xp VP  VIN VIN sg13_lv_pmos w=2.16u l=0.5u ng=3 ; ~21 Is: centres the dead time in 20-60 ns
+XMPs xp VP  VIN VIN sg13_lv_pmos w=2.4u l=0.5u ng=8 ; ~21 Is: centres the dead time in 20-60 ns
 XMPi Y  A   xp  VIN sg13_lv_pmos w=0.15u l=0.13u ; switch, min size: low node C
 XMNi Y  A   xn  VSS sg13_lv_nmos w=0.15u l=0.13u ; switch, min size
-XMNs xn VN  VSS VSS sg13_lv_nmos w=0.56u l=4u ; ~14 Is
+XMNs xn VN  VSS VSS sg13_lv_nmos w=0.6u l=4u ng=4 ; ~18 Is: its fall ends the dead time
 C_Y Y VSS 1f ; estimate: wire
 .ends ransc_nov_invf
 .subckt ransc_nov_invb VIN VSS VN VP A Y
-XMPs xp VP  VIN VIN sg13_lv_pmos w=1.53u l=0.5u ng=3 ; ~15 Is: bounds the crowbar on slow CK edges
+XMPs xp VP  VIN VIN sg13_lv_pmos w=1.5u l=0.5u ng=5 ; ~15 Is: bounds the crowbar on slow CK edges
 XMPi Y  A   xp  VIN sg13_lv_pmos w=0.15u l=0.13u ; switch, min size
 XMNi Y  A   xn  VSS sg13_lv_nmos w=0.15u l=0.13u ; switch, min size
-XMNs xn VN  VSS VSS sg13_lv_nmos w=0.94u l=4u ng=2 ; ~23 Is: fast fall, its delay lengthens phase 2
+XMNs xn VN  VSS VSS sg13_lv_nmos w=0.6u l=4u ng=4 ; ~23 Is: fast fall, its delay lengthens phase 2
 C_Y Y VSS 1f ; estimate: wire
 .ends ransc_nov_invb
 .subckt ransc_nov_nand VIN VSS VN VP A B Y
-XMPs xp VP  VIN VIN sg13_lv_pmos w=1.53u l=0.5u ng=3 ; ~15 Is pull-up
+XMPs xp VP  VIN VIN sg13_lv_pmos w=1.5u l=0.5u ng=5 ; ~15 Is pull-up
 XMPA Y  A   xp  VIN sg13_lv_pmos w=0.15u l=0.13u ; parallel pull-up switch A
 XMPB Y  B   xp  VIN sg13_lv_pmos w=0.15u l=0.13u ; parallel pull-up switch B
 XMNA Y  A   xm  VSS sg13_lv_nmos w=0.3u l=0.13u  ; series pull-down switch A, 2x wide for the stack
 XMNB xm B   xn  VSS sg13_lv_nmos w=0.3u l=0.13u  ; series pull-down switch B
-XMNs xn VN  VSS VSS sg13_lv_nmos w=0.42u l=4u ; ~10 Is pull-down
+XMNs xn VN  VSS VSS sg13_lv_nmos w=0.3u l=4u ng=2 ; ~10 Is pull-down
 C_Y Y VSS 1f ; estimate: wire
 .ends ransc_nov_nand
 XCKB VIN VSS VNFIXED VPFIXED CK  ckb  ransc_nov_invb  ; starved from the untrimmed bias: the dead time holds over trim codes
