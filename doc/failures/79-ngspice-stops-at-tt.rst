@@ -10,15 +10,33 @@ Seen
   deck was rerun with the integration order held at 2. The same decks at
   1, 5, 10 and 15 uA, and at slow and fast, ran.
 
+  Later runs stopped the same way elsewhere: ``make ramps`` on commit
+  d1d0609 at fast, the 1 us ramp, at 12.7146 us; and in scratch copies of
+  the clock bench with trial non-overlap generators (note 74), three of the
+  ring-only decks at fast, 0 C.
+
 Cause
-  Not found by a run. 17.5 us is where the output starts to rise at tt
-  (t90 18.3 us): the lockout releases its latch and every driver takes
-  its first edge together, into the 10 Ohm source. That the stop falls at
-  the same instant at two loads points to an edge in the clock path, whose
-  netlist does not depend on the load, not to the output.
+  Not found. What the runs show: the 2 uA deck cut to 18 us stops in 15 s
+  at the same instant, where the lockout's HOLD falls through 0.86 V and
+  the generator's output stacks charge; a ring-only deck stopped at the
+  same release, and another at an ordinary CK edge. Up to the failing
+  point ngspice took its full 2 ns steps, so the step collapses at once,
+  not over a stiff stretch, and holding the order at 2 (above), gmin at
+  1e-10 or itl4 at 100 fail at the same instant. Anything that moves the
+  trajectory passes that instant: trapezoidal integration, reltol 1e-3,
+  a 1 ns maximum step, 2 fF on HOLD, 0.5 fF on the generator's stack
+  nodes, 10 fF on VIN, rshunt. Counted over ramps of slightly different
+  length (the ring-only deck at fast, 0 C, 1.32 V with its ramp at 34
+  lengths from 0.90 to 1.59 us, and the tt 2 uA deck at 15 lengths from
+  4.90 to 5.18 us, scratch copies): 3 of 49 stopped as they are, 0 of 49
+  with 2 pF on VIN and 4 of 49 with rshunt at 1e13 Ohm; a run of the
+  clock bench with 2 pF on VIN still stopped once. So it is a rare event
+  of the simulator along these circuits' trajectories, a few per cent of
+  the decks, that no option tried removes; none of these decks shows a
+  failing circuit up to its stop.
 
 Fix
-  Open. The failed points stay in doc/load_corners.csv and doc/ramps.csv
-  as rows that say so; the records take their top point at 15 uA
-  instead of 20 uA. Next: the lockout's latch and release edges saved in
-  the failing deck, and, if it is the latch, a finite edge rate there.
+  None in the circuit or the benches: nothing tried removes it, and each
+  change only moves it. A deck that stops fails its run, as any other
+  failure (a make target's row says so; in CI a row that did not run
+  fails). The datasheet's runs name what stopped.
