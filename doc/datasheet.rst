@@ -248,8 +248,8 @@ No-load current
 
 Block by block at tt with no load (BUDGET, the mean over 40-70 us, the
 power core as its schematic): bias 27.1 nA, ring 44.7 nA, non-overlap
-generator 43.6 nA, lockout 3.5 nA, drivers 33.9 and 33.4 nA, 183.9 nA in
-all besides the 50 nA drawn into IBIAS. The extracted core adds its plates'
+generator 44.6 nA, lockout 3.6 nA, drivers 32.4 and 32.1 nA, power core
+-2.4 nA, 182.0 nA in all besides the 50 nA drawn into IBIAS. The extracted core adds its plates'
 parasitic charge, which the schematic core does not have; the whole
 converter's figure on the extracted core is the no-load row above (CI).
 
@@ -385,17 +385,17 @@ With the IBIAS pin open, from a 100 us ramp on the extracted core (OPEN):
 ======  ===========  =================  =======
 corner  overlap, ns  input current, uA  VOUT, V
 ======  ===========  =================  =======
-tt      0            0.00161            5.1e-6
-slow    0            0.260              4.2e-7
-fast    0            2.55               0.0071
+tt      0            0.0016             5.1e-6
+slow    0            0.080              4.0e-7
+fast    0            0.050              2.7e-4
 ======  ===========  =================  =======
 
-The input current is the mean over the last 20 us of a 140 us run. At fast
-it is ten times the 0.23 uA of commit c496f10, before the non-overlap
-generator moved onto the untrimmed references
-(doc/failures/77-ibias-open-current-at-fast.rst; signoff/pending,
-ibias-open-fast). An open IBIAS pin is a fault to be avoided, not a
-shutdown mode.
+The input current is the mean over the last 20 us of a 140 us run. The
+lockout holds both phases low while the pin carries no current: an NMOS on
+the pin lets a leakage-lifted node reset its timer
+(doc/failures/77-ibias-open-current-at-fast.rst); before it, leakage alone
+released the phases at fast and the input drew 2.55 uA. An open IBIAS pin
+is a fault to be avoided, not a shutdown mode.
 
 The picture is ``make plots``' start-up run at slow (its footnote names the
 commit).

@@ -28,4 +28,5 @@ Fix
   open and under 4 mV at 40 nA at ss 0 C, ss 70 C, tt, ff 0 C and ff 70 C,
   and the leg adds 0.1 nA at tt and 6.6 nA at ff 70 C to the input.
   ``make ibias-open`` on commit d1d0609: 0.0015 uA at tt, 0.080 uA at slow,
-  0.046 uA at fast, no overlap, VOUT at most 0.27 mV.
+  0.046 uA at fast, no overlap, VOUT at most 0.27 mV; on commit a919a5d,
+  with the generator of note 74: 0.0016, 0.080 and 0.050 uA.
