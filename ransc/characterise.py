@@ -124,10 +124,19 @@ def ibias_point(folder, corner, ibias_na):
 
 def ibias_range():
     folder = ROOT / "build" / "ibias_range"
+    points = [(c, i) for c in CORNERS for i in IBIAS_NA]
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        jobs = [pool.submit(ibias_point, folder / f"{c}_{i}na", c, i) for c in CORNERS for i in IBIAS_NA]
-        rows = [job.result() for job in jobs]
-    return ["corner,ibias_na,freq_mhz,nonoverlap_ns,ibias_pin_v", *(",".join(str(x) for x in row) for row in rows)]
+        jobs = [pool.submit(ibias_point, folder / f"{c}_{i}na", c, i) for c, i in points]
+        rows = [ibias_row(job, c, i) for job, (c, i) in zip(jobs, points)]
+    return ["corner,ibias_na,freq_mhz,nonoverlap_ns,ibias_pin_v,status", *rows]
+
+
+def ibias_row(job, corner, ibias_na):
+    """An IBIAS point's row; a run that failed is kept as a row that says why."""
+    point, failure = outcome(job)
+    if failure:
+        return ",".join([corner, str(ibias_na), "", "", "", failure])
+    return ",".join(str(x) for x in point) + ",ran"
 
 
 def trim_pin_point(folder, corner):

@@ -39,3 +39,12 @@ def test_a_record_with_a_failed_run_fails_once_written():
     fail_on_failed_rows([ran], "out.csv")
     with pytest.raises(BenchError, match="some runs failed: see out.csv"):
         fail_on_failed_rows([ran, failed], "out.csv")
+
+
+def test_an_ibias_point_that_failed_stays_as_a_row_with_its_reason():
+    ran = characterise.ibias_row(done(["fast", 50, "1.0560", "51.3", "0.1481"]), "fast", 50)
+    failed = characterise.ibias_row(done(error=BenchError("ngspice failed, timestep too small")), "fast", 40)
+    assert ran == "fast,50,1.0560,51.3,0.1481,ran"
+    assert failed == "fast,40,,,,failed: ngspice failed; timestep too small"
+    with pytest.raises(BenchError, match="some runs failed"):
+        fail_on_failed_rows([ran, failed], "out.csv")
