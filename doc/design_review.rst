@@ -351,8 +351,12 @@ from slower input ramps. CI below is the run the README's table takes.
      - Open in part. clock_samples met at slow and fast (CI) once the clock
        was centred lower (doc/failures/75). phase_balance_samples missed at
        every corner after three recorded attempts (doc/failures/73); its
-       remedy, a divide-by-two, is not built. The dead time and the
-       clock's sigma stay plan targets not met (signoff/pending).
+       remedy, a divide-by-two, is not built. The dead time is mended in the
+       generator: its starving devices in fingers of their references' width
+       hold the mirror ratio over process (doc/failures/74, third attempt),
+       and the clock bench's dead time lies inside 20-60 ns at every corner
+       and crossing (CI). The clock's sigma and its law over supply and
+       temperature stay plan targets not met (signoff/pending).
    * - R27
      - serious
      - The power-up hold rode the 5 us ramp through capacitors to VIN; from a
@@ -364,14 +368,18 @@ from slower input ramps. CI below is the run the README's table takes.
      - startup_slow bench and its four rows at every corner; ``make ramps``
        (doc/ramps.csv: 1 ms and 1 us ramps, a dip to 0.5 V);
        ``make ibias-open CORNER=...`` from a 100 us ramp.
-     - Open in part. The startup_slow rows met at every corner (CI). From
-       ``make ramps`` (commit ebf153b): the 1 us and 1 ms ramps kept the
-       phases exclusive wherever they ran, the 1 ms ramp at tt stopped in
-       ngspice (doc/failures/79), and the dip to 0.5 V at slow overlapped
-       the phases for 270.8 ns (doc/failures/78). With IBIAS open
-       (``make ibias-open``, commit 220d2e8) nothing overlaps at any
-       corner, but fast draws 2.55 uA (doc/failures/77). All in
-       signoff/pending.
+     - Met. The startup_slow rows met at every corner (CI). ``make ramps``
+       (commit 4691b45): the 1 us and 1 ms ramps and the dip to 0.5 V and
+       back keep the phases exclusive at tt, slow and fast, every run ran.
+       The dip had overlapped the phases for 270.8 ns at slow: the falling
+       input dragged the lockout's reference down through its threshold
+       switch's gate, mended by swapping the two devices' lengths
+       (doc/failures/78). With IBIAS open (``make ibias-open``, commit
+       a919a5d) nothing overlaps and the input draws 0.0016, 0.080 and
+       0.050 uA at tt, slow and fast, down from 2.55 uA at fast, once a
+       no-bias leg resets the lockout's timer (doc/failures/77). ngspice
+       stops on a few per cent of decks, none of them in these records
+       (doc/failures/79).
    * - R28
      - serious
      - No-load current 0.3975 uA at tt against 0.4, while the plate loss and
