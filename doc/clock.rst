@@ -39,6 +39,12 @@ code 4 (247.7 against 246.3 mV at tt, 1.2 V, 27 C), and its PMOS ones the
 VPFIXED diode (869.6 against VP 871.8 mV; scratch .op of ransc_bias, the
 cells of the commit that added it). A first version with its own diodes on
 Is/3 started too slowly (doc/failures/72-untrimmed-reference-slow-start.rst).
+Each of its starving devices is drawn in fingers of its reference's width,
+0.15 um for the NMOS (as the IBIAS diode's) and 0.3 um for the PMOS (as the
+VPFIXED diode's): a wider single finger mirrored 121.5 nA at ss, 0 C against
+49.6 nA at ff, 0 C, fingers of the reference's width 115.1 and 134.8 nA,
+and the dead time's spread over process went with it
+(doc/failures/74-dead-time-at-fast.rst).
 
 Why it divides in PMOS: doc/failures/11-bias-diode-triode-at-ff-hot.rst; why
 Is was 9.4 nA (now 8.65 nA at code 4) and the trim units are single l = 4 um devices:
@@ -293,3 +299,26 @@ core's plate loss, which scales with the clock (not split by a run). Block
 by block, nA, commit fcf886b then ea9d060: bias 25.6 / 27.1,
 ring 49.9 / 45.9, non-overlap 55.3 / 50.5, drivers 39.1 + 39.8 / 35.0 +
 35.8, total 257.1 / 241.9 (bench bias 50 in both).
+
+Dead time held over process
+---------------------------
+
+The generator's starving devices in fingers of their references' width
+(doc/failures/74, attempt 3), the lockout of doc/failures/77-78, schematic of
+the clock path, ``signoff sim signoff/ransc.toml clock --corner X --samples 0``
+in a scratch copy with the cells of commit 4691b45 (fast also with its ten
+samples):
+
+========  =====================  ==============  ===================
+corner    dead time, own supply  over crossings  phase balance, own
+========  =====================  ==============  ===================
+tt        44.5 ns                37.1-52.3 ns    3.47 %
+slow      36.6 ns                34.8-49.7 ns    8.56 %
+fast      51.3 ns                38.9-57.7 ns    5.92 %
+========  =====================  ==============  ===================
+
+Before, 26.4-36.8 ns at slow and 59.2-86.5 ns at fast. The searches picked
+the table's codes and the clocks moved by under 0.1 %. On the fast samples,
+dead time 45.5-54.3 ns and phase balance 1.28-24.13 % (7 of 10 over 10 %,
+against 9 of 10 before). The figures of the design are CI's (README).
+

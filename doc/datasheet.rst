@@ -28,11 +28,11 @@ Every figure below names its run. The runs are:
   first line.
 ``RAMPS``, ``OPEN``
   ``make ramps`` (doc/ramps.csv) and ``make ibias-open CORNER=tt|slow|fast``
-  (commit 220d2e8, the cells of the CI commit; its figures are printed, not written to a file).
+  (commit a919a5d; its figures are printed, not written to a file).
 ``SWEEP``, ``RECORDS``, ``CROSSINGS``, ``BUDGET``
   ``make sweeps`` (doc/clock_sweep.csv), ``make records``
   (doc/model_load.csv, doc/model_clock.csv), ``make crossings``
-  (doc/crossings.csv) and ``make budget`` (commit 9d47635, printed).
+  (doc/crossings.csv) and ``make budget`` (commit 4691b45, printed).
 
 Every characterisation run above was made on the cells and decks of the CI
 commit unless its file names another; where it does, the cells it ran are
@@ -70,7 +70,7 @@ IBIAS                 48.7-51.5 nA      the clock scales with IBIAS (section Clo
 TRIM2..0              the trim table    high at least 0.8 V, low at most 0.1 V, never floating (section Clock and trim)
 load current          0-15 uA           section Output against load; the specification's rows are at 5 uA
 load capacitance      0-100 pF          every figure of section Output against load holds (LOADLINE)
-input ramp            1 us to 1 ms      phases exclusive at both ends where the runs ran; not yet through a dip at slow (section Start-up)
+input ramp            1 us to 1 ms      phases exclusive at both ends and through a dip to 0.5 V (section Start-up)
 ====================  ================  =====================================================
 
 Design
@@ -194,28 +194,28 @@ electrical characteristics above):
 ======  ========  =======  ============  =============  ==========  =======
 corner  load, uA  VOUT, V  VOUT/(VIN/2)  efficiency, %  ripple, mV  t90, us
 ======  ========  =======  ============  =============  ==========  =======
-tt      1.173     0.5928   0.9880        61.30          3.85        18.34
-tt      2 set     failed   failed        failed         failed      failed
-tt      10.159    0.5428   0.9047        84.58          34.29       18.89
-tt      14.970    0.5168   0.8614        82.29          51.10       18.89
-slow    1.111     0.5319   0.9850        64.30          3.43        20.94
-slow    2.132     0.5251   0.9724        76.16          6.65        20.93
-slow    9.907     0.4765   0.8825        83.35          32.83       21.45
-slow    14.640    0.4487   0.8310        79.95          49.93       21.46
-fast    1.229     0.6538   0.9906        47.44          3.60        14.02
-fast    2.312     0.6487   0.9829        62.33          6.79        14.02
-fast    5.400     0.6344   0.9613        77.11          15.97       14.02
-fast    10.376    0.6117   0.9268        82.17          30.91       14.01
-fast    15.258    0.5896   0.8934        82.22          45.72       14.44
+tt      1.173     0.5928   0.9880        61.44          3.83        18.35
+tt      2.227     0.5869   0.9781        74.12          7.33        18.34
+tt      10.159    0.5431   0.9053        84.66          34.12       18.90
+tt      14.971    0.5173   0.8622        82.38          50.88       18.90
+slow    1.111     0.5318   0.9848        64.28          3.50        20.90
+slow    2.132     0.5249   0.9720        76.13          6.80        20.89
+slow    9.905     0.4756   0.8809        83.19          33.53       21.41
+slow    14.636    0.4474   0.8286        79.72          51.10       21.42
+fast    1.229     0.6540   0.9909        50.40          3.31        14.52
+fast    2.312     0.6491   0.9835        65.01          6.25        14.52
+fast    5.401     0.6354   0.9627        78.94          14.60       14.52
+fast    10 set    failed   failed        failed         failed      failed
+fast    15.265    0.5922   0.8973        83.31          41.83       15.02
 ======  ========  =======  ============  =============  ==========  =======
 
-The point at tt, 2 uA set did not run: ngspice stopped at 17.5 us with its
-time step too small at node vin (its row in doc/load_corners.csv says so;
+The point at fast, 10 uA set did not run: ngspice stopped at 13.7 us with
+its time step too small at node vin (its row in doc/load_corners.csv says so;
 doc/failures/79-ngspice-stops-at-tt.rst).
 The output stays at 0.45 V or more at 1.08 V (slow) up to 9.9 uA and reads
-0.4487 V at 14.6 uA; the specification's rows are at 5 uA.
+0.4474 V at 14.6 uA; the specification's rows are at 5 uA.
 
-Against the load capacitance at tt and 5 uA (LOADLINE): at 0 pF 0.5702 V, 83.69 %, ripple 19.37 mV, t90 18.30 us; at 100 pF 0.5679 V, 83.33 %, ripple 9.54 mV, t90 20.07 us (10 pF: the electrical characteristics).
+Against the load capacitance at tt and 5 uA (LOADLINE): at 0 pF 0.5704 V, 83.77 %, ripple 19.26 mV, t90 18.31 us; at 100 pF 0.5679 V, 83.39 %, ripple 9.52 mV, t90 20.08 us (10 pF: the electrical characteristics).
 
 .. image:: load.png
    :alt: mean output, efficiency and ripple against load current at tt, 1.2 V: model
@@ -233,15 +233,15 @@ The sink stepped from 1 to 10 uA at 50 us and back at 90 us, 10 ns edges
 ======  ==========================  ==============  ===========================  ==============
 corner  lowest after 1 to 10 uA, V  settles in, us  highest after 10 to 1 uA, V  settles in, us
 ======  ==========================  ==============  ===========================  ==============
-tt      0.5220                      2.70            0.5943                       3.11
-slow    0.4559                      3.70            0.5331                       3.69
-fast    0.5927                      2.24            0.6551                       2.98
+tt      0.5225                      2.71            0.5943                       3.13
+slow    0.4544                      3.67            0.5330                       3.66
+fast    0.5962                      2.26            0.6552                       3.01
 ======  ==========================  ==============  ===========================  ==============
 
-The settled levels before and after are those of the load table at 1 and
-10 uA to the digit shown; the undershoot below the 10 uA level is 20.8 mV at
-tt, 20.6 mV at slow and 19.0 mV at fast, and the output settles within
-four clock periods each way.
+The settled levels before and after are within 0.1 mV of those of the
+load table at 1 and 10 uA (whose fast point at 10 uA did not run); the
+undershoot below the 10 uA level is 20.7 mV at tt, 21.3 mV at slow and
+17.3 mV at fast, and the output settles within four clock periods each way.
 
 No-load current
 ~~~~~~~~~~~~~~~
@@ -272,9 +272,9 @@ itself, so this is what checks the order of the trim pins in the top cell.
 =======  ====  ===================================
 process  code  clock at the search, MHz
 =======  ====  ===================================
-tt       4     0.8908
-ss       6     0.8792
-ff       1     0.8993
+tt       4     0.8906
+ss       6     0.8791
+ff       1     0.8989
 =======  ====  ===================================
 
 The trim pins switch over 0.16-0.71 V (PINS: TRIM2 swept from VSS to VIN at
@@ -292,7 +292,7 @@ Over supply and temperature at each process's own code, the ring-only deck
    :alt: clock against supply at 0, 27 and 70 C for ss, tt and ff at their trim codes
 
 At its own code each process's ring moves over 1.08-1.32 V and 0-70 C by
--6.1 to +10.2 % at tt, -5.9 to +8.9 % at ss and -6.5 to +17.3 % at ff, the ff
+-6.1 to +10.1 % at tt, -5.9 to +8.9 % at ss and -6.5 to +17.3 % at ff, the ff
 excursion all at 70 C, where the ring switches' threshold falls (SWEEP). The
 architecture's target of +-10 % is missed at ff, hot (signoff/pending,
 clock-law); every crossing stays inside 0.8-1.2 MHz with the whole clock path
@@ -304,20 +304,23 @@ The clock scales with IBIAS (IBIAS, the clock path at each corner's code):
 ======  =========  ==========  =============  ============
 corner  IBIAS, nA  clock, MHz  dead time, ns  IBIAS pin, V
 ======  =========  ==========  =============  ============
-tt      40         0.7260      61.9           0.2348
-tt      50         (CI)        (CI)           0.2477
-tt      60         1.0556      39.4           0.2589
-slow    40         0.7282      34.0           0.3250
+tt      40         0.7258      56.7           0.2347
+tt      50         (CI)        (CI)           0.2476
+tt      60         1.0553      36.3           0.2589
+slow    40         0.7281      47.5           0.3249
 slow    50         (CI)        (CI)           0.3371
-slow    60         1.0762      21.3           0.3477
-fast    40         0.8945      95.4           0.1342
+slow    60         1.0761      29.6           0.3477
+fast    40         failed      failed         failed
 fast    50         (CI)        (CI)           0.1481
-fast    60         1.2141      59.5           0.1603
+fast    60         1.2135      42.4           0.1603
 ======  =========  ==========  =============  ============
 
 The clock follows IBIAS nearly in proportion (+-20 % of current gives
--19 to +18 %), and the dead time inversely, since the non-overlap generator
-is starved from IBIAS too. Inside 0.8-1.2 MHz at each corner's own supply lie
+-19 to +19 %, +15 % at fast, 60 nA), and the dead time inversely, since the non-overlap generator
+is starved from IBIAS too. The point at fast, 40 nA did not run: ngspice
+stopped at 14.8 us with its time step too small at node vin (its row in
+doc/ibias_range.csv says so; doc/failures/79-ngspice-stops-at-tt.rst).
+Inside 0.8-1.2 MHz at each corner's own supply lie
 about 45-57 nA; with the lowest mismatch sample (tt, row clock_mismatch)
 and the highest (fast, row clock_samples) scaled in proportion, about
 48.7-51.5 nA, so IBIAS wants 50 nA within 2.5 %.
@@ -331,7 +334,7 @@ Start-up and input ramps
 The lockout (ransc_uvlo) holds both phases low until the input has passed two
 PMOS thresholds, rising, with hysteresis, and Is has charged its timer, so no
 series and parallel switch of one branch are driven past half swing together
-at any time once VIN passes 0.4 V, on every rising ramp that was run. In CI the start-up rows
+at any time once VIN passes 0.4 V, on every ramp and dip that was run. In CI the start-up rows
 run from a 5 us ramp (bench startup) and a 100 us ramp (bench startup_slow)
 at every corner:
 
@@ -358,27 +361,25 @@ is back above 90% before it):
 ======  ============  ===========  ============  ==============  =======  ==============
 corner  input         overlap, ns  CB lowest, V  CT over VIN, V  t90, us  peak input, uA
 ======  ============  ===========  ============  ==============  =======  ==============
-tt      1 ms ramp     failed       failed        failed          failed   failed
-tt      1 us ramp     0            -0.1206       0.00329         16.01    637.8
-tt      dip to 0.5 V  0            -0.1204       0.007102        -2.678   637.5
-slow    1 ms ramp     0            -0.08451      0.007067        -75.8    265
-slow    1 us ramp     0            -0.09759      0.006851        18.43    357
-slow    dip to 0.5 V  270.8        -0.1703       0.008797        -0.2565  357.1
-fast    1 ms ramp     0            -0.06004      0.001708        -82.73   387.5
-fast    1 us ramp     0            -0.1539       0.001733        12.35    670.1
-fast    dip to 0.5 V  0            -0.1483       0.005192        -2.419   989.4
+tt      1 ms ramp     0            -0.07672      0.004837        -78.83   360.2
+tt      1 us ramp     0            -0.1258       0.004323        16.64    544.3
+tt      dip to 0.5 V  0            -0.1206       0.01558         -2.633   637.4
+slow    1 ms ramp     0            -0.1489       0.006971        -74.71   261.5
+slow    1 us ramp     0            -0.0971       0.006955        18.39    358.7
+slow    dip to 0.5 V  0            -0.1188       0.179           -1.882   357.9
+fast    1 ms ramp     0            -0.0714       0.00205         -84.4    465.5
+fast    1 us ramp     0            -0.1526       0.002017        12.94    761.1
+fast    dip to 0.5 V  0            -0.1483       0.004763        -2.37    988.4
 ======  ============  ===========  ============  ==============  =======  ==============
 
-The 1 ms ramp at tt did not run: ngspice stopped at 785 us with its time
-step too small at node vin (its row in doc/ramps.csv says so), and a scratch
-rerun of the same deck with the integration order held at 2 stopped at the
-same instant. A supply that ramps in 1 us must deliver the peak input
-current above, most of it the reservoir's and flying capacitors' charge.
-Through the dip at slow the phases overlapped for 270.8 ns while VIN fell through
-0.66-0.50 V: the lockout did not hold them on the way down
-(doc/failures/78-dip-overlap-at-slow.rst). Every other case kept the phases
-exclusive and the plates inside the start-up rows' limits (CB at least
--0.3 V, CT at most 0.3 V over VIN).
+Every case kept the phases exclusive and the plates inside the start-up
+rows' limits (CB at least -0.3 V, CT at most 0.3 V over VIN). Through the
+dip the lockout holds the phases from about 0.70 V down at slow, and CT,
+left floating while VIN falls under it, rides up to 0.18 V over VIN there
+before the series PMOS's junction takes it (doc/failures/78-dip-overlap-at-slow.rst;
+on the cells before that note the phases overlapped for 270.8 ns at slow). A
+supply that ramps in 1 us must deliver the peak input current above, most of
+it the reservoir's and flying capacitors' charge.
 
 With the IBIAS pin open, from a 100 us ramp on the extracted core (OPEN):
 
@@ -481,7 +482,7 @@ path cells and the extracted core included, and the instance::
   XDUT vin 0   vout ibias trim2 trim1 trim0 ransc
 
 with 1.2 V in, 50 nA into IBIAS, code 4 tied and a 114 kOhm load with 10 pF.
-``make standalone`` draws and extracts the core and runs it: on commit 9d47635 it printed VOUT 0.5711 V with 16.5 mV peak to peak over 40-60 us, 5.01 uA into the resistor and 83.5 % efficiency.
+``make standalone`` draws and extracts the core and runs it. Its deck, run by itself on commit a919a5d on the core that signoff had extracted from the same layout script, printed VOUT 0.5713 V with 16.5 mV peak to peak over 40-60 us, 5.01 uA into the resistor and 83.9 % efficiency.
 
 Logic
 -----

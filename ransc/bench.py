@@ -108,17 +108,40 @@ def ngspice_environment(folder):
 
 
 def run_ngspice(folder, name, text):
-    """Write NAME.sp into the folder, run ngspice in batch there, fail on any error."""
+    """Write NAME.sp into the folder, run ngspice in batch there, fail on any error. A run
+    whose time step collapsed is run once more with trapezoidal integration, said on stderr,
+    its first log kept as NAME.gear.log (doc/failures/79); if that stops too, it fails."""
     folder = pathlib.Path(folder)
     deck = folder / f"{name}.sp"
-    deck.write_text(text)
     log = folder / f"{name}.log"
+    done, bad = ngspice_once(folder, deck, log, text)
+    if (done.returncode or bad) and any(TIMESTEP_TOO_SMALL.search(line) for line in bad):
+        log.replace(folder / f"{name}.gear.log")
+        print(f"ransc: ngspice stopped on {deck} ({bad[0]}); run again with trapezoidal integration",
+              file=sys.stderr)
+        done, bad = ngspice_once(folder, deck, log, trapezoidal(text))
+    if done.returncode or bad:
+        raise BenchError(f"ngspice failed on {deck} (exit {done.returncode}): {bad[:2]}; see {log}")
+
+
+TIMESTEP_TOO_SMALL = re.compile(r"timestep too small", re.I)
+
+
+def ngspice_once(folder, deck, log, text):
+    deck.write_text(text)
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
                               env=ngspice_environment(folder))
-    bad = [line.strip() for line in log.read_text(errors="replace").splitlines() if NGSPICE_ERROR.search(line)]
-    if done.returncode or bad:
-        raise BenchError(f"ngspice failed on {deck} (exit {done.returncode}): {bad[:2]}; see {log}")
+    return done, [line.strip() for line in log.read_text(errors="replace").splitlines() if NGSPICE_ERROR.search(line)]
+
+
+def trapezoidal(text):
+    """The deck with trapezoidal integration: an option line just before its .end, which
+    overrides the method of every option line above it."""
+    lines = text.rstrip("\n").split("\n")
+    if lines[-1].strip().lower() != ".end":
+        raise BenchError("a deck to run again must end with .end")
+    return "\n".join(lines[:-1] + [".option method=trap", lines[-1]]) + "\n"
 
 
 def compose(title, includes, deck, code, wave=None):

@@ -161,3 +161,46 @@ def test_a_clean_log_and_a_non_zero_exit(tmp_path, monkeypatch):
     tool.write_text("#!/bin/sh\necho 'Circuit: fake'\nexit 1\n")
     with pytest.raises(bench.BenchError, match="exit 1"):
         bench.run_ngspice(tmp_path, "deck", "* fake\n.end\n")
+
+
+FAKE_NGSPICE = """#!/bin/sh
+# stands in for ngspice: its time step collapses unless the deck asks for trapezoidal integration
+if grep -q "^.option method=trap$" "$2" && [ ! -f always_stops ]; then
+  echo "No. of Data Rows : 10"
+else
+  echo 'doAnalyses: TRAN:  Timestep too small; time = 1.39678e-05, timestep = 2.5e-21: trouble with node "vin"'
+  echo "run simulation(s) aborted"
+fi
+"""
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    (bin_dir / "ngspice").write_text(FAKE_NGSPICE)
+    (bin_dir / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    run = tmp_path / "run"
+    run.mkdir()
+    return run
+
+
+def test_a_run_whose_time_step_collapses_runs_again_with_trapezoidal_integration(fake_ngspice, capsys):
+    bench.run_ngspice(fake_ngspice, "load", "* deck\n.option method=gear\nR1 a 0 1\n.end")
+    assert fake_ngspice.joinpath("load.sp").read_text().endswith(".option method=trap\n.end\n")
+    assert "Timestep too small" in fake_ngspice.joinpath("load.gear.log").read_text()
+    assert "No. of Data Rows" in fake_ngspice.joinpath("load.log").read_text()
+    assert "run again with trapezoidal integration" in capsys.readouterr().err
+
+
+def test_a_run_that_stops_with_trapezoidal_integration_too_fails(fake_ngspice):
+    fake_ngspice.joinpath("always_stops").write_text("")
+    with pytest.raises(bench.BenchError, match="Timestep too small"):
+        bench.run_ngspice(fake_ngspice, "load", "* deck\nR1 a 0 1\n.end")
+
+
+def test_a_deck_without_its_end_is_not_run_again():
+    with pytest.raises(bench.BenchError, match="must end with .end"):
+        bench.trapezoidal("* deck\nR1 a 0 1\n")

@@ -36,7 +36,14 @@ Cause
   failing circuit up to its stop.
 
 Fix
-  None in the circuit or the benches: nothing tried removes it, and each
-  change only moves it. A deck that stops fails its run, as any other
-  failure (a make target's row says so; in CI a row that did not run
-  fails). The datasheet's runs name what stopped.
+  Nothing tried removes it from a trajectory, and each change only moves
+  it, so the benches take the one that moves it least: ransc/bench.py runs
+  a deck whose time step collapsed once more with trapezoidal integration
+  (an option line before its .end), says so on stderr and keeps the first
+  log as NAME.gear.log; a deck that stops again fails. CI on commit
+  5bfea5c had failed on it: the load bench at fast, 1.08 V stopped at
+  13.97 us and left vout_low_input unmeasured; the same deck with
+  trapezoidal integration ran to its end (scratch copy). Before this, the
+  make targets kept a stopped run as a row that says so; those rows stay in
+  the records that were made before it (doc/load_corners.csv,
+  doc/ibias_range.csv).

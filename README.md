@@ -103,18 +103,19 @@ rows with `at` run at that supply or temperature at each corner.
 ### Runs
 
 The datasheet (doc/datasheet.rst) names a run for every figure. Besides CI:
-`make loadline` on commit ccf2d1d; `make loadstep`, `make ibias-range`,
-`make budget` and `make standalone` on 9d47635; `make crossings` on 9d47635
-(its file says "+uncommitted": its own check counts every tracked file, and
-the changes then were to documents only); `make ramps` on ebf153b; `make
-ibias-open` at the three corners and `make sweeps` on 220d2e8; `make records`
-on 6f7db32; `make trim-pins` on b688fdd. Each generated file names its commit in its first line. The cells
-and decks that each of these ran are those of commit 145f81c, except the
-ring's weak side in `make trim-pins` (which runs the bias cell alone) and
-the ring and clock decks' length in `make ramps` (which runs neither deck).
-Failed runs stay in the records as rows that say so (the tt point at 2 uA of
-`make loadline`, the tt 1 ms ramp of `make ramps`; doc/failures/79).
-
+`make ramps`, `make budget` and `make records` on commit 4691b45; `make
+ibias-open` at the three corners and `make sweeps` on a919a5d; `make
+loadline` on eb6ed78; `make ibias-range` on ffd64c4; `make loadstep`,
+`make crossings` and `make plots` on ea47638; `make standalone` on
+a919a5d; `make trim-pins` on b688fdd. Each generated file names its commit
+in its first line. The cells that each of these ran are those of the CI
+commit, except `make trim-pins`, which runs the bias cell alone, unchanged
+since; its decks differ from the CI commit's only in the digits that the
+whole-converter decks print (seven before eb6ed78, ten since), and
+`make ibias-range` and the records before ffd64c4 in how a failed point is
+kept. Failed runs stay in the records as rows that say so (the fast point at
+10 uA of `make loadline` and the fast point at 40 nA of `make ibias-range`,
+both stopped by ngspice; doc/failures/79).
 
 ## Commands
 
