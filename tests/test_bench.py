@@ -192,7 +192,8 @@ def test_a_run_whose_time_step_collapses_runs_again_with_trapezoidal_integration
     assert fake_ngspice.joinpath("load.sp").read_text().endswith(".option method=trap\n.end\n")
     assert "Timestep too small" in fake_ngspice.joinpath("load.gear.log").read_text()
     assert "No. of Data Rows" in fake_ngspice.joinpath("load.log").read_text()
-    assert "run again with trapezoidal integration" in capsys.readouterr().err
+    printed = capsys.readouterr()
+    assert printed.out == "" and printed.err == ""   # signoff reads a bench's output as its figures
 
 
 def test_a_run_that_stops_with_trapezoidal_integration_too_fails(fake_ngspice):
