@@ -12,10 +12,10 @@ pins; it has no regulation loop, no logic and no external component.
 Every figure below names its run. The runs are:
 
 ``CI``
-  ``bash .ci/run`` in a fresh clone of commit 145f81c with an empty HOME
+  ``bash .ci/run`` in a fresh clone of commit 9d851a7 with an empty HOME
   (SIGNOFF PASS for ransc_power, SIGNOFF OPEN for ransc with only
-  phase_balance_samples failing, which is on the pending list; exit 0; 2369 s,
-  228.9 minutes of CPU): ``signoff run`` of both configurations, every row at the
+  phase_balance_samples failing, which is on the pending list; exit 0; 2406 s,
+  233.2 minutes of CPU): ``signoff run`` of both configurations, every row at the
   corners tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, MIM and resistors at
   their slow corners) and fast (ff, 1.32 V, 70 C). The load, no-load,
   start-up and model benches simulate the **extracted** power core with the
@@ -151,31 +151,32 @@ slow and fast; typ is tt. Source: CI.
 ==============================  =======================  ======  ===============  ======  ====  =========
 parameter                       condition                min     typ              max     unit  source
 ==============================  =======================  ======  ===============  ======  ====  =========
-output                          VIN = 1.08 V             0.5060  0.5100           0.5141  V     extracted
-output over VIN/2               corner's own supply      0.9371  0.9497           0.9613        extracted
-efficiency (all input power)    VIN = 1.2 V              79.53   83.62            84.14   %     extracted
-output ripple, peak to peak     corner's own supply      15.97   17.57            17.57   mV    extracted
-input charge, phase 1 over 2    corner's own supply      0.9950  1.0017           1.0020        extracted
-no-load input current           tt                               0.3601                   uA    extracted
-the same, 10 mismatch samples   tt                       0.3365                   0.3950  uA    extracted
-clock, trimmed                  corner's own supply      0.8919  0.8919           1.0565  MHz   schematic
-clock, trimmed                  1.08/1.32 V, 0/70 C      0.8286                   1.0565  MHz   schematic
-clock, 10 mismatch samples      each corner              0.8212                   1.1656  MHz   schematic
-clock sigma over mean, samples  tt / slow / fast                 5.8 / 6.7 / 5.2          %     schematic
-clock, code 4 (untrimmed)       corner's own supply      0.8135  0.8908           1.2183  MHz   schematic
-dead time at the switch gates   corner's own supply      26.4    48.4             73.6    ns    schematic
-the same, 10 mismatch samples   each corner              23.6                     82.6    ns    schematic
-phase 1 duty                    corner's own supply      37.2    43.9             43.9    %     schematic
-phase balance (high times)      corner's own supply      3.53    3.53             9.81    %     schematic
-the same, 10 mismatch samples   each corner              2.40                     25.71   %     schematic
-model output minus transistors  tt, 1.2 V, 5.26 uA               0.47                     mV    model
-the same, off the fit (worst)   tt, 1.08 V, 1 and 15 uA          1.81                     mV    model
+output                          VIN = 1.08 V             0.5055  0.5102           0.5149  V     extracted
+output over VIN/2               corner's own supply      0.9362  0.9499           0.9627        extracted
+efficiency (all input power)    VIN = 1.2 V              80.49   83.70            84.05   %     extracted
+output ripple, peak to peak     corner's own supply      14.60   17.49            17.49   mV    extracted
+input charge, phase 1 over 2    corner's own supply      0.9946  1.0018           1.0079        extracted
+no-load input current           tt                               0.3575                   uA    extracted
+the same, 10 mismatch samples   tt                       0.3378                   0.3921  uA    extracted
+clock, trimmed                  corner's own supply      0.8917  0.8917           1.0560  MHz   schematic
+clock, trimmed                  1.08/1.32 V, 0/70 C      0.8284                   1.0560  MHz   schematic
+clock, 10 mismatch samples      each corner              0.8210                   1.1653  MHz   schematic
+clock sigma over mean, samples  tt / slow / fast                 6.2 / 7.1 / 5.5          %     schematic
+clock, code 4 (untrimmed)       corner's own supply      0.8134  0.8906           1.2177  MHz   schematic
+dead time at the switch gates   corner's own supply      36.6    44.5             51.3    ns    schematic
+the same, 1.08/1.32 V, 0/70 C   each corner              34.8                     57.7    ns    schematic
+the same, 10 mismatch samples   each corner              31.2                     54.3    ns    schematic
+phase 1 duty                    corner's own supply      41.4    44.3             44.3    %     schematic
+phase balance (high times)      corner's own supply      3.47    3.47             8.56    %     schematic
+the same, 10 mismatch samples   each corner              1.14                     24.13   %     schematic
+model output minus transistors  tt, 1.2 V, 5.26 uA               0.46                     mV    model
+the same, off the fit (worst)   tt, 1.08 V, 1 and 15 uA          1.99                     mV    model
 model ripple over transistors'  tt, 1.2 V, 5.26 uA               0.993                          model
 clock against the trim table    tt, the process's code           -0.02                    %     extracted
 ==============================  =======================  ======  ===============  ======  ====  =========
 
-min and max: efficiency 79.53 % is fast's devices at 1.2 V and 70 C; the
-clock's min and typ are tt's, slow runs 0.9026 MHz. The start-up figures
+min and max: efficiency 80.49 % is fast's devices at 1.2 V and 70 C; the
+clock's min and typ are tt's, slow runs 0.9025 MHz. The start-up figures
 are in section Start-up, the load and no-load figures by block in the
 sections below.
 
@@ -341,13 +342,13 @@ at every corner:
 =====================================  =======  =======  =======  ====
 figure (CI, extracted core, 5 uA)      fast     tt       slow     unit
 =====================================  =======  =======  =======  ====
-5 us ramp: t90 from the ramp's start   14.02    18.33    20.91    us
-100 us ramp: t90 after the ramp's end  -8.36    -7.44    -6.98    us
+5 us ramp: t90 from the ramp's start   14.52    18.33    20.87    us
+100 us ramp: t90 after the ramp's end  -8.37    -7.42    -7.30    us
 series/parallel overlap, either ramp   0        0        0        ns
-CB lowest, 5 us ramp                   -0.1483  -0.1204  -0.0977  V
-CB lowest, 100 us ramp                 -0.0914  -0.0677  -0.0684  V
-CT over VIN, 5 us ramp                 0.0017   0.0032   0.0068   V
-CT over VIN, 100 us ramp               0.0017   0.0032   0.0069   V
+CB lowest, 5 us ramp                   -0.1483  -0.1206  -0.0971  V
+CB lowest, 100 us ramp                 -0.0622  -0.0549  -0.0736  V
+CT over VIN, 5 us ramp                 0.0020   0.0043   0.0067   V
+CT over VIN, 100 us ramp               0.0020   0.0043   0.0069   V
 =====================================  =======  =======  =======  ====
 
 All within their rows: t90 at most 100 us, no overlap (at most 1 ns), CB at
@@ -450,8 +451,8 @@ netlist, RSW, RV and CPB from the core alone at the clock path's own period
 and dead time at 2 and 10 uA and two supplies, F0, FA and FV from the clock
 path and ring-only deck, and the quiescent current from the clock path. The
 whole converter is never used in the fit; it is compared at the end (CI, tt):
-the model's mean output is 0.47 mV from the transistors' at 5.26 uA, 1.2 V
-(row model_vout), at most 1.81 mV at 1 and 15 uA, 1.08 V (row model_offfit),
+the model's mean output is 0.46 mV from the transistors' at 5.26 uA, 1.2 V
+(row model_vout), at most 1.99 mV at 1 and 15 uA, 1.08 V (row model_offfit),
 and its ripple 0.993 times theirs at 5.26 uA (row model_ripple). The fitted parameters and the model over 0.5-20 uA beside transistor
 points at 1, 5 and 15 uA, and over supply, are in doc/model_load.csv and
 doc/model_clock.csv (RECORDS).
@@ -497,9 +498,7 @@ Not met, not built
 
 From signoff/pending, which CI prints: the 3:2 mode is later work and not
 designed; the phases' balance on the mismatch samples (the project's row
-phase_balance_samples) misses at every corner, 20 of the 30 samples over 10 %; through a dip of the
-input to 0.5 V at slow the phases overlap, and the 1 ms ramp at tt has not run
-(section Start-up); the architecture's targets for the clock's law over supply
-and temperature, its mismatch sigma and the dead time's spread, and the
-IBIAS-open current at slow and fast, are not met; the clock before trim (a
+phase_balance_samples) misses at every corner, 18 of the 30 samples over
+10 %; the architecture's targets for the clock's law over supply and
+temperature and its mismatch sigma are not met; the clock before trim (a
 stretch row) misses at fast.

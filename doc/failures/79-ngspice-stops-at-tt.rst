@@ -39,11 +39,14 @@ Fix
   Nothing tried removes it from a trajectory, and each change only moves
   it, so the benches take the one that moves it least: ransc/bench.py runs
   a deck whose time step collapsed once more with trapezoidal integration
-  (an option line before its .end), says so on stderr and keeps the first
-  log as NAME.gear.log; a deck that stops again fails. CI on commit
-  5bfea5c had failed on it: the load bench at fast, 1.08 V stopped at
-  13.97 us and left vout_low_input unmeasured; the same deck with
-  trapezoidal integration ran to its end (scratch copy). Before this, the
-  make targets kept a stopped run as a row that says so; those rows stay in
-  the records that were made before it (doc/load_corners.csv,
-  doc/ibias_range.csv).
+  (an option line before its .end) and keeps the first log as
+  NAME.gear.log beside the deck, which now ends with that option; a deck
+  that stops again fails. The bench prints nothing about it, since signoff
+  reads a bench's output as its figures: CI on commit 40ee92e, which said
+  it on stderr, refused that line. CI on commit 5bfea5c had failed on the
+  stop itself: the load bench at fast, 1.08 V stopped at 13.97 us and left
+  vout_low_input unmeasured; on 40ee92e the same deck ran to its end with
+  trapezoidal integration. The decks that CI reran so are listed in the
+  README. Before this, the make targets kept a stopped run as a row that
+  says so; those rows stay in the records made before it
+  (doc/load_corners.csv, doc/ibias_range.csv).

@@ -44,21 +44,20 @@ parallel branch's S3.
 ## Results
 
 Figures below come from one run of CI's script, `bash .ci/run`, in a fresh clone
-of commit 145f81c with an empty HOME (this machine, 8 cores, 2026-12-25): exit 0,
-wall time 2369 s, CPU time 228.9 minutes (user and system time of everything it
+of commit 9d851a7 with an empty HOME (this machine, 8 cores, 2026-12-25): exit
+0, wall time 2406 s, CPU time 233.2 minutes (user and system time of everything it
 started), against the specification's aim of 30 minutes for CI: the clock bench
-now runs thirty mismatch samples and the start-up benches two ramps at every
-corner. `make test`: the model's Icarus testbench passed and 180 tests passed.
+runs thirty mismatch samples and the start-up benches two ramps at every
+corner. `make test`: the model's Icarus testbench passed and 185 tests passed.
 `signoff run signoff/ransc_power.toml`: **SIGNOFF PASS** (DRC, LVS, extraction,
 core_ratio 0.9396-0.9618, the layout fault caught). `signoff run
-signoff/ransc.toml`: **SIGNOFF OPEN**, spec 26 of 27 rows passed in 1728 s, the
-one row missed, phase_balance_samples, on the pending list; faults 4 of 4
-caught in 584 s (the trim pins reversed by trim_order, -15.5 %; branch A's S4
-on the series phase by function_typ, 0.322; both branches on one phase by
-interleave, 6.3-12.0; the S1 gate pins swapped by model_vout, 109.6 mV). Only
-SIGNOFF PASS is signed off: the converter's configuration is not, until the
-phases' balance holds on the mismatch samples. Everything open is in
-signoff/pending, which CI prints.
+signoff/ransc.toml`: **SIGNOFF OPEN**, spec 26 of 27 rows passed in 1780 s, the one row missed, phase_balance_samples, on the pending list; faults 4 of 4 caught in 565 s (the trim pins reversed by trim_order, -15.5 %; branch A's S4 on the series phase by function_typ, 0.322; both branches on one phase by interleave, 7.2-11.9; the S1 gate pins swapped by model_vout, 109.8 mV). Only SIGNOFF PASS is
+signed off: the converter's configuration is not, until the phases' balance
+holds on the mismatch samples. Everything open is in signoff/pending, which CI
+prints. One deck of the run stopped in ngspice and ran again with trapezoidal integration, the load bench at fast, 1.08 V (its folder keeps load.gear.log); no other deck. Two CI runs before this one did not pass, on 5bfea5c (ngspice
+stopped on the load bench at fast, 1.08 V, leaving vout_low_input unmeasured)
+and on 40ee92e (the bench said its rerun of that deck on stderr, which signoff
+refused as a figure); doc/failures/79.
 
 Signoff's table marks every row "met on the schematic" (section Commands);
 the load, noload, startup, startup_slow and model rows ran the **extracted**
@@ -69,34 +68,34 @@ rows with `at` run at that supply or temperature at each corner.
 
 | row | limit | worst | where (range over corners) | status |
 |---|---|---|---|---|
-| vout_low_input | >= 0.45 V | 0.5060 V | slow, 1.08 V (0.5060-0.5141) | met |
-| efficiency | >= 60 % | 79.53 % | fast, 1.2 V (79.53-84.14) | met |
-| efficiency_stretch (stretch) | >= 75 % | 79.53 % | fast, 1.2 V | met |
-| ripple | <= 30 mV | 17.57 mV | tt (15.97-17.57) | met |
-| clock_freq (after trim) | 0.8-1.2 MHz | 0.8919 MHz | tt (0.8919-1.0565) | met |
-| clock_untrimmed (reported, stretch) | 0.8-1.2 MHz | 1.2183 MHz | fast (0.8135-1.2183) | missed at fast; gates nothing |
-| startup (t90) | <= 100 us | 20.91 us | slow (14.02-20.91) | met |
-| noload_current | <= 0.4 uA | 0.3601 uA | tt | met |
-| model_vout | <= 15 mV | 0.47 mV | tt | met |
-| function_typ | >= 0.93 | 0.9497 | tt | met |
-| function_corners | >= 0.88 | 0.9371 | slow (0.9371-0.9613) | met |
-| clock_mismatch (10 samples) | 0.8-1.2 MHz | 0.8212 MHz | tt sample 3 (0.8212-1.0069) | met |
-| nonoverlap_mismatch (10 samples) | >= 10 ns | 43.6 ns | tt sample 3 (43.6-54.2) | met |
+| vout_low_input | >= 0.45 V | 0.5055 V | slow, 1.08 V (0.5055-0.5149; fast's deck rerun with trapezoidal integration) | met |
+| efficiency | >= 60 % | 80.49 % | fast, 1.2 V (80.49-84.05) | met |
+| efficiency_stretch (stretch) | >= 75 % | 80.49 % | fast, 1.2 V | met |
+| ripple | <= 30 mV | 17.49 mV | tt (14.60-17.49) | met |
+| clock_freq (after trim) | 0.8-1.2 MHz | 0.8917 MHz | tt (0.8917-1.0560) | met |
+| clock_untrimmed (reported, stretch) | 0.8-1.2 MHz | 1.2177 MHz | fast (0.8134-1.2177) | missed at fast; gates nothing |
+| startup (t90) | <= 100 us | 20.87 us | slow (14.52-20.87) | met |
+| noload_current | <= 0.4 uA | 0.3575 uA | tt | met |
+| model_vout | <= 15 mV | 0.46 mV | tt | met |
+| function_typ | >= 0.93 | 0.9499 | tt | met |
+| function_corners | >= 0.88 | 0.9362 | slow (0.9362-0.9627) | met |
+| clock_mismatch (10 samples) | 0.8-1.2 MHz | 0.8210 MHz | tt sample 3 (0.8210-1.0066) | met |
+| nonoverlap_mismatch (10 samples) | >= 10 ns | 38.2 ns | tt sample 2 (38.2-44.7) | met |
 | startup_cb_min (project) | >= -0.3 V | -0.1483 V | fast | met |
-| startup_ct_over_vin (project) | <= 0.3 V | 0.0068 V | slow | met |
-| clock_crossings (project) | 0.8-1.2 MHz | 0.8286 MHz | slow, 1.32 V, 0 C (0.8286-1.0565) | met |
-| phase_balance (project) | <= 10 % | 9.81 % | fast (3.53-9.81) | met |
-| clock_samples (project, 10 samples at slow and fast) | 0.8-1.2 MHz | 0.8250 MHz | slow sample 1 (0.8250-1.1656) | met |
-| phase_balance_samples (project, 10 samples a corner) | <= 10 % | 25.71 % | fast sample 3 (2.40-25.71, 20 of 30 over) | **missed, pending** |
-| noload_samples (project, 10 samples at tt) | <= 0.4 uA | 0.3950 uA | tt sample 9 (0.3365-0.3950) | met |
+| startup_ct_over_vin (project) | <= 0.3 V | 0.0067 V | slow | met |
+| clock_crossings (project) | 0.8-1.2 MHz | 0.8284 MHz | slow, 1.32 V, 0 C (0.8284-1.0560) | met |
+| phase_balance (project) | <= 10 % | 8.56 % | slow (3.47-8.56) | met |
+| clock_samples (project, 10 samples at slow and fast) | 0.8-1.2 MHz | 1.1653 MHz | fast sample 6 (0.8249-1.1653) | met |
+| phase_balance_samples (project, 10 samples a corner) | <= 10 % | 24.13 % | fast sample 3 (1.14-24.13, 18 of 30 over) | **missed, pending** |
+| noload_samples (project, 10 samples at tt) | <= 0.4 uA | 0.3921 uA | tt sample 9 (0.3378-0.3921) | met |
 | startup_overlap (project) | <= 1 ns | 0 ns | every corner | met |
-| startup_slow_t90 (project, after a 100 us ramp's end) | <= 100 us | -6.98 us | slow (-8.36 to -6.98) | met |
+| startup_slow_t90 (project, after a 100 us ramp's end) | <= 100 us | -7.30 us | slow (-8.37 to -7.30) | met |
 | startup_slow_overlap (project) | <= 1 ns | 0 ns | every corner | met |
-| startup_slow_cb_min (project) | >= -0.3 V | -0.0914 V | slow | met |
+| startup_slow_cb_min (project) | >= -0.3 V | -0.0736 V | slow | met |
 | startup_slow_ct_over_vin (project) | <= 0.3 V | 0.0069 V | slow | met |
-| interleave (project) | 0.8-1.25 | 0.9950 | slow (0.9950-1.0020) | met |
+| interleave (project) | 0.8-1.25 | 0.9946 | slow (0.9946-1.0079) | met |
 | trim_order (project) | -5 to +5 % | -0.02 % | tt | met |
-| model_offfit (project) | <= 15 mV | 1.81 mV | tt, 1.08 V, 1 and 15 uA | met |
+| model_offfit (project) | <= 15 mV | 1.99 mV | tt, 1.08 V, 1 and 15 uA | met |
 | model_ripple (project) | 0.8-1.2 | 0.993 | tt | met |
 | core_ratio (signoff/ransc_power.toml) | >= 0.88 | 0.9396 | slow (0.9396-0.9618) | met |
 
