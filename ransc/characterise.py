@@ -61,12 +61,18 @@ def loadline(core):
     return ["corner,iload_ua,cload_pf,vout_v,vout_ratio,efficiency_pct,ripple_mv,freq_mhz,t90_us,status", *rows]
 
 
-def point_row(job, corner, iload_ua, cload_pf):
-    """A load point's row; a run that failed is kept as a row that says why, with the load set, not measured."""
+def record_row(job, key, blanks):
+    """A point's row marked ran; a run that failed is kept as a row that says why: its key
+    fields, `blanks` empty figures and the reason."""
     point, failure = outcome(job)
     if failure:
-        return ",".join([corner, f"{iload_ua} set", str(cload_pf), *([""] * 6), failure])
+        return ",".join([*key, *([""] * blanks), failure])
     return ",".join(str(x) for x in point) + ",ran"
+
+
+def point_row(job, corner, iload_ua, cload_pf):
+    """A load point's row; a failed one shows the load set, not measured."""
+    return record_row(job, [corner, f"{iload_ua} set", str(cload_pf)], 6)
 
 
 def period_means(t, vout, rises, t0, t1):
@@ -132,11 +138,8 @@ def ibias_range():
 
 
 def ibias_row(job, corner, ibias_na):
-    """An IBIAS point's row; a run that failed is kept as a row that says why."""
-    point, failure = outcome(job)
-    if failure:
-        return ",".join([corner, str(ibias_na), "", "", "", failure])
-    return ",".join(str(x) for x in point) + ",ran"
+    """An IBIAS point's row."""
+    return record_row(job, [corner, str(ibias_na)], 3)
 
 
 def trim_pin_point(folder, corner):
