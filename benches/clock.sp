@@ -56,7 +56,7 @@ XMLO vo nref 0 0 sg13_lv_nmos w=2u l=2u
 CLOAD vo 0 10p
 .option num_threads=1 method=gear reltol=1e-4
 .save v(vin) v(vo) v(g1) v(g1b) v(g1h) v(g2) v(g2b) v(g2h) i(vsrc) i(vdiv)
-.tran 1n {tstop}
+.tran 2n {tstop}
 .control
 set wr_singlescale
 set wr_vecnames

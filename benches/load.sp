@@ -1,6 +1,6 @@
 * RANSC load bench: the whole converter from an input ramp, 5 uA transistor sink + 10 pF
 .param trim_code=4
-.param tramp=5u tstop=70u iload=5u
+.param tramp=5u tstop=50u iload=5u
 * input: ramp from 0 through 10 Ohm of source resistance
 VSRC vsrc 0 pwl(0 0 {tramp} {vdd})
 RSRC vsrc vin 10
@@ -23,13 +23,13 @@ XMLO sink nref 0 0 sg13_lv_nmos w=2u l=2u
 VSINK vout sink 0
 CLOAD vout 0 10p
 .option num_threads=1 method=gear reltol=1e-4
-.save v(vin) v(vout) i(vsrc) i(vsink) v(xdut.g1) v(xdut.g1b) v(xdut.g1h) v(xdut.g2) v(xdut.g2b) v(xdut.g2h)
+.save v(vin) v(vout) i(vsrc) i(vsink) v(xdut.g1) v(xdut.g1b) v(xdut.g1h) v(xdut.g2) v(xdut.g2b) v(xdut.g2h) v(ibias) v(xdut.vn)
 .tran 2n {tstop}
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
 run
-wrdata load.txt v(vin) v(vout) i(vsrc) i(vsink) v(xdut.g1) v(xdut.g1b) v(xdut.g1h) v(xdut.g2) v(xdut.g2b) v(xdut.g2h)
+wrdata load.txt v(vin) v(vout) i(vsrc) i(vsink) v(xdut.g1) v(xdut.g1b) v(xdut.g1h) v(xdut.g2) v(xdut.g2b) v(xdut.g2h) v(ibias) v(xdut.vn)
 .endc
 .end

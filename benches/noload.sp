@@ -1,6 +1,6 @@
 * RANSC no-load bench: the whole converter from an input ramp, 10 pF and no sink
 .param trim_code=4
-.param tramp=5u tstop=70u
+.param tramp=5u tstop=45u
 * input: ramp from 0 through 10 Ohm of source resistance
 VSRC vsrc 0 pwl(0 0 {tramp} {vdd})
 RSRC vsrc vin 10

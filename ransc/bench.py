@@ -220,6 +220,9 @@ def load_figures(w):
         "iload_ua": 1e6 * iload,
         "phase_charge_ratio": measure.phase_charge_ratio(t, -w["i(vsrc)"], periods, p2_rises),
         "nonoverlap_ns": 1e9 * clock["dead_time"],
+        # the non-overlap generator's starving sources sit on the IBIAS pin: what its edges leave there and on VN
+        "ibias_ripple_mv": 1e3 * measure.ripple_pp(t, w["v(ibias)"], periods),
+        "vn_ripple_mv": 1e3 * measure.ripple_pp(t, w["v(xdut.vn)"], periods),
     }
 
 

@@ -42,7 +42,8 @@ def run(folder, name, deck, corner, core=None, cells=None, replace=(), top=True,
 
 
 def load_point(folder, corner, core, iload_ua, cload_pf=10):
-    replace = [(".param tramp=5u tstop=70u iload=5u", f".param tramp=5u tstop=70u iload={iload_ua}u")]
+    # 70 us, not the load bench's 50: a larger load capacitor settles later
+    replace = [(".param tramp=5u tstop=50u iload=5u", f".param tramp=5u tstop=70u iload={iload_ua}u")]
     if cload_pf != 10:
         replace.append(("CLOAD vout 0 10p", f"CLOAD vout 0 {max(cload_pf, 0.001)}p"))
     w = run(folder, "load", "load", corner, core=core, replace=replace)

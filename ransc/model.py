@@ -12,6 +12,7 @@ bottom-plate parasitic and the switch resistance RSW(VIN) come from the core alo
 at two supplies.
 """
 
+import concurrent.futures
 import pathlib
 import re
 import subprocess
@@ -31,6 +32,7 @@ SECOND_VDD_STEP = 0.12          # the clock path's second supply, for the VIN la
 FIT_LOADS = (2e-6, 10e-6)       # A, the core alone's sink currents for the switch resistance
 CORE_VDD_STEP = -0.12           # the core alone's second supply, toward the low end of the range
 OFFFIT = ((1.08, 1e-6), (1.08, 15e-6))   # (V, A): whole-converter points the fit never sees
+WORKERS = 3                             # ngspice runs side by side, one thread each
 
 
 def run_model(folder, params, vin, iload, trim, ibias=50e-9):
@@ -253,11 +255,19 @@ def fit_switch(folder, params, points, code):
     raise BenchError(f"the switch resistance did not converge: {r_b:.0f} Ohm leaves {g_b:.1f} Ohm of slope")
 
 
-def fit(folder, header, netlist, code, vdd, temp, log=print):
-    """The model's parameters from block simulations at this corner."""
+def fit(folder, header, netlist, code, vdd, temp, log=print, pool=None):
+    """The model's parameters from block simulations at this corner; the runs go side by side
+    on `pool` (a thread pool) when one is given, the core's once the clock path has given its period."""
+    if pool is None:
+        with concurrent.futures.ThreadPoolExecutor(WORKERS) as own:
+            return fit(folder, header, netlist, code, vdd, temp, log, own)
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header_text = pathlib.Path(header).read_text()
+    clock1 = pool.submit(clock_path, folder, header_text, netlist, code, vdd, temp, "clock1")
+    clock2 = pool.submit(clock_path, folder, header_text, netlist, code, vdd + SECOND_VDD_STEP, temp, "clock2")
+    ring0 = pool.submit(ring_frequency, folder, nominal(header_text, vdd=vdd, temp=temp), netlist, 0, "ring0")
+    ring7 = pool.submit(ring_frequency, folder, nominal(header_text, vdd=vdd, temp=temp), netlist, 7, "ring7")
     p = read_core(folder, header, netlist)
     cpb_drawn = p["CPB"]
     cload = deck_value(ROOT / "benches" / "load.sp", r"^CLOAD\s+vout\s+0\s+(\S+)", "CLOAD on vout")
@@ -265,10 +275,17 @@ def fit(folder, header, netlist, code, vdd, temp, log=print):
         raise BenchError("benches/load.sp and benches/core.sp load VOUT with different capacitors")
     p["CLOAD"] = cload
 
-    v1, f1, td, iq1 = clock_path(folder, header_text, netlist, code, vdd, temp, "clock1")
-    v2, f2, _, iq2 = clock_path(folder, header_text, netlist, code, vdd + SECOND_VDD_STEP, temp, "clock2")
-    f_lo = ring_frequency(folder, nominal(header_text, vdd=vdd, temp=temp), netlist, 0, "ring0")
-    f_hi = ring_frequency(folder, nominal(header_text, vdd=vdd, temp=temp), netlist, 7, "ring7")
+    v1, f1, td, iq1 = clock1.result()
+    # the core alone at two loads and two supplies, at the clock path's own period and dead time
+    supplies = (vdd, vdd + CORE_VDD_STEP)
+    core_jobs = {}
+    for v in supplies:
+        supply = folder.resolve() / f"core_{v:g}v.header.spice"
+        supply.write_text(with_supply(header_text, v) + "\n")
+        core_jobs[v] = [pool.submit(core_alone, folder, supply, netlist, 1.0 / f1, td, i, f"core_{v:g}v_{i * 1e6:g}ua")
+                        for i in FIT_LOADS]
+    v2, f2, _, iq2 = clock2.result()
+    f_lo, f_hi = ring0.result(), ring7.result()
     p["FA"] = 7.0 * f_lo / (f_hi - f_lo)                     # f grows as (FA + code)
     slope = (f2 - f1) / (v2 - v1)                              # f linear in VIN between the two
     f_ref = f1 + slope * (REF_VIN - v1)
@@ -281,14 +298,7 @@ def fit(folder, header, netlist, code, vdd, temp, log=print):
         f"ring {f_lo / 1e6:.4f} (code 0), {f_hi / 1e6:.4f} MHz (code 7); dead time {td * 1e9:.1f} ns; "
         f"Iq {iq1 * 1e9:.1f} nA, {iq2 * 1e9:.1f} nA")
 
-    # the core alone at two loads and two supplies, at the clock path's own period and dead time
-    supplies = (vdd, vdd + CORE_VDD_STEP)
-    cores = {}
-    for v in supplies:
-        supply = folder.resolve() / f"core_{v:g}v.header.spice"
-        supply.write_text(with_supply(header_text, v) + "\n")
-        cores[v] = [core_alone(folder, supply, netlist, 1.0 / f1, td, i, f"core_{v:g}v_{i * 1e6:g}ua")
-                    for i in FIT_LOADS]
+    cores = {v: [job.result() for job in jobs] for v, jobs in core_jobs.items()}
     # the core's own clock: f1 at every VIN, no quiescent current
     at_core = dict(p, F0=f1, FV=0.0, IQ0=0.0, IQV=0.0, RSW=0.0, RV=0.0)
     base = cores[vdd]
@@ -348,21 +358,27 @@ def model_bench():
     env = environment()
     folder = pathlib.Path(env["SIGNOFF_DIR"])
     code = trim_code(env["SIGNOFF_PROCESS"])
-    p, cpb_drawn = fit(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], code, float(env["SIGNOFF_VDD"]),
-                       float(env["SIGNOFF_TEMP"]))
-    (folder / "model_params.txt").write_text("".join(f"{name} = {p[name]!r}\n" for name in PARAMS))
-    vin, iload, tr = transistors(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], code)
-    m = run_model(folder, p, vin, iload, code)
-    offfit = []
     header_text = pathlib.Path(env["SIGNOFF_HEADER"]).read_text()
-    for v, i in OFFFIT:
-        point = folder / f"offfit_{v:g}v_{i * 1e6:g}ua"
-        point.mkdir(parents=True, exist_ok=True)
-        header = point.resolve() / "header.spice"
-        header.write_text(with_supply(header_text, v) + "\n")
-        v_measured, i_measured, figures = transistors(point, header, env["SIGNOFF_NETLIST"], code, i)
-        at = run_model(point, p, v_measured, i_measured, code)
-        offfit.append((v, i, v_measured, i_measured, at["vout_avg"], figures["vout_v"]))
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        # the whole converter's runs need nothing from the fit: they go first, the longest
+        whole = pool.submit(transistors, folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], code)
+        points = {}
+        for v, i in OFFFIT:
+            point = folder / f"offfit_{v:g}v_{i * 1e6:g}ua"
+            point.mkdir(parents=True, exist_ok=True)
+            header = point.resolve() / "header.spice"
+            header.write_text(with_supply(header_text, v) + "\n")
+            points[(v, i)] = (point, pool.submit(transistors, point, header, env["SIGNOFF_NETLIST"], code, i))
+        p, cpb_drawn = fit(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], code, float(env["SIGNOFF_VDD"]),
+                           float(env["SIGNOFF_TEMP"]), pool=pool)
+        (folder / "model_params.txt").write_text("".join(f"{name} = {p[name]!r}\n" for name in PARAMS))
+        vin, iload, tr = whole.result()
+        m = run_model(folder, p, vin, iload, code)
+        offfit = []
+        for (v, i), (point, job) in points.items():
+            v_measured, i_measured, figures = job.result()
+            at = run_model(point, p, v_measured, i_measured, code)
+            offfit.append((v, i, v_measured, i_measured, at["vout_avg"], figures["vout_v"]))
     print(f"trim_code = {code}")
     print(f"vout_error_mv = {1e3 * abs(m['vout_avg'] - tr['vout_v']):.6g}")
     print(f"vout_offfit_error_mv = {max(1e3 * abs(mv - tv) for *_, mv, tv in offfit):.6g}")

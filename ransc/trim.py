@@ -5,10 +5,12 @@ nearest the target at 1.2 V and 27 C on nominal devices, found by successive
 approximation on the short bias + ring deck (benches/ring.sp) in four runs.
 """
 
+import concurrent.futures
 import os
 import pathlib
 import re
 import sys
+import tomllib
 
 import numpy as np
 
@@ -21,7 +23,11 @@ from ransc.bench import (CODES, ROOT, SEARCH_TEMP, SEARCH_VDD, BenchError, comma
 # (a fast sample 10.5% over its corner) and the nearest-code step come on top of both ends
 # (doc/clock.rst, doc/failures/75).
 TARGET_HZ = 0.89e6
-PROCESSES = ("tt", "ss", "ff")
+# the specification's three process corners, which CI runs, and the kit's two cross corners, whose codes a die
+# of theirs would be trimmed to (make trim, make sweeps; not in CI)
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+LIMITS = ROOT / "signoff" / "ransc.limits.toml"
+WORKERS = 3          # ngspice runs side by side in make trim and make sweeps, one thread each
 CELLS = ("ransc_bias", "ransc_ring", "ransc_uvlo", "ransc_nov", "ransc_drv")
 
 
@@ -95,31 +101,60 @@ def clock_figures(w):
 
 def clock_bench():
     env = {name: os.environ.get(name, "") for name in
-           ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_PROCESS")}
+           ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_PROCESS", "SIGNOFF_CORNER", "SIGNOFF_VDD",
+            "SIGNOFF_TEMP")}
     missing = [name for name, value in env.items() if not value]
     if missing:
         raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
     folder = pathlib.Path(env["SIGNOFF_DIR"])
     header = pathlib.Path(env["SIGNOFF_HEADER"]).read_text()
     netlist = env["SIGNOFF_NETLIST"]
-    if is_sample(header):
-        # the sample's search would repeat its corner's own run for run (nominal devices, 1.2 V,
-        # 27 C), and that run makes the search and the table check: the sample takes the table's code
-        code = trim_code(env["SIGNOFF_PROCESS"])
-        print(f"search: none on a mismatch sample, code {code} from {CODES.name} as checked at the corner")
-    else:
+    own = own_run(header, env["SIGNOFF_CORNER"], float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"]))
+    if own:
         code = checked_code(env["SIGNOFF_PROCESS"], lambda c: ring_frequency(folder, nominal(header), netlist, c,
                                                                              f"search{c}"))
-    untrimmed = ring_frequency(folder, header, netlist, 4, "untrimmed")
+        untrimmed = ring_frequency(folder, header, netlist, 4, "untrimmed")
+    else:
+        # a mismatch sample's or another supply's search would repeat, run for run, the one its corner's own run
+        # makes (nominal devices, 1.2 V, 27 C), which checks the table: this run takes the table's code, and the
+        # untrimmed clock is read where its row reads it, at the corner's own run
+        code = trim_code(env["SIGNOFF_PROCESS"])
+        print(f"search: none here, code {code} from {CODES.name} as checked at the corner's own run")
     run_ngspice(folder, "clock", compose(f"clock bench, trim code {code}", [env["SIGNOFF_HEADER"], netlist],
                                          ROOT / "benches" / "clock.sp", code))
     figures = clock_figures(measure.read_wrdata(folder / "clock.txt"))
     print(f"trim_code = {code}")
     print(f"freq_mhz = {figures['freq'] / 1e6:.6g}")
-    print(f"freq_untrimmed_mhz = {untrimmed / 1e6:.6g}")
+    if own:
+        print(f"freq_untrimmed_mhz = {untrimmed / 1e6:.6g}")
     print(f"nonoverlap_ns = {figures['dead_time'] * 1e9:.6g}")
     print(f"duty_pct = {figures['duty'] * 100:.4g}")
     print(f"phase_balance_pct = {figures['balance'] * 100:.4g}")
+
+
+def corner_conditions(corner, limits=LIMITS):
+    """(supply, temperature) of a corner of the locked limits, by its name."""
+    try:
+        corners = tomllib.loads(pathlib.Path(limits).read_text()).get("corner", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"cannot read the corners from {limits}: {error}")
+    for entry in corners:
+        if entry.get("name") == corner:
+            try:
+                return float(entry["vdd"]), float(entry["temp"])
+            except (KeyError, TypeError, ValueError):
+                raise BenchError(f"{limits}: corner {corner!r} gives no numeric vdd and temp")
+    raise BenchError(f"{limits} has no corner {corner!r}")
+
+
+def own_run(header, corner, vdd, temp, limits=LIMITS):
+    """True for a corner's own run (nominal devices at its own supply and temperature), which searches the
+    code and reads the untrimmed clock; False for a mismatch sample or a run at another supply or
+    temperature (a row's `at` point)."""
+    if is_sample(header):
+        return False
+    own_vdd, own_temp = corner_conditions(corner, limits)
+    return abs(vdd - own_vdd) < 1e-9 and abs(temp - own_temp) < 1e-9
 
 
 def is_sample(header):
@@ -151,17 +186,22 @@ def table(folder):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlist = netlist_of(folder)
-    rows = []
-    for process in PROCESSES:
+
+    def process_code(process):
         code, seen = search(lambda c: ring_frequency(folder, own_header(process), netlist, c, f"{process}{c}"))
         check_monotonic(seen)
-        rows.append(f"{process},{code},{seen[code] / 1e6:.4f}")
-        print(f"{process}: code {code}, " + ", ".join(f"{c}: {seen[c] / 1e6:.4f}" for c in sorted(seen)) + " MHz")
+        print(f"{process}: code {code}, " + ", ".join(f"{c}: {seen[c] / 1e6:.4f}" for c in sorted(seen)) + " MHz",
+              flush=True)
+        return f"{process},{code},{seen[code] / 1e6:.4f}"
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        rows = list(pool.map(process_code, PROCESSES))
     CODES.write_text("\n".join([
         "# generated by `python3 -m ransc.trim --table` (make trim); do not edit, run it again.",
         f"# One trim code per process corner, picked at {SEARCH_VDD} V, {SEARCH_TEMP} C on nominal devices,",
         f"# nearest {TARGET_HZ / 1e6:g} MHz. The load, noload and startup benches run at these codes;",
-        "# the clock bench fails when its own search picks another.",
+        "# the clock bench fails when its own search picks another. sf and fs are the kit's cross corners,",
+        "# which CI does not run: their codes are those a die of theirs is trimmed to.",
         "process,code,freq_mhz_at_search",
         *rows,
     ]) + "\n")
@@ -171,16 +211,21 @@ def sweep(folder):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlist = netlist_of(folder)
-    lines = ["process,code,vdd,temp,freq_mhz,change_pct"]
-    for process in PROCESSES:
+
+    def process_rows(process):
         code = trim_code(process)
         ref = ring_frequency(folder, own_header(process), netlist, code, f"sw_{process}_ref")
+        rows = []
         for vdd in (1.08, 1.2, 1.32):
             for temp in (0, 27, 70):
                 f = ring_frequency(folder, own_header(process, vdd, temp), netlist, code, f"sw_{process}_{vdd}_{temp}")
-                lines.append(f"{process},{code},{vdd},{temp},{f / 1e6:.4f},{100 * (f / ref - 1):+.1f}")
-                print(lines[-1], flush=True)
-    return "\n".join(lines) + "\n"
+                rows.append(f"{process},{code},{vdd},{temp},{f / 1e6:.4f},{100 * (f / ref - 1):+.1f}")
+                print(rows[-1], flush=True)
+        return rows
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        rows = [row for rows in pool.map(process_rows, PROCESSES) for row in rows]
+    return "\n".join(["process,code,vdd,temp,freq_mhz,change_pct", *rows]) + "\n"
 
 
 def main(argv):

@@ -31,6 +31,9 @@ def test_load_figures_have_known_values(record):
     assert f["ripple_mv"] == pytest.approx(1e3 * K.SETTLE_RIPPLE, abs=0.02)
     assert f["freq_mhz"] == pytest.approx(1.0, abs=1e-6)
     assert f["iload_ua"] == pytest.approx(1e6 * K.BENCH_ILOAD, abs=1e-9)
+    # the pin's kick and VN's, told apart: 4 mV and 0.5 mV
+    assert f["ibias_ripple_mv"] == pytest.approx(1e3 * K.BENCH_IBIAS_PP, abs=1e-3)
+    assert f["vn_ripple_mv"] == pytest.approx(1e3 * K.BENCH_VN_PP, abs=1e-3)
 
 
 def test_load_figures_interleave_and_dead_time(record):
@@ -117,8 +120,9 @@ def test_a_record_that_never_settles_gives_no_figure(record):
             figures(record)
 
 
-def test_a_record_missing_a_vector_fails(record):
-    del record["i(vsink)"]
+@pytest.mark.parametrize("vector", ["i(vsink)", "v(ibias)", "v(xdut.vn)"])
+def test_a_record_missing_a_vector_fails(record, vector):
+    del record[vector]
     with pytest.raises(KeyError):
         bench.load_figures(record)
 

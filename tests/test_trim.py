@@ -152,3 +152,52 @@ def test_clock_against_a_table_without_its_figure_fails(tmp_path):
     table.write_text("process,code,freq\ntt,4,fast\n")
     with pytest.raises(bench.BenchError, match="not a number"):
         bench.clock_vs_table("tt", 1.0, 1.2, 27, table)
+
+
+LIMITS = """
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+
+[[corner]]
+name = "slow"
+process = "ss"
+vdd = 1.08
+temp = 0
+"""
+
+
+def test_only_a_corners_own_run_searches(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS)
+    corner = '.lib "/k/cornerMOSlv.lib" mos_ss\n.option seed=1\n'
+    assert trim.corner_conditions("slow", limits) == (1.08, 0.0)
+    assert trim.own_run(corner, "slow", 1.08, 0, limits)
+    assert not trim.own_run(corner, "slow", 1.32, 0, limits)        # a crossing: another supply
+    assert not trim.own_run(corner, "slow", 1.08, 70, limits)       # another temperature
+    assert not trim.own_run(corner, "tt", 1.08, 0, limits)          # the slow corner's conditions, not tt's
+    assert trim.own_run(corner, "tt", 1.2, 27, limits)
+    assert not trim.own_run(corner.replace("mos_ss", "mos_ss_mismatch"), "slow", 1.08, 0, limits)   # a sample
+
+
+def test_corner_conditions_refuse_what_they_cannot_read(tmp_path):
+    limits = tmp_path / "limits.toml"
+    with pytest.raises(bench.BenchError, match="cannot read"):
+        trim.corner_conditions("tt", limits)                         # no file
+    limits.write_text(LIMITS)
+    with pytest.raises(bench.BenchError, match="no corner 'nokit'"):
+        trim.corner_conditions("nokit", limits)
+    limits.write_text('[[corner]]\nname = "tt"\nvdd = "high"\ntemp = 27\n')
+    with pytest.raises(bench.BenchError, match="no numeric"):
+        trim.corner_conditions("tt", limits)
+    limits.write_text("[[corner]\nname = tt")
+    with pytest.raises(bench.BenchError, match="cannot read"):
+        trim.corner_conditions("tt", limits)
+
+
+def test_the_locked_corners_are_read():
+    assert trim.corner_conditions("tt") == (1.2, 27.0)
+    assert trim.corner_conditions("slow") == (1.08, 0.0)
+    assert trim.corner_conditions("fast") == (1.32, 70.0)

@@ -66,6 +66,8 @@ BENCH_VOUT, BENCH_TAU = 0.57, 1 * US       # output rises to BENCH_VOUT, ripple 
 BENCH_CB_DIP = {"a": (4.3 * US, -0.15), "b": (12.6 * US, -0.20)}   # (centre, lowest) of CB
 BENCH_CT_PEAK = {"a": (5.1 * US, 0.05), "b": (14.2 * US, 0.02)}    # (centre, height over VIN) of CT
 BENCH_G2 = (0.55 * US, 0.95 * US)          # phase 2's rise and fall after each phase-1 rise
+BENCH_IBIAS, BENCH_IBIAS_PP = 0.15, 4e-3   # the IBIAS pin: level and peak-to-peak kick from the phase edges
+BENCH_VN, BENCH_VN_PP = 0.25, 0.5e-3       # the bias's VN node, likewise
 
 # Clock records (ransc.measure.clock_figures): gate crossing times within each
 # period, in ns; "h" nets swing CLK_VOUT..VDD and cross at (VDD + CLK_VOUT)/2,
@@ -336,7 +338,9 @@ def case_bench(outdir):
             ("v(xdut.g1)", [ph(x) for x in t]), ("v(xdut.g1b)", [VDD - ph(x) for x in t]),
             ("v(xdut.g1h)", [BENCH_VOUT + h * ph(x) / VDD for x in t]),
             ("v(xdut.g2)", [g2(x) for x in t]), ("v(xdut.g2b)", [VDD - g2(x) for x in t]),
-            ("v(xdut.g2h)", [BENCH_VOUT + h * g2(x) / VDD for x in t])]
+            ("v(xdut.g2h)", [BENCH_VOUT + h * g2(x) / VDD for x in t]),
+            ("v(ibias)", [BENCH_IBIAS + BENCH_IBIAS_PP * ph(x) / VDD for x in t]),
+            ("v(xdut.vn)", [BENCH_VN - BENCH_VN_PP * g2(x) / VDD for x in t])]
     for b in "ab":
         ct = bump(BENCH_CT_PEAK[b][0], BENCH_CT_PEAK[b][1] + BENCH_VIN / 2, BENCH_VIN / 2)
         cb = bump(BENCH_CB_DIP[b][0], BENCH_CB_DIP[b][1], 0.0)
