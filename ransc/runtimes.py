@@ -1,11 +1,12 @@
 """Each bench's longest run in a sign-off, against the bench's time-out (CI prints it).
 
-A run's folder is written by signoff: its command line first (command.log.cmd), then the
-bench's decks, waveforms and output as they come. A run's wall time is taken as the span
-from the first file written to the last. A folder without its command line, or a bench
-of the configuration with no run at all, fails the table.
+A run's folder is written by signoff: its command line first (command.log.cmd for a command
+bench, run.log.cmd for a deck), then the bench's decks, waveforms and output as they come. A run's wall time is taken as the span
+from the first file written to the last. The runs are the rows' (OUT/spec/BENCH/RUN) and
+the planted faults' reruns (OUT/faults/FAULT/run/spec/BENCH/RUN). A folder without its
+command line, or a bench of the configuration with no run at all, fails the table.
 
-    python3 -m ransc.runtimes CONFIG.toml RUNS_FOLDER
+    python3 -m ransc.runtimes CONFIG.toml OUT
 """
 
 import pathlib
@@ -34,20 +35,23 @@ def timeouts(config):
 def run_seconds(folder):
     """Wall time of one run, from the first file in its folder to the last."""
     folder = pathlib.Path(folder)
-    if not (folder / "command.log.cmd").is_file():
-        raise BenchError(f"{folder} holds no command.log.cmd: not a run of signoff")
+    if not any((folder / name).is_file() for name in ("command.log.cmd", "run.log.cmd")):
+        raise BenchError(f"{folder} holds no command.log.cmd or run.log.cmd: not a run of signoff")
     times = [p.stat().st_mtime for p in folder.rglob("*") if p.is_file()]
     return max(times) - min(times)
 
 
-def longest(config, runs):
-    """[(bench, run, seconds, time-out in s)] for every bench of the configuration."""
+def longest(config, out):
+    """[(bench, run, seconds, time-out in s, runs)] for every bench of the configuration, over the
+    rows' runs and the faults' reruns under a sign-off's output folder."""
+    out = pathlib.Path(out)
     rows = []
     for bench, minutes in timeouts(config).items():
-        folders = sorted(p for p in (pathlib.Path(runs) / bench).glob("*") if p.is_dir())
+        folders = sorted(p for p in [*(out / "spec" / bench).glob("*"), *out.glob(f"faults/*/run/spec/{bench}/*")]
+                         if p.is_dir())
         if not folders:
-            raise BenchError(f"no run of bench {bench} under {runs}")
-        seconds = {folder.name: run_seconds(folder) for folder in folders}
+            raise BenchError(f"no run of bench {bench} under {out}")
+        seconds = {str(folder.relative_to(out)): run_seconds(folder) for folder in folders}
         worst = max(seconds, key=seconds.get)
         rows.append((bench, worst, seconds[worst], 60.0 * minutes, len(folders)))
     return rows
@@ -55,7 +59,7 @@ def longest(config, runs):
 
 def main(argv):
     if len(argv) != 3:
-        raise BenchError("usage: python3 -m ransc.runtimes CONFIG.toml RUNS_FOLDER")
+        raise BenchError("usage: python3 -m ransc.runtimes CONFIG.toml OUT")
     print("bench, runs, longest run, its wall time (min), time-out (min), share of the time-out")
     for bench, run, seconds, limit, count in longest(argv[1], argv[2]):
         flag = "" if seconds <= limit / 2 else "  OVER HALF OF ITS TIME-OUT"

@@ -30,22 +30,26 @@ def run(folder, start, end):
 
 def test_the_longest_run_of_each_bench(tmp_path):
     (tmp_path / "c.toml").write_text(CONFIG)
-    run(tmp_path / "runs" / "load" / "tt", 1000, 1300)
-    run(tmp_path / "runs" / "load" / "slow_vdd_1.08", 1000, 1480)     # the longer, in the other order
-    run(tmp_path / "runs" / "load" / "fast", 1000, 1100)
-    run(tmp_path / "runs" / "clock" / "tt", 5000, 5060)
-    rows = runtimes.longest(tmp_path / "c.toml", tmp_path / "runs")
-    assert rows == [("load", "slow_vdd_1.08", 480.0, 900.0, 3), ("clock", "tt", 60.0, 1800.0, 1)]
+    run(tmp_path / "out" / "spec" / "load" / "tt", 1000, 1300)
+    run(tmp_path / "out" / "spec" / "load" / "slow_vdd_1.08", 1000, 1480)     # the longer, in the other order
+    run(tmp_path / "out" / "spec" / "load" / "fast", 1000, 1100)
+    run(tmp_path / "out" / "spec" / "clock" / "tt", 5000, 5060)
+    rows = runtimes.longest(tmp_path / "c.toml", tmp_path / "out")
+    assert rows == [("load", "spec/load/slow_vdd_1.08", 480.0, 900.0, 3), ("clock", "spec/clock/tt", 60.0, 1800.0, 1)]
+    # a fault's rerun counts as a run of its bench
+    run(tmp_path / "out" / "faults" / "f1" / "run" / "spec" / "clock" / "tt", 0, 700)
+    rows = runtimes.longest(tmp_path / "c.toml", tmp_path / "out")
+    assert rows[1] == ("clock", "faults/f1/run/spec/clock/tt", 700.0, 1800.0, 2)
 
 
 def test_a_missing_run_or_bench_fails(tmp_path):
     (tmp_path / "c.toml").write_text(CONFIG)
-    run(tmp_path / "runs" / "load" / "tt", 0, 10)
+    run(tmp_path / "out" / "spec" / "load" / "tt", 0, 10)
     with pytest.raises(BenchError, match="no run of bench clock"):
-        runtimes.longest(tmp_path / "c.toml", tmp_path / "runs")
-    (tmp_path / "runs" / "clock" / "tt").mkdir(parents=True)
-    with pytest.raises(BenchError, match="no command.log.cmd"):
-        runtimes.longest(tmp_path / "c.toml", tmp_path / "runs")
+        runtimes.longest(tmp_path / "c.toml", tmp_path / "out")
+    (tmp_path / "out" / "spec" / "clock" / "tt").mkdir(parents=True)
+    with pytest.raises(BenchError, match="no command.log.cmd or run.log.cmd"):
+        runtimes.longest(tmp_path / "c.toml", tmp_path / "out")
 
 
 def test_a_configuration_it_cannot_read_fails(tmp_path):
