@@ -2,6 +2,9 @@
 .param trim_code=4
 VSRC vsrc 0 pwl(0 0 5u {vdd})
 RSRC vsrc vin 10
+* the input's decoupling, as in the top cell (cells/ransc.spice)
+XCDEC1 vin 0 cap_cmim w=75u l=75u
+XCDEC2 vin 0 cap_cmim w=75u l=75u
 BIB vin ibias i=50n*min(1, max(0, v(vin)/0.8))
 BT2 t2 0 v=v(vin)*floor(trim_code/4)
 BT1 t1 0 v=v(vin)*floor((trim_code-4*floor(trim_code/4))/2)

@@ -6,6 +6,9 @@
 .param period=1u tdead=40n
 VSRC vsrc 0 pwl(0 0 {tramp} {vdd})
 RSRC vsrc vin 10
+* the input's decoupling, as in the top cell (cells/ransc.spice)
+XCDEC1 vin 0 cap_cmim w=75u l=75u
+XCDEC2 vin 0 cap_cmim w=75u l=75u
 * phases: 5 ns edges, {tdead} between half-swing crossings (1 MHz: 460 ns high)
 VP1 p1 0 pulse(0 1 0 5n 5n {period/2-tdead-5n} {period})
 VP2 p2 0 pulse(0 1 {period/2} 5n 5n {period/2-tdead-5n} {period})
