@@ -216,6 +216,8 @@ def load_figures(w):
         "vout_ratio": vout / (vin / 2),
         "efficiency_pct": measure.efficiency(t, w["v(vin)"], -w["i(vsrc)"], w["v(vout)"], w["i(vsink)"], t0, t1),
         "ripple_mv": 1e3 * measure.ripple_pp(t, w["v(vout)"], periods),
+        # the input pin's ripple behind the bench's 10 Ohm, with the top cell's decoupling
+        "vin_ripple_mv": 1e3 * measure.ripple_pp(t, w["v(vin)"], periods),
         "freq_mhz": 1e-6 * clock["freq"],
         "iload_ua": 1e6 * iload,
         "phase_charge_ratio": measure.phase_charge_ratio(t, -w["i(vsrc)"], periods, p2_rises),

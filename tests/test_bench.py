@@ -4,6 +4,7 @@ known answers (tests/cases/bench.txt, written by tests/cases/make_cases.py)."""
 import math
 import os
 import pathlib
+import re
 import sys
 
 import pytest
@@ -41,6 +42,19 @@ def test_load_figures_interleave_and_dead_time(record):
     # phase 1 falls 0.5 us after its rise; phase 2 rises 50 ns later and falls 50 ns
     # before the next phase-1 rise
     assert f["nonoverlap_ns"] == pytest.approx(50.0, abs=0.01)
+
+
+def test_the_input_ripple_is_the_worst_peak_to_peak_of_vin_in_one_period(record):
+    assert bench.load_figures(record)["vin_ripple_mv"] == pytest.approx(0.0, abs=1e-9)   # a stiff input
+    t = record["time"]
+    # a 2 mV sawtooth at the clock on the input
+    record["v(vin)"] = record["v(vin)"] + 2e-3 * ((t / K.T_CLK) % 1.0)
+    # the record is sampled every 5-80 ns, so the sawtooth's top is read up to 8% low
+    assert bench.load_figures(record)["vin_ripple_mv"] == pytest.approx(2.0, abs=0.1)
+    # on a stiff input, one sample 5 mV low in a late period: that period's 5 mV
+    record["v(vin)"] = K.BENCH_VIN + 0.0 * t
+    record["v(vin)"][abs(t - (t[-1] - 2.5 * K.T_CLK)).argmin()] -= 5e-3
+    assert bench.load_figures(record)["vin_ripple_mv"] == pytest.approx(5.0, abs=1e-6)
 
 
 def test_startup_overlap_is_zero_for_exclusive_phases(record):
@@ -205,3 +219,26 @@ def test_a_run_that_stops_with_trapezoidal_integration_too_fails(fake_ngspice):
 def test_a_deck_without_its_end_is_not_run_again():
     with pytest.raises(bench.BenchError, match="must end with .end"):
         bench.trapezoidal("* deck\nR1 a 0 1\n")
+
+
+def _decoupling(text):
+    """The MIM units from the input to ground, as (w, l) in instance order."""
+    return [m for m in re.findall(r"^XCDEC\d+\s+vin\s+(?:0|vss)\s+cap_cmim\s+w=(\S+)\s+l=(\S+)", text, re.M | re.I)]
+
+
+def test_every_deck_that_feeds_the_input_sees_the_top_cells_decoupling():
+    """A deck that builds the input (a source through its 10 Ohm) either runs the top cell, which
+    carries the input's decoupling, or wires the blocks itself and then carries the same units."""
+    top = _decoupling((bench.ROOT / "cells" / "ransc.spice").read_text())
+    assert len(top) == 2
+    fed = 0
+    for deck in sorted((bench.ROOT / "benches").glob("*.sp")):
+        text = deck.read_text()
+        if not re.search(r"^RSRC\s+vsrc\s+vin\s", text, re.M | re.I):
+            continue
+        fed += 1
+        if re.search(r"^XDUT\s.*\sransc\s*$", text, re.M | re.I):
+            assert _decoupling(text) == [], f"{deck.name} runs the top cell and adds its own decoupling"
+        else:
+            assert _decoupling(text) == top, f"{deck.name} wires the blocks without the top cell's decoupling"
+    assert fed >= 10
