@@ -12,8 +12,9 @@ XPWR  VIN VSS VOUT G1 G1B G1H G2 G2B G2H ransc_power
 * the input's own decoupling, 2 x 8.45 pF = 16.9 pF (11,250 um2 of MIM): each S1 turn-on draws about
 * 0.33 pC within a few ns (tt, 5 uA), which this alone holds to about 20 mV (1.6% of VIN) from a
 * supply that cannot follow a 0.4 ns edge; the bare pin (about 7 fF) left the spike on the
-* source. Bottom plate on VSS, so its plate parasitic costs nothing. Decks that wire the
-* blocks without this cell carry the same two units on their input.
+* source. Behind 10 Ohm and 5 nH it damps the pin's ringing (7.9 mV peak to peak against
+* 12.4 mV bare, and 22.4 mV with a 2 pF unit). Bottom plate on VSS, so its plate parasitic
+* costs nothing. Decks that wire the blocks without this cell carry the same two units.
 XCDEC1 VIN VSS cap_cmim w=75u l=75u
 XCDEC2 VIN VSS cap_cmim w=75u l=75u
 .ends ransc

@@ -6,8 +6,9 @@ RANSC datasheet
 
 RANSC turns a 1.08-1.32 V rail into about half of it for the subthreshold logic
 domain of a low-power microcontroller, at loads of a few microamperes, from
-0.117 mm2 of core. It needs a 50 nA reference current and three static trim
-pins; it has no regulation loop, no logic and no external component.
+0.117 mm2 of core and 16.9 pF of on-chip input decoupling. It needs a 50 nA
+reference current and three static trim pins; it has no regulation loop, no
+logic and no external component.
 
 Every figure below names its run. The runs are:
 
@@ -130,7 +131,8 @@ Pins
 ===========  =========  ==============================================================
 pin          type       function
 ===========  =========  ==============================================================
-VIN          supply     input; also supplies the bias, clock, lockout and drivers
+VIN          supply     input; also supplies the bias, clock, lockout and drivers;
+                        decoupled on chip to VSS by 16.9 pF (section Input decoupling)
 VSS          supply     ground and p-substrate
 VOUT         output     about VIN/2
 IBIAS        input      reference current, sunk by the IP (from VIN in the benches);
@@ -253,6 +255,52 @@ generator 44.6 nA, lockout 3.6 nA, drivers 32.4 and 32.1 nA, power core
 -2.4 nA, 182.0 nA in all besides the 50 nA drawn into IBIAS. The extracted core adds its plates'
 parasitic charge, which the schematic core does not have; the whole
 converter's figure on the extracted core is the no-load row above (CI).
+
+Input decoupling
+~~~~~~~~~~~~~~~~
+
+The top cell (cells/ransc.spice) decouples its own input: two 75 x 75 um MIM
+units from VIN to VSS, 16.9 pF in 11,250 um2, bottom plates on VSS. The top
+cell is not drawn yet, so the figure of 0.117 mm2 above is the power core's
+alone; with the decoupling it is 0.129 mm2. Each S1 turn-on takes its
+flying capacitor's charge in a spike a fraction of a nanosecond wide: at tt
+and 5 uA about 0.33 pC, 360 uA at its peak and 0.36 ns wide at half height
+(a scratch run of the load bench with the input bare, commit c6ab940). From
+a supply that cannot follow such an edge, the decoupling alone holds it to
+about 20 mV (1.6 % of VIN); the first turn-on after the lockout releases
+draws more, 637 uA and about 7.7 pC over 20 ns at tt (2 uA, same scratch
+run). The benches feed VIN through 10 Ohm with nothing else on the pin, and
+the user's supply needs no capacitor for the converter's sake. A capacitor
+draws no mean current: the no-load current and the efficiency are as the
+table above (0.3555 uA and 83.76 % at tt on commit 0533c32, runs below).
+
+The input's ripple at 5 uA behind the benches' 10 Ohm, the worst peak to
+peak of VIN in one settled period (``vin_ripple_mv`` of the load bench,
+``signoff sim -j 2 signoff/ransc.toml load --corner CORNER --samples 0`` on
+commit 0533c32, extracted core):
+
+======  =========  ============  ============  ============
+corner  VIN, V     ripple, mV    output, V     efficiency, %
+======  =========  ============  ============  ============
+tt      1.2        2.81          0.5700        83.76
+tt      1.08       2.34          0.5102        83.98
+slow    1.08       2.20          0.5055        83.94
+slow    1.2        2.72          0.5658        84.08
+fast    1.32       3.41          0.6354        79.05
+fast    1.2        2.95          0.5753        80.56
+fast    1.08       2.48          0.5149        81.58
+======  =========  ============  ============  ============
+
+With the input bare the same deck at tt, 1.2 V gave 3.60 mV (scratch run,
+commit c6ab940): behind a resistance the ripple is mostly the spike's
+current times 10 Ohm, which the decoupling, 169 ps with the 10 Ohm, only
+trims. The size is set by a supply with inductance: with 5 nH (a bond wire,
+package and a short trace) in series with the 10 Ohm, the same deck at tt,
+1.2 V, 5 uA (scratch runs, commit 0533c32) gives 12.4 mV on the bare pin,
+22.4 mV with one 2 pF unit, which rings with the 5 nH at about 1.6 GHz
+(its 50 Ohm against the 10 Ohm), and 7.9 mV with the 16.9 pF, whose 17 Ohm
+the 10 Ohm nearly damps. Output, efficiency and clock are the same in all
+three within 0.05 %.
 
 Clock and trim
 --------------
@@ -501,4 +549,7 @@ designed; the phases' balance on the mismatch samples (the project's row
 phase_balance_samples) misses at every corner, 18 of the 30 samples over
 10 %; the architecture's targets for the clock's law over supply and
 temperature and its mismatch sigma are not met; the clock before trim (a
-stretch row) misses at fast.
+stretch row) misses at fast; ngspice still stops on about one deck in fifty
+with the input decoupled (1 of 49 in a scratch count on commit b38489f), so
+the benches keep their trapezoidal rerun of a stopped deck
+(doc/failures/79).

@@ -35,6 +35,23 @@ Cause
   the decks, that no option tried removes; none of these decks shows a
   failing circuit up to its stop.
 
+  The bare input (about 7 fF behind the 10 Ohm, note 87) was the first
+  suspect: the first S1 turn-on draws 637 uA at 17.472 us, beside the
+  stop. With the input's decoupling in the top cell (16.9 pF of MIM,
+  commit b38489f) the same count, in scratch copies on that commit (the
+  ring-only deck at fast, 0 C, 1.32 V at 34 ramp lengths from 0.90 to
+  1.59 us; the tt load deck at 2 uA at 15 lengths from 4.90 to 5.18 us;
+  two runs at once, each run once with no rerun), stopped 1 of 49: the
+  load deck with the 4.90 us ramp, at 17.4392 us, "trouble with node
+  vin", again at the first turn-on. The same deck with one ideal 16.9 pF
+  in place of the two MIM units (and so without their 55 mOhm series
+  resistance) stops at the same instant. So the stop is not the input
+  node's stiffness: a capacitor there moves the trajectories, as the
+  options above did, and the stops stay a rare event (3 of 49 bare,
+  1 of 49 decoupled). The six load decks of ``signoff sim`` at tt and
+  fast on commit 0533c32, among them fast's at 1.08 V that stopped in CI
+  on 5bfea5c, ran without a rerun.
+
 Fix
   Nothing tried removes it from a trajectory, and each change only moves
   it, so the benches take the one that moves it least: ransc/bench.py runs
@@ -50,3 +67,11 @@ Fix
   README. Before this, the make targets kept a stopped run as a row that
   says so; those rows stay in the records made before it
   (doc/load_corners.csv, doc/ibias_range.csv).
+
+  The design review, R38, asked for the rerun to go once the input's
+  decoupling left no stop. One of the 49 decks still stops with it
+  (above, commit b38489f), so the rerun stays: a stopped deck that runs
+  with trapezoidal integration gives its figures, one that stops again
+  fails. Dropping the rerun would make about one run in fifty fail CI by
+  chance, not by the circuit. It stays on the pending list as
+  ngspice-stops.

@@ -36,7 +36,9 @@ start-up, layout, the model and what is not met.
                                                                 +----------------------+
 ```
 
-Top cell `ransc VIN VSS VOUT IBIAS TRIM2 TRIM1 TRIM0` (cells/ransc.spice). Each
+Top cell `ransc VIN VSS VOUT IBIAS TRIM2 TRIM1 TRIM0` (cells/ransc.spice). The top
+cell also holds the input's decoupling, two 75 x 75 um MIM units (16.9 pF) from VIN to
+VSS, which the decks that wire the blocks without it carry too (doc/failures/87). Each
 phase has three gate nets: G (0..VIN) for the series branch's S2 and the other
 branch's S4, GB (VIN..0) for the series branch's S1, GH (VOUT..VIN) for the
 parallel branch's S3.
