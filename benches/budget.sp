@@ -21,7 +21,7 @@ VIDRV1 vin vdrv1 0
 VIDRV2 vin vdrv2 0
 VIPWR  vin vpwr 0
 XBIAS vbias 0 ibias trim2 trim1 trim0 vn vp vpfixed ransc_bias
-XRING vring 0 vn vp ck ransc_ring
+XRING vring 0 vn vp hold g1 g1b g2 g2b ck ransc_ring
 XUVLO vuvlo 0 ibias vn vp hold ransc_uvlo
 XNOV  vnov 0 ibias vpfixed ck hold p1 p2 ransc_nov
 XDRV1 vdrv1 0 vout p1 g1 g1b g1h ransc_drv

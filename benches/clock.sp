@@ -16,7 +16,7 @@ RT2 t2 trim2 1k
 RT1 t1 trim1 1k
 RT0 t0 trim0 1k
 XBIAS vin 0 ibias trim2 trim1 trim0 vn vp vpfixed ransc_bias
-XRING vin 0 vn vp ck ransc_ring
+XRING vin 0 vn vp hold g1 g1b g2 g2b ck ransc_ring
 XUVLO vin 0 ibias vn vp hold ransc_uvlo
 XNOV  vin 0 ibias vpfixed ck hold p1 p2 ransc_nov
 XDRV1 vin 0 vo p1 g1 g1b g1h ransc_drv

@@ -13,10 +13,13 @@ RT2 t2 trim2 1k
 RT1 t1 trim1 1k
 RT0 t0 trim0 1k
 XBIAS vin 0 ibias trim2 trim1 trim0 vn vp vpfixed ransc_bias
-XRING vin 0 vn vp ck ransc_ring
-* the ring's load: the non-overlap generator itself, on CK and on the bias nodes
+XRING vin 0 vn vp hold g1 g1b g2 g2b ck ransc_ring
+* the ring's load: the non-overlap generator itself, on CK and on the bias nodes, and the
+* drivers whose gates the ring's duty loop reads (their OUTH rail on VSS: no power stage here)
 XUVLO vin 0 ibias vn vp hold ransc_uvlo
 XNOV vin 0 ibias vpfixed ck hold p1 p2 ransc_nov
+XDRV1 vin 0 0 p1 g1 g1b g1h ransc_drv
+XDRV2 vin 0 0 p2 g2 g2b g2h ransc_drv
 .option num_threads=1 method=gear reltol=1e-4
 .save v(vin) v(ck)
 .tran 2n 44u
