@@ -322,3 +322,40 @@ the table's codes and the clocks moved by under 0.1 %. On the fast samples,
 dead time 45.5-54.3 ns and phase balance 1.28-24.13 % (7 of 10 over 10 %,
 against 9 of 10 before). The figures of the design are CI's (README).
 
+
+Duty loop (open)
+----------------
+
+The phases' balance on the mismatch samples follows CK's duty (doc/failures/73;
+the design review, R36). The divide-by-two costs 30-40 nA, which the no-load
+budget does not have, so the duty loop was tried first, inside ransc_nov with
+no port change: a charge pump driven by the phases (sink while P1 is high, on
+the IBIAS pin; source while fb2 is low, which is P2's pull-up condition, on
+VPFIXED) into a MOS capacitor whose voltage sets a starved rise of phase 1's
+NAND (n1 after CK falls: it ends phase 1 and, through fb1, starts phase 2,
+so the boundary moves and the dead time stays). Phase 2's NAND has the same
+pull-up with a fixed gate on VPFIXED, so balance falls at a control voltage
+near VPFIXED, where a preset while HOLD is high was to start it.
+
+None of it is in the cells yet. Scratch runs (the clock deck outside signoff
+on copies of the cells of commit c6ab940; the loop's node probed; figures are
+design estimates) found three failures, each with its note:
+
+=====================================  ===================================  ============
+try                                    result                               note
+=====================================  ===================================  ============
+slow NAND rises, next pull-ups cut     fast: dead time -1.0 ns, balance     81
+                                       52.66 %; fast sample 3: 62.44 %
+keepers added                          control node kicked 121 mV p-p at    82
+                                       tt, balance -24.6 % and drifting
+rail-side starving, pumps steered      slow -4.6 %, tt -9.3 % (moving at    83
+                                       44 us), fast sample 3 -32.7 %
+=====================================  ===================================  ============
+
+The loop did integrate and settle (slow: from -18.8 % at 20.5 us to -4.6 %
+by 35 us), but its balance point is set by parasitic charges of a few tenths
+of a fC a period against a pump packet of about 1.5 fC, and the up current's
+ratio to the down current, through VPFIXED's own small diode, has a sigma of
+5.1 % (30 tt seeds, scratch .op), which alone gives a balance sigma of about
+2.5 %. What remains to be built is in note 83. phase_balance_samples stays
+on the pending list.
