@@ -43,22 +43,18 @@ XMDN9 dn8 VN dn9 VSS sg13_lv_nmos w=0.3u l=4u
 XMDN10 dn9 VN dn10 VSS sg13_lv_nmos w=0.3u l=4u
 XMDN11 dn10 VN dn11 VSS sg13_lv_nmos w=0.3u l=4u
 XMDN12 dn11 VN VSS VSS sg13_lv_nmos w=0.3u l=4u
-XMDA1 dt G1B dam VIN sg13_lv_pmos w=0.15u l=0.13u ; to vc while phase 1 is on: two in series leak little at fast and hot
-XMDA2 dam G1B vc VIN sg13_lv_pmos w=0.15u l=0.13u
+XMDAP dt G1B vc VIN sg13_lv_pmos w=0.15u l=0.3u ; to vc while phase 1 is on; l=0.3: leaks little off at fast and hot, small channel charge
 XMDAN dt G1 vc VSS sg13_lv_nmos w=0.15u l=0.13u   ; the NMOS half: vc is only ~0.6 V at slow, weak drive for a PMOS
-XMDB1 dt G1 dbm VIN sg13_lv_pmos w=0.15u l=0.13u  ; to dm otherwise
-XMDB2 dbm G1 dm VIN sg13_lv_pmos w=0.15u l=0.13u
+XMDBP dt G1 dm VIN sg13_lv_pmos w=0.15u l=0.3u  ; to dm otherwise
 XMDBN dt G1B dm VSS sg13_lv_nmos w=0.15u l=0.13u
 * up pump, the VP diode's unit at twice its length: Is/2
 XMUP1 up1 VP VIN VIN sg13_lv_pmos w=0.9u l=4u ng=3
 XMUP2 up2 VP up1 VIN sg13_lv_pmos w=0.9u l=4u ng=3
 XMUP3 up3 VP up2 VIN sg13_lv_pmos w=0.9u l=4u ng=3
 XMUP4 ut  VP up3 VIN sg13_lv_pmos w=0.9u l=4u ng=3
-XMUC1 ut G2B ucm VIN sg13_lv_pmos w=0.15u l=0.13u ; to vc while phase 2 is on
-XMUC2 ucm G2B vc VIN sg13_lv_pmos w=0.15u l=0.13u
+XMUCP ut G2B vc VIN sg13_lv_pmos w=0.15u l=0.3u ; to vc while phase 2 is on
 XMUCN ut G2 vc VSS sg13_lv_nmos w=0.15u l=0.13u
-XMUD1 ut G2 udm VIN sg13_lv_pmos w=0.15u l=0.13u  ; to dm otherwise
-XMUD2 udm G2 dm VIN sg13_lv_pmos w=0.15u l=0.13u
+XMUDP ut G2 dm VIN sg13_lv_pmos w=0.15u l=0.3u  ; to dm otherwise
 XMUDN ut G2B dm VSS sg13_lv_nmos w=0.15u l=0.13u
 * dm, where the pumps run while not pumping: a diode of the pull-up's width on Is/8 holds it
 * about 0.1 V under vc at every corner, and takes what the two pumps leave there
@@ -85,8 +81,7 @@ XMDK10 dk9 VN dk10 VSS sg13_lv_nmos w=0.15u l=8u
 XMDK11 dk10 VN dk11 VSS sg13_lv_nmos w=0.15u l=8u
 XMDK12 dk11 VN VSS VSS sg13_lv_nmos w=0.15u l=8u
 XCV vc VSS cap_cmim w=7u l=7u ; 74 fF: the loop corrects about a quarter of the error a period, no MOS gate to leak at fast
-XMPR1 vc holdb prm VIN sg13_lv_pmos w=0.15u l=0.13u ; vc preset to dm while held: the loop starts near its point
-XMPR2 prm holdb dm VIN sg13_lv_pmos w=0.15u l=0.13u
+XMPR vc holdb dm VIN sg13_lv_pmos w=0.15u l=0.3u ; vc preset to dm while held: the loop starts near its point
 XMHP holdb HOLD VIN VIN sg13_lv_pmos w=0.15u l=0.13u
 XMHN holdb HOLD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 .ends ransc_ring

@@ -323,39 +323,50 @@ dead time 45.5-54.3 ns and phase balance 1.28-24.13 % (7 of 10 over 10 %,
 against 9 of 10 before). The figures of the design are CI's (README).
 
 
-Duty loop (open)
-----------------
+Duty loop
+---------
 
-The phases' balance on the mismatch samples follows CK's duty (doc/failures/73;
-the design review, R36). The divide-by-two costs 30-40 nA, which the no-load
-budget does not have, so the duty loop was tried first, inside ransc_nov with
-no port change: a charge pump driven by the phases (sink while P1 is high, on
-the IBIAS pin; source while fb2 is low, which is P2's pull-up condition, on
-VPFIXED) into a MOS capacitor whose voltage sets a starved rise of phase 1's
-NAND (n1 after CK falls: it ends phase 1 and, through fb1, starts phase 2,
-so the boundary moves and the dead time stays). Phase 2's NAND has the same
-pull-up with a fixed gate on VPFIXED, so balance falls at a control voltage
-near VPFIXED, where a preset while HOLD is high was to start it.
+The phases' balance on the mismatch samples followed CK's duty
+(doc/failures/73; the design review, R36): CK's high time is three starved
+rises of the ring and its low time four, and each rise's mismatch enters the
+difference once. On the cells of commit c6ab940 the clock bench read up to
+24.13 % at fast sample 3 (CI on 9d851a7), where a scratch probe of every
+ring node showed CK high for 40.8 % of the period against 50.3 % on the
+nominal devices (r7, the buffer's input, peaking at 0.69 against 0.78 V).
+The ring at twice the clock with a divide-by-two would make both phases from
+one edge, but its nodes cost 30-40 nA more, and the tt samples had 8 nA left
+under 0.4 uA; a three-stage ring at twice the clock keeps the node charge
+but raises the clock's sigma by about the square root of 7/3, which the
+fast samples' margin to 1.2 MHz does not hold. So the phases' widths are
+made equal by a loop, at the ring's power.
 
-None of it is in the cells yet. Scratch runs (the clock deck outside signoff
-on copies of the cells of commit c6ab940; the loop's node probed; figures are
-design estimates) found three failures, each with its note:
+The loop sits in ransc_ring. The control node vc is the gate of b1's
+pull-up: b1's rise after r7 falls sets CK's fall, which ends phase 1 and,
+after the generator's dead time, starts phase 2, so the boundary between the
+phases moves while CK's rise and the dead times stay. Two pumps, each always
+on: Is/2 down (a stack of the VN diode's fingers at half its width) and Is/2
+up (the VP diode's unit at twice its length). Transmission gates driven by
+both polarities of the driver outputs steer the down pump to vc while G1 is
+high and the up pump while G2 is high, and each to a node dm otherwise, so a
+pump's stack never empties or refills (the offset of notes 80 and 83). At
+the loop's point the charges are equal and so are the phases' widths at the
+switch gates, whatever the ring's duty. dm is held by a PMOS diode of the
+pull-up's width on an Is/8 sink, about 0.1 V under vc at every corner, and
+vc is preset to dm while HOLD is high. vc sits on a 74 fF MIM capacitor.
 
-=====================================  ===================================  ============
-try                                    result                               note
-=====================================  ===================================  ============
-slow NAND rises, next pull-ups cut     fast: dead time -1.0 ns, balance     81
-                                       52.66 %; fast sample 3: 62.44 %
-keepers added                          control node kicked 121 mV p-p at    82
-                                       tt, balance -24.6 % and drifting
-rail-side starving, pumps steered      slow -4.6 %, tt -9.3 % (moving at    83
-                                       44 us), fast sample 3 -32.7 %
-=====================================  ===================================  ============
+Sizes, each tried in scratch clock decks (doc/failures/80): b1's pull-up
+narrow and long (w = 0.15, l = 8 um), so that vc sits about 0.4 V under
+VIN, where a switch that is off between dm and vc sees 0.3-0.4 V of reverse
+drive and leaks little at fast and hot; the steering PMOS 0.3 um long for
+the same reason (minimum ones left up to 9 % of offset on the fast samples,
+1 um ones their own channel charge), with an NMOS beside each because vc is
+only about 0.6 V at slow; pumps at Is/2 (at Is the loop cost 9.7 nA at tt);
+a MIM capacitor, not a MOS gate, which at fast drained vc.
 
-The loop did integrate and settle (slow: from -18.8 % at 20.5 us to -4.6 %
-by 35 us), but its balance point is set by parasitic charges of a few tenths
-of a fC a period against a pump packet of about 1.5 fC, and the up current's
-ratio to the down current, through VPFIXED's own small diode, has a sigma of
-5.1 % (30 tt seeds, scratch .op), which alone gives a balance sigma of about
-2.5 %. What remains to be built is in note 83. phase_balance_samples stays
-on the pending list.
+It is an integrator: each period vc moves by the pumps' charge difference,
+(Is/2)(T1 - T2), over 74 fF, and the balance follows vc through b1's
+pull-up. With no pole of its own it cannot ring; its gain per period is
+well under one (scratch traces below: the error falls by a steady fraction
+each period, with no overshoot), and it settles from the preset within the
+first 10-15 periods after the lockout lets the phases run.
+
