@@ -1,6 +1,12 @@
 * RANSC slow-ramp start-up bench: as the start-up bench, the input ramped in 100 us
 .param trim_code=4
-.param tramp=100u tstop=160u iload=5u
+.param tramp=100u tstop=215u iload=5u
+* the record: 115 us after the ramp's end, the t90 row's 100 us and two 5-period settling windows at
+* 0.8 MHz; it stops at tcheck instead once the output has settled there, above 91% of its mean for tabove
+.param tcheck=160u tabove=20u
+.csparam tstop={tstop}
+.csparam tcheck={tcheck}
+.csparam tabove={tabove}
 * input: ramp from 0 through 10 Ohm of source resistance
 VSRC vsrc 0 pwl(0 0 {tramp} {vdd})
 RSRC vsrc vin 10
@@ -29,7 +35,23 @@ CLOAD vout 0 10p
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
+stop when time > $&tcheck
 run
+* a rough look only, to spare the rest of the run (resume would repeat a finished one):
+* ransc/bench.py measures the record and fails one that stopped before the output had
+* stayed above 90% for tabove
+let stopped = time[length(time) - 1]
+if stopped < tstop
+  let since = tcheck - tabove
+  let half = tcheck - tabove / 2
+  meas tran early avg v(vout) from=$&since to=$&half
+  meas tran late avg v(vout) from=$&half to=$&tcheck
+  meas tran lowest min v(vout) from=$&since to=$&tcheck
+  if late < 0.1 | abs(late - early) > 0.005 * late | lowest < 0.91 * late
+    delete all
+    resume
+  end
+end
 wrdata startup_slow.txt v(vin) v(vout) i(vsrc) v(xdut.g1) v(xdut.g1b) v(xdut.g1h) v(xdut.g2) v(xdut.g2b) v(xdut.g2h) v(xdut.xpwr.cta) v(xdut.xpwr.cba) v(xdut.xpwr.ctb) v(xdut.xpwr.cbb)
 .endc
 .end

@@ -260,12 +260,85 @@ def startup_figures(w, ramp_end=0.0):
     }
 
 
-def startup_slow_figures(w):
+SLOW_DECK = ROOT / "benches" / "startup_slow.sp"
+SLOW_TIMES = ("tramp", "tstop", "tabove")
+
+
+def startup_slow_figures(w, times=None):
     """The start-up figures from the slow ramp, t90 timed from the end of the ramp, and
-    the input's peak current."""
-    figures = startup_figures(w, deck_param(ROOT / "benches" / "startup_slow.sp", "tramp"))
+    the input's peak current. The deck runs for the t90 row's whole range and the settling
+    windows after it, unless it stopped early with the output settled: a record shorter
+    than its full length must show the output above 90% of its final value for `tabove`."""
+    times = times or {name: deck_param(SLOW_DECK, name) for name in SLOW_TIMES}
+    figures = startup_figures(w, times["tramp"])
+    end = w["time"][-1]
+    back = times["tramp"] + 1e-6 * figures["t90_us"]
+    if end < times["tstop"] * (1 - 1e-9) and end - back < times["tabove"]:
+        raise measure.MeasureError(
+            f"the record stops at {end:.4e} s, {1e6 * (end - back):.3g} us after the output came above 90%: one "
+            f"that stops before its full length must show it there for {1e6 * times['tabove']:.3g} us")
     figures["iin_peak_ua"] = 1e6 * float(np.max(-w["i(vsrc)"]))
     return figures
+
+
+FALL_DECK = ROOT / "benches" / "fall.sp"
+FALL_TIMES = ("tfall", "tdown", "thold", "tup", "tstop", "tabove")
+FALL_VECTORS = ("v(vin)", "v(vout)", "v(xdut.g1)", "v(xdut.hold)", "v(xdut.xuvlo.det)",
+                *(f"v(xdut.xpwr.{node}{branch})" for node in ("cb", "ct") for branch in "ab"))
+
+
+def fall_times(deck=FALL_DECK):
+    """The falling-input deck's times (s): the fall's start, the fall, the hold at its low
+    level, the return, the record's full length and how long the output must have stayed
+    back above 90% in a record that stops early."""
+    return {name: deck_param(deck, name) for name in FALL_TIMES}
+
+
+def fall_figures(w, times=None):
+    """The converter settled at the supply, the input taken down to its low level and
+    back. The output's settled mean before the fall is the reference; recovery is the
+    time from the end of the input's return until the output stays above 90% of it
+    (negative when it is back before the input is), the last upward crossing after the
+    input starts its return. Overlap once VIN first passes 0.4 V (and the gap: the shortest
+    dead time there, or minus the overlap) and the plates over the whole record; the lockout's thresholds are the input where HOLD rises through half
+    of it in the fall and where its comparator (det) does in the return. A record may
+    stop before its full length only once the output has stayed back for `tabove`."""
+    times = times or fall_times()
+    missing = [name for name in FALL_VECTORS if name not in w]
+    if missing:
+        raise measure.MeasureError(f"the record has no {', '.join(missing)}")
+    t, vin, vout = w["time"], w["v(vin)"], w["v(vout)"]
+    fall = times["tfall"]
+    back = fall + times["tdown"] + times["thold"]
+    returned = back + times["tup"]
+    if t[-1] <= returned:
+        raise measure.MeasureError(f"the record ends at {t[-1]:.4e} s, before the input's return ends at "
+                                   f"{returned:.4e} s")
+    rises = measure.edges(t, w["v(xdut.g1)"], float(np.interp(fall, t, vin)) / 2, rising=True)
+    before = rises[rises <= fall]
+    start = measure.settled_start(t, vout, before)
+    final = measure.mean_between(t, vout, before[start], before[-1])
+    recovered = back + measure.t90(t, vout, back, final)
+    if t[-1] < times["tstop"] * (1 - 1e-9) and t[-1] - recovered < times["tabove"]:
+        raise measure.MeasureError(
+            f"the record stops at {t[-1]:.4e} s, {1e6 * (t[-1] - recovered):.3g} us after the output came back "
+            f"above 90%: one that stops before its full length must show it there for {1e6 * times['tabove']:.3g} us")
+    cb_min, ct_over = [], []
+    for branch in "ab":
+        low, over = measure.stress(t, w[f"v(xdut.xpwr.cb{branch})"], w[f"v(xdut.xpwr.ct{branch})"], vin)
+        cb_min.append(low)
+        ct_over.append(over)
+    return {
+        "recovery_us": 1e6 * (recovered - returned),
+        "vout_before_v": final,
+        "cb_min_v": min(cb_min),
+        "ct_over_vin_v": max(ct_over),
+        "phase_overlap_ns": 1e9 * measure.phase_overlap(t, w, GATE_PREFIX, vin, vout),
+        "phase_gap_ns": 1e9 * measure.phase_gap(t, w, GATE_PREFIX, vin, vout),
+        "uvlo_fall_v": measure.input_at_half_swing(t, w["v(xdut.hold)"], vin, fall, back, rising=True),
+        "uvlo_rise_v": measure.input_at_half_swing(t, w["v(xdut.xuvlo.det)"], vin, back, t[-1], rising=True),
+        "vin_low_v": float(np.min(vin[t >= fall])),
+    }
 
 
 def ibias_open_figures(w):
@@ -281,7 +354,7 @@ def ibias_open_figures(w):
 
 
 FIGURES = {"load": load_figures, "noload": noload_figures, "startup": startup_figures,
-           "startup_slow": startup_slow_figures}
+           "startup_slow": startup_slow_figures, "fall": fall_figures}
 OUTSIDE = {"ibias_open": ibias_open_figures}
 CELLS = ("ransc_bias", "ransc_ring", "ransc_uvlo", "ransc_nov", "ransc_drv", "ransc_power")
 

@@ -46,6 +46,8 @@ __all__ = [
     "gate_drive",
     "dead_time",
     "phase_overlap",
+    "phase_gap",
+    "input_at_half_swing",
     "phase_charge_ratio",
     "clock_figures",
 ]
@@ -491,6 +493,45 @@ def phase_overlap(t, w, prefix, vin, vout, vin_from=0.4):
     for series, parallel in BRANCHES.values():
         both |= (on[series[0]] | on[series[1]]) & (on[parallel[0]] | on[parallel[1]])
     return float(np.sum(np.diff(grid)[both]))
+
+
+def phase_gap(t, w, prefix, vin, vout, vin_from=0.4):
+    """Once vin first reaches vin_from: minus the total overlap (s) of a series-phase and a
+    parallel-phase switch of one branch (phase_overlap) if there is any, else the shortest
+    time from one of them turning off to the other turning on, over both edges and both
+    branches.  Drives at half swing follow vin and vout as in phase_overlap.  A figure that
+    is at least -1 ns holds the overlap to 1 ns, and that still tells exclusive runs apart."""
+    total = phase_overlap(t, w, prefix, vin, vout, vin_from)
+    if total > 0.0:
+        return -total
+    t = _time(t)
+    vin = _wave(t, vin, "vin")
+    drive = gate_drive(t, w, prefix, vin, vout)
+    first = int(np.searchsorted(t, edges(t, vin, vin_from, rising=True)[0] if vin[0] < vin_from else t[0]))
+    tk = t[first:]
+    if tk.size < 2:
+        raise MeasureError("the record ends where the input reaches its level")
+    on = {s: switch_on(tk, d[first:], 0.0, True) for s, d in drive.items()}
+    return min(nonoverlap(tk, on[a], on[b])
+               for series, parallel in BRANCHES.values() for a in series for b in parallel)
+
+
+def input_at_half_swing(t, x, vin, t0, t1, rising=True):
+    """The input (V) at the first time in [t0, t1] at which x crosses half of the input,
+    in the given direction: where a node that swings 0..VIN turns as the input moves
+    (a lockout's threshold from its output).  Both are taken as linear between samples.
+    Raises if x makes no such crossing in the window."""
+    t = _time(t)
+    x, vin = _wave(t, x, "node"), _wave(t, vin, "vin")
+    if not (math.isfinite(t0) and math.isfinite(t1)) or t1 <= t0 or t0 < t[0] or t1 > t[-1]:
+        raise MeasureError(f"window [{t0}, {t1}] s is empty or outside the record "
+                           f"[{t[0]:.4e}, {t[-1]:.4e}] s")
+    when = edges(t, x - vin / 2, 0.0, rising=rising)
+    when = when[(when >= t0) & (when <= t1)]
+    if when.size == 0:
+        raise MeasureError(f"the node never {'rises' if rising else 'falls'} through half of the "
+                           f"input between {t0:.4e} and {t1:.4e} s")
+    return float(np.interp(when[0], t, vin))
 
 
 def _integral(t, y, t0, t1):

@@ -13,8 +13,11 @@ from ransc.bench import CORNERS, ROOT, BenchError, command, compose, fail_on_fai
     revision, run_ngspice, startup_figures, trim_code
 
 DECK = ROOT / "benches" / "startup_slow.sp"
-PARAMS = ".param tramp=100u tstop=160u iload=5u"
+PARAMS = ".param tramp=100u tstop=215u iload=5u"
 SOURCE = "VSRC vsrc 0 pwl(0 0 {tramp} {vdd})"
+# the deck's early stop, off here: each case runs its whole record
+CHECK = ".param tcheck=160u tabove=20u"
+NO_CHECK = ".param tcheck={tstop} tabove=20u"
 DIP_LOW, DIP_START, DIP_FALL, DIP_HOLD, DIP_RISE = 0.5, 60e-6, 20e-6, 50e-6, 20e-6
 # case: (deck parameters, input source, the end of the ramp or of the dip's return in s, when
 # the input leaves its level in s)
@@ -33,9 +36,10 @@ WORKERS = 3          # ngspice runs side by side, one thread each; the 1 ms ramp
 def deck_for(case):
     params, source, _, _ = CASES[case]
     text = DECK.read_text()
-    if text.count(PARAMS) != 1 or text.count(SOURCE) != 1:
-        raise BenchError(f"{DECK} no longer has the lines {PARAMS!r} and {SOURCE!r} that make ramps replaces")
-    return text.replace(PARAMS, params).replace(SOURCE, source)
+    if text.count(PARAMS) != 1 or text.count(SOURCE) != 1 or text.count(CHECK) != 1:
+        raise BenchError(f"{DECK} no longer has the lines {PARAMS!r}, {SOURCE!r} and {CHECK!r} that make ramps "
+                         "replaces")
+    return text.replace(PARAMS, params).replace(SOURCE, source).replace(CHECK, NO_CHECK)
 
 
 def run(folder, corner, case, core):

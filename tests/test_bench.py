@@ -6,6 +6,7 @@ import os
 import pathlib
 import sys
 
+import numpy as np
 import pytest
 
 from ransc import bench, measure
@@ -205,3 +206,130 @@ def test_a_run_that_stops_with_trapezoidal_integration_too_fails(fake_ngspice):
 def test_a_deck_without_its_end_is_not_run_again():
     with pytest.raises(bench.BenchError, match="must end with .end"):
         bench.trapezoidal("* deck\nR1 a 0 1\n")
+
+
+# The falling input: tests/cases/fall.txt, the converter settled, the input taken down and back
+
+FALL_TIMES = {"tfall": K.FALL_T0 * 1e-6, "tdown": K.FALL_DOWN * 1e-6, "thold": K.FALL_HOLD * 1e-6,
+              "tup": K.FALL_UP * 1e-6, "tstop": K.FALL_END * 1e-6, "tabove": 10e-6}
+
+
+@pytest.fixture
+def fall():
+    return measure.read_wrdata(CASES / "fall.txt")
+
+
+def _returned_us():
+    return K.FALL_T0 + K.FALL_DOWN + K.FALL_HOLD + K.FALL_UP
+
+
+def test_fall_figures_have_known_values(fall):
+    f = bench.fall_figures(fall, FALL_TIMES)
+    assert f["vout_before_v"] == pytest.approx(K.FALL_VOUT, abs=1e-4)
+    # the output comes back linearly from 0 to FALL_VOUT plus the ripple's top at its end
+    u0, u1 = K.FALL_VOUT_UP
+    top = K.FALL_VOUT + K.settle_ripple(u1 * 1e-6)
+    assert top == pytest.approx(K.FALL_VOUT + K.SETTLE_RIPPLE / 2)
+    crossing = u0 + 0.9 * f["vout_before_v"] / top * (u1 - u0)
+    assert f["recovery_us"] == pytest.approx(crossing - _returned_us(), abs=1e-3)
+    assert f["uvlo_fall_v"] == pytest.approx(K.FALL_HOLD_V, abs=1e-6)
+    assert f["uvlo_rise_v"] == pytest.approx(K.FALL_DET_V, abs=1e-6)
+    assert f["vin_low_v"] == pytest.approx(K.FALL_LOW, abs=1e-9)
+    assert f["phase_overlap_ns"] == 0.0
+    assert f["phase_gap_ns"] == pytest.approx(50.0, abs=1e-3)     # 50 ns at either edge (make_cases.BENCH_G2)
+    # the worse branch of each plate: CB of branch A, CT of branch B
+    assert f["cb_min_v"] == pytest.approx(K.FALL_CB_DIP["a"][1], abs=1e-9)
+    assert f["ct_over_vin_v"] == pytest.approx(K.FALL_CT_PEAK["b"][1], abs=1e-9)
+
+
+def test_fall_recovery_is_negative_when_the_output_is_back_before_the_input(fall):
+    # the same record read as if the return ended 2 us later
+    times = dict(FALL_TIMES, tup=FALL_TIMES["tup"] + 2e-6)
+    later = bench.fall_figures(fall, times)["recovery_us"]
+    assert later == pytest.approx(bench.fall_figures(fall, FALL_TIMES)["recovery_us"] - 2, abs=1e-6)
+
+
+def test_fall_phases_driven_together_in_the_hold_count(fall):
+    t = fall["time"]
+    both = (t > 26e-6) & (t < 26.5e-6)
+    for net in ("v(xdut.g1)", "v(xdut.g2)"):
+        fall[net] = np.where(both, fall["v(vin)"], fall[net])
+    f = bench.fall_figures(fall, FALL_TIMES)
+    overlap = f["phase_overlap_ns"]
+    assert f["phase_gap_ns"] == -overlap
+    first, last = t[both][0], t[both][-1]
+    # both gates sit at VIN over the samples inside the window, and ramp linearly to the next ones outside
+    assert 1e9 * (last - first) <= overlap <= 1e9 * (last - first) + 1e9 * 2 * np.max(np.diff(t))
+
+
+def test_a_fall_record_that_stops_early_must_show_the_output_back(fall):
+    early = dict(FALL_TIMES, tstop=FALL_TIMES["tstop"] + 10e-6)
+    u0, u1 = K.FALL_VOUT_UP
+    room = K.FALL_END - (u0 + 0.9 * (u1 - u0))          # about 13.5 us above 90% before the record ends
+    bench.fall_figures(fall, dict(early, tabove=(room - 1) * 1e-6))
+    with pytest.raises(measure.MeasureError, match="must show it there"):
+        bench.fall_figures(fall, dict(early, tabove=(room + 1) * 1e-6))
+
+
+def test_a_fall_record_cut_before_the_return_fails(fall):
+    keep = fall["time"] <= (K.FALL_T0 + K.FALL_DOWN + K.FALL_HOLD + 1) * 1e-6
+    cut = {name: values[keep] for name, values in fall.items()}
+    with pytest.raises(measure.MeasureError, match="before the input's return"):
+        bench.fall_figures(cut, FALL_TIMES)
+
+
+def test_a_fall_record_missing_a_vector_fails(fall):
+    del fall["v(xdut.xuvlo.det)"]
+    with pytest.raises(measure.MeasureError, match="no v\\(xdut.xuvlo.det\\)"):
+        bench.fall_figures(fall, FALL_TIMES)
+
+
+def test_a_garbled_fall_record_fails(tmp_path):
+    lines = (CASES / "fall.txt").read_text().splitlines()
+    lines[400] = lines[400].replace("e-0", "e-0x", 1)
+    (tmp_path / "fall.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        measure.read_wrdata(tmp_path / "fall.txt")
+
+
+def test_a_fall_output_that_never_settles_or_never_comes_back_fails(fall):
+    t = fall["time"]
+    drifting = dict(fall, **{"v(vout)": 0.05 + 0.6 * t / t[-1]})
+    with pytest.raises(measure.MeasureError, match="never settled"):
+        bench.fall_figures(drifting, FALL_TIMES)
+    stuck = dict(fall, **{"v(vout)": np.where(t > K.FALL_VOUT_DOWN[1] * 1e-6, 0.2, fall["v(vout)"])})
+    with pytest.raises(measure.MeasureError, match="never reaches 90%"):
+        bench.fall_figures(stuck, FALL_TIMES)
+
+
+def test_a_lockout_that_never_holds_fails(fall):
+    fall["v(xdut.hold)"] = np.zeros_like(fall["time"])
+    with pytest.raises(measure.MeasureError, match="never rises through half"):
+        bench.fall_figures(fall, FALL_TIMES)
+
+
+def test_the_fall_deck_sets_its_times():
+    times = bench.fall_times()
+    assert set(times) == set(bench.FALL_TIMES)
+    returned = times["tfall"] + times["tdown"] + times["thold"] + times["tup"]
+    # the full record covers the recovery row's 100 us after the input's return
+    assert times["tstop"] >= returned + 100e-6
+    assert bench.deck_param(bench.FALL_DECK, "vlow") == pytest.approx(0.2)
+
+
+def test_a_slow_ramp_record_that_stops_early_must_show_the_output_above_90_percent(record):
+    # the bench record's output passes 90% at tau ln 10 (2.3 us) and the record runs to about 30.45 us
+    end = record["time"][-1]
+    times = {"tramp": 0.5e-6, "tstop": end + 10e-6, "tabove": 20e-6}
+    bench.startup_slow_figures(record, times)
+    with pytest.raises(measure.MeasureError, match="must show it there"):
+        bench.startup_slow_figures(record, dict(times, tabove=end - 1e-6))
+    # a record of its full length needs no margin
+    bench.startup_slow_figures(record, dict(times, tstop=end, tabove=end))
+
+
+def test_the_slow_ramp_record_covers_its_row():
+    deck = bench.SLOW_DECK
+    # t90 is allowed 100 us after the ramp's end, and the final value two 5-period windows at 0.8 MHz
+    assert bench.deck_param(deck, "tstop") >= bench.deck_param(deck, "tramp") + 100e-6 + 12.5e-6
+    assert bench.deck_param(deck, "tcheck") - bench.deck_param(deck, "tabove") > bench.deck_param(deck, "tramp")

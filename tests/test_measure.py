@@ -554,3 +554,71 @@ def test_a_last_point_written_twice_is_read_once(tmp_path):
     path.write_text(" time  v(a)\n 0.0  0.0\n 1e-9  0.5\n 1e-9  0.6\n")
     with pytest.raises(MeasureError, match="time does not increase"):
         m.read_wrdata(path)
+
+
+# where a node that swings 0..VIN turns as the input moves
+
+def _half_swing_step(vin, k):
+    """The input where a node that is vin at sample k and 0 at k + 1 (or the reverse)
+    crosses vin/2, both linear between the samples: node - vin/2 goes from vin[k]/2 to
+    -vin[k+1]/2, so it is zero a fraction vin[k] / (vin[k] + vin[k+1]) of the way."""
+    f = vin[k] / (vin[k] + vin[k + 1])
+    return vin[k] + f * (vin[k + 1] - vin[k])
+
+
+def test_input_at_half_swing_known_answer():
+    t = np.arange(1001) * 10e-9
+    vin = np.interp(t, [0, 2e-6, 6e-6, 10e-6], [1.2, 1.2, 0.2, 1.2])     # down 0.25 V/us, back up
+    low = (np.arange(1001) >= 301) & (np.arange(1001) < 900)             # node low from sample 301 to 899
+    node = np.where(low, 0.0, vin)
+    got = m.input_at_half_swing(t, node, vin, 2e-6, 6e-6, rising=False)
+    assert got == pytest.approx(_half_swing_step(vin, 300), abs=1e-12)
+    assert 0.94 < got < 0.95
+    got = m.input_at_half_swing(t, node, vin, 6e-6, 10e-6, rising=True)
+    f = (vin[899] / 2) / (vin[900] / 2 + vin[899] / 2)      # node - vin/2 from -vin[899]/2 to vin[900]/2
+    assert got == pytest.approx(vin[899] + f * (vin[900] - vin[899]), abs=1e-12)
+    assert 0.94 < got < 0.95
+
+
+def test_input_at_half_swing_takes_the_first_crossing_in_the_window():
+    t = np.linspace(0.0, 4e-6, 401)
+    vin = np.full(t.shape, 1.0) - 0.1e6 * t                                # 1.0 V falling 0.1 V/us
+    node = np.where((t >= 1e-6) & (t < 2e-6) | (t >= 3e-6), 0.0, vin)     # falls at 1 and again at 3 us
+    assert m.input_at_half_swing(t, node, vin, 0.0, 4e-6, rising=False) == pytest.approx(0.9, abs=1e-3)
+    assert m.input_at_half_swing(t, node, vin, 2.5e-6, 4e-6, rising=False) == pytest.approx(0.7, abs=1e-3)
+
+
+def test_input_at_half_swing_refuses():
+    t = np.linspace(0.0, 4e-6, 401)
+    vin = np.full(t.shape, 1.0)
+    with pytest.raises(MeasureError, match="never rises"):
+        m.input_at_half_swing(t, vin.copy(), vin, 0.0, 4e-6, rising=True)
+    with pytest.raises(MeasureError, match="outside the record"):
+        m.input_at_half_swing(t, vin.copy(), vin, 0.0, 5e-6)
+    with pytest.raises(MeasureError, match="NaN"):
+        m.input_at_half_swing(t, np.full(t.shape, np.nan), vin, 0.0, 4e-6)
+
+
+# the shortest dead time through a record whose input moves, or minus the overlap
+
+def test_phase_gap_is_the_shortest_dead_time_while_the_input_moves():
+    d = case("fall.txt")
+    # phase 1 falls through half swing 0.5 us after its rise, phase 2 rises 50 ns later and
+    # falls 50 ns before the next phase-1 rise; every gate swings 0..VIN (GH nets VOUT..VIN),
+    # so the crossings keep their times as the input falls and comes back
+    gap = m.phase_gap(d["time"], d, "xdut.", d["v(vin)"], d["v(vout)"])
+    assert gap == pytest.approx(50e-9, abs=1e-12)
+
+
+def test_phase_gap_is_minus_the_total_overlap():
+    d = case("overlap.txt")
+    total = m.phase_overlap(d["time"], d, "xdut.", d["v(vin)"], d["v(vout)"])
+    assert total > 0
+    assert m.phase_gap(d["time"], d, "xdut.", d["v(vin)"], d["v(vout)"]) == -total
+
+
+def test_phase_gap_refuses_a_switch_that_never_turns_on():
+    d = case("fall.txt")
+    d["v(xdut.g2)"] = np.zeros_like(d["time"])
+    with pytest.raises(MeasureError, match="never turns on"):
+        m.phase_gap(d["time"], d, "xdut.", d["v(vin)"], d["v(vout)"])

@@ -105,6 +105,20 @@ RELAX_A = 0.2
 RELAX_K = 10.0
 RELAX_EDGE = 5 * NS                    # rise and fall, centred on the crossing
 
+# Falling-input record (ransc.bench.fall_figures): VIN ramps to VDD, falls to FALL_LOW,
+# holds, returns; every gate swings 0..VIN (GH nets VOUT..VIN) as a driver on that rail, and
+# the clock stops while the input is low.  Times in us.
+FALL_RAMP, FALL_T0, FALL_DOWN, FALL_HOLD, FALL_UP = 2.0, 20.0, 5.0, 3.0, 5.0
+FALL_LOW = 0.2
+FALL_END = 50.0                        # the record's last time
+FALL_CLOCK_OFF, FALL_CLOCK_ON = 22.0, 33.0   # period starts (phase low there) between which it stops
+FALL_VOUT, FALL_TAU = 0.57, 1.0        # settled output before the fall, its start-up time constant
+FALL_VOUT_DOWN = (20.0, 24.0)          # the output falls linearly to 0 over this span
+FALL_VOUT_UP = (32.0, 37.0)            # and comes back linearly to FALL_VOUT: 90% at 36.5 us
+FALL_HOLD_V, FALL_DET_V = 0.7, 0.9     # input where HOLD rises in the fall and det in the return
+FALL_CT_PEAK = {"a": (27.0, 0.10), "b": (28.0, 0.25)}     # (centre, height over VIN) of CT
+FALL_CB_DIP = {"a": (35.0, -0.12), "b": (12.0, -0.05)}    # (centre, lowest) of CB
+
 OVL_IDLE = {"g1": 0.0, "g2": 0.0, "g1b": VDD, "g2b": VDD, "g1h": 0.0, "g2h": 0.0}
 OVL_EDGE = 2 * NS
 
@@ -435,6 +449,87 @@ def case_overlap(outdir):
                  + [(n, [f(x) for x in t]) for n, f in cols])
 
 
+def fall_vin():
+    t0, t1, t2, t3 = FALL_T0, FALL_T0 + FALL_DOWN, FALL_T0 + FALL_DOWN + FALL_HOLD, FALL_T0 + FALL_DOWN + FALL_HOLD + FALL_UP
+    return pwl([(0.0, 0.0), (FALL_RAMP * US, VDD), (t0 * US, VDD), (t1 * US, FALL_LOW), (t2 * US, FALL_LOW),
+                (t3 * US, VDD)])
+
+
+def fall_at(vin_level, falling):
+    """Time (s) at which the record's input passes a level in its fall or its return."""
+    t0, t1 = FALL_T0, FALL_T0 + FALL_DOWN
+    if falling:
+        return (t0 + (VDD - vin_level) / (VDD - FALL_LOW) * FALL_DOWN) * US
+    t2 = t1 + FALL_HOLD
+    return (t2 + (vin_level - FALL_LOW) / (VDD - FALL_LOW) * FALL_UP) * US
+
+
+def case_fall(outdir):
+    """The converter settled, the input taken down and back (ransc.bench.fall_figures)."""
+    vin = fall_vin()
+    t_end = FALL_END * US
+    ph, ph_corners = phase(t_end)
+    g2p = phase2(t_end)
+    off, on = FALL_CLOCK_OFF * US, FALL_CLOCK_ON * US
+
+    def running(x):
+        return x < off or x >= on
+
+    def g1(x):
+        return ph(x) / VDD * vin(x) if running(x) else 0.0
+
+    def g2(x):
+        return g2p(x) / VDD * vin(x) if running(x) else 0.0
+
+    d0, d1 = FALL_VOUT_DOWN
+    u0, u1 = FALL_VOUT_UP
+
+    def vout(x):
+        if x < d0 * US:
+            return FALL_VOUT * (1.0 - math.exp(-x / (FALL_TAU * US))) + settle_ripple(x)
+        if x < u0 * US:
+            return pwl([(d0 * US, FALL_VOUT * (1.0 - math.exp(-d0 / FALL_TAU)) + settle_ripple(d0 * US)),
+                        (d1 * US, 0.0)])(x)
+        if x < u1 * US:
+            return pwl([(u0 * US, 0.0), (u1 * US, FALL_VOUT + settle_ripple(u1 * US))])(x)
+        return FALL_VOUT + settle_ripple(x)
+
+    held = (fall_at(FALL_HOLD_V, True), fall_at(FALL_DET_V, False) + 1 * US)
+    det_low = (fall_at(FALL_HOLD_V, True) - 0.05 * US, fall_at(FALL_DET_V, False))
+
+    def step(x, up, down):
+        """0 outside, 1 inside, 10 ns ramps centred on the two times."""
+        return pwl([(up - 5 * NS, 0.0), (up + 5 * NS, 1.0), (down - 5 * NS, 1.0), (down + 5 * NS, 0.0)])(x)
+
+    def bump(centre, height):
+        return pwl([((centre - 0.05) * US, 0.0), (centre * US, height), ((centre + 0.05) * US, 0.0)])
+
+    marks = [x * US for x in (FALL_RAMP, FALL_T0, FALL_T0 + FALL_DOWN, FALL_T0 + FALL_DOWN + FALL_HOLD,
+                              FALL_T0 + FALL_DOWN + FALL_HOLD + FALL_UP, d0, d1, u0, u1, FALL_CLOCK_OFF,
+                              FALL_CLOCK_ON)]
+    marks += [c + d * NS for c in (*held, *det_low) for d in (-5, 0, 5)]
+    marks += [(c + d) * US for c, _ in (*FALL_CT_PEAK.values(), *FALL_CB_DIP.values()) for d in (-0.05, 0.0, 0.05)]
+    per = [EDGE0 + k * T_CLK + f * US for k in range(-1, int(FALL_END) + 1) for f in (0.0, 0.25, 0.75)]
+    fill = [k * T_CLK + f * US for k in range(int(FALL_END) + 1) for f in FILL]
+    g2_corners = [EDGE0 + k * T_CLK + (b + d) * NS for k in range(int(FALL_END) + 1)
+                  for b in (BENCH_G2[0] / NS, BENCH_G2[1] / NS) for d in (-50, 50)]
+    t = [x for x in grid(ph_corners, g2_corners, per, fill, marks, [0.0, t_end]) if 0.0 <= x <= t_end]
+    ct = {b: bump(*FALL_CT_PEAK[b]) for b in "ab"}
+    cb = {b: bump(*FALL_CB_DIP[b]) for b in "ab"}
+    cols = [("time", t), ("v(vin)", [vin(x) for x in t]), ("v(vout)", [vout(x) for x in t]),
+            ("i(vsrc)", [-BENCH_IIN] * len(t)),
+            ("v(xdut.g1)", [g1(x) for x in t]), ("v(xdut.g1b)", [vin(x) - g1(x) for x in t]),
+            ("v(xdut.g1h)", [vout(x) + (vin(x) - vout(x)) * g1(x) / max(vin(x), 1e-9) for x in t]),
+            ("v(xdut.g2)", [g2(x) for x in t]), ("v(xdut.g2b)", [vin(x) - g2(x) for x in t]),
+            ("v(xdut.g2h)", [vout(x) + (vin(x) - vout(x)) * g2(x) / max(vin(x), 1e-9) for x in t])]
+    for b in "ab":
+        cols += [(f"v(xdut.xpwr.ct{b})", [vin(x) + ct[b](x) for x in t]),
+                 (f"v(xdut.xpwr.cb{b})", [cb[b](x) for x in t])]
+    cols += [("v(xdut.hold)", [vin(x) * step(x, *held) for x in t]),
+             ("v(xdut.xuvlo.det)", [vin(x) * (1.0 - step(x, *det_low)) for x in t])]
+    return write(outdir, "fall.txt", cols)
+
+
 def case_bad(outdir):
     """Files that read_wrdata must refuse, one flaw each."""
     names = []
@@ -474,7 +569,7 @@ def main(outdir):
     os.makedirs(outdir, exist_ok=True)
     written = [case_ripple(outdir), case_efficiency(outdir), case_gates(outdir),
                case_t90(outdir), case_settle(outdir), case_bench(outdir), *case_clock(outdir),
-               case_overlap(outdir), case_relax(outdir)]
+               case_overlap(outdir), case_relax(outdir), case_fall(outdir)]
     written += case_bad(outdir)
     return written
 
