@@ -11,6 +11,9 @@
 * input: ramp from 0, the fall at tfall, a hold at vlow, the return; through 10 Ohm of source resistance
 VSRC vsrc 0 pwl(0 0 {tramp} {vdd} {tfall} {vdd} {tfall+tdown} {vlow} {tfall+tdown+thold} {vlow} {tfall+tdown+thold+tup} {vdd})
 RSRC vsrc vin 10
+* the input's decoupling, as any supply has: bare, ngspice's step collapsed at the lockout's edge
+* on a slow mismatch sample, with trapezoidal integration too (doc/failures/79, 84)
+CIN vin 0 2p
 * 50 nA bias, hung on the input node: zero at VIN = 0, full from 0.8 V, so it sags with the input
 BIB vin ibias i=50n*min(1, max(0, v(vin)/0.8))
 * trim pins through 1 kOhm to VIN (1) or VSS (0)
@@ -38,11 +41,12 @@ set wr_vecnames
 option numdgt=10
 stop when time > $&tcheck
 run
-* a rough look only, to spare the rest of the run (resume would repeat a finished one):
+* a rough look only, to spare the rest of the run (resume would repeat a finished one, and
+* a run that stopped on an error is left as it is):
 * ransc/bench.py measures the record and fails one that stopped before the output had
 * stayed back above 90% of its settled mean for tabove
 let stopped = time[length(time) - 1]
-if stopped < tstop
+if stopped < tstop & stopped >= tcheck
   let before = tfall - 10u
   meas tran premean avg v(vout) from=$&before to=$&tfall
   let since = tcheck - tabove

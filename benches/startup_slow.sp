@@ -37,11 +37,12 @@ set wr_vecnames
 option numdgt=10
 stop when time > $&tcheck
 run
-* a rough look only, to spare the rest of the run (resume would repeat a finished one):
+* a rough look only, to spare the rest of the run (resume would repeat a finished one, and
+* a run that stopped on an error is left as it is):
 * ransc/bench.py measures the record and fails one that stopped before the output had
 * stayed above 90% for tabove
 let stopped = time[length(time) - 1]
-if stopped < tstop
+if stopped < tstop & stopped >= tcheck
   let since = tcheck - tabove
   let half = tcheck - tabove / 2
   meas tran early avg v(vout) from=$&since to=$&half

@@ -167,7 +167,7 @@ figure against the locked limits. Its last line is its verdict: only
 ## Layout of the repository
 
     cells/      one block a file: ransc_bias, ransc_ring, ransc_uvlo, ransc_nov, ransc_drv, ransc_power; ransc (top)
-    benches/    plain ngspice decks (load, noload, startup, startup_slow, clock, ring, core, budget, ibias_open, loadstep,
+    benches/    plain ngspice decks (load, noload, startup, startup_slow, fall, clock, ring, core, budget, ibias_open, loadstep,
                 trim_pin, standalone) and the trim table
     ransc/      product Python: measure.py (figures from waveforms), bench.py (the whole-converter benches and
                 runs outside signoff), trim.py (the trim procedure and the clock bench), model.py (the model
