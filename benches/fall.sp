@@ -11,8 +11,8 @@
 * input: ramp from 0, the fall at tfall, a hold at vlow, the return; through 10 Ohm of source resistance
 VSRC vsrc 0 pwl(0 0 {tramp} {vdd} {tfall} {vdd} {tfall+tdown} {vlow} {tfall+tdown+thold} {vlow} {tfall+tdown+thold+tup} {vdd})
 RSRC vsrc vin 10
-* the input's decoupling, as any supply has: bare, ngspice's step collapsed at the lockout's edge
-* on a slow mismatch sample, with trapezoidal integration too (doc/failures/79, 84)
+* the input's decoupling, as any supply has: bare, a slow sample's run stopped at the lockout's edge
+* under gear and trapezoidal integration alike; with it, the trapezoidal rerun passes (doc/failures/79, 84)
 CIN vin 0 2p
 * 50 nA bias, hung on the input node: zero at VIN = 0, full from 0.8 V, so it sags with the input
 BIB vin ibias i=50n*min(1, max(0, v(vin)/0.8))
