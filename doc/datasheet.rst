@@ -28,7 +28,15 @@ Every figure below names its run. The runs are:
   first line.
 ``RAMPS``, ``OPEN``
   ``make ramps`` (doc/ramps.csv) and ``make ibias-open CORNER=tt|slow|fast``
-  (commit a919a5d; its figures are printed, not written to a file).
+  (``make ramps`` on commit a919a5d; ``make ibias-open`` on commit be21167;
+  their figures are printed, not written to a file).
+``FALL``
+  ``signoff sim signoff/ransc.toml fall --corner slow --samples 10`` and
+  ``--corner tt|fast --samples 0`` on commit 68ae6dc (the falling-input
+  bench, extracted core); not yet a CI run.
+``SCRATCH``
+  Decks outside the project, outside signoff, on the cells of commit
+  68ae6dc: their figures are design estimates (doc/failures/84).
 ``SWEEP``, ``RECORDS``, ``CROSSINGS``, ``BUDGET``
   ``make sweeps`` (doc/clock_sweep.csv), ``make records``
   (doc/model_load.csv, doc/model_clock.csv), ``make crossings``
@@ -382,21 +390,85 @@ on the cells before that note the phases overlapped for 270.8 ns at slow). A
 supply that ramps in 1 us must deliver the peak input current above, most of
 it the reservoir's and flying capacitors' charge.
 
+Falling input and the lockout's thresholds
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The falling-input bench (benches/fall.sp, rows fall_*) settles the
+converter at 5 uA, takes the input from the corner's supply to 0.2 V in
+20 us (44 mV/us at slow, 56 at fast), holds it there 10 us and brings it
+back in 20 us; IBIAS sags with the input as on the start-up benches. The
+overlap row counts from VIN first passing 0.4 V on the first ramp to the
+record's end, so through the fall, the hold at 0.2 V, the return and the
+recovery; on the slow samples its row holds the same bound through the
+shortest dead time of a series and a parallel switch of one branch, or
+minus the overlap where there is one. Recovery is timed from the end of
+the return until the output stays above 90% of its settled mean before
+the fall (negative: back before the input is). The lockout's thresholds
+are read in the same runs: where HOLD rises through half the input in
+the fall, and where the lockout's comparator (det) does in the return;
+the phases are released a timer's charge of Is later.
+
+==========================================  =======  =======  ==========================  ====
+figure (FALL, extracted core, 5 uA)         fast     tt       slow (its 10 samples)       unit
+==========================================  =======  =======  ==========================  ====
+lockout holds, falling input                0.291    0.562    0.752 (0.736 to 0.767)      V
+lockout's comparator turns, rising input    0.417    0.661    0.868 (0.858 to 0.914)      V
+series/parallel overlap                     0        0        0 (0)                       ns
+shortest dead time, fall and return         12.75    25.14    33.09 (28.22 to 34.77)      ns
+CB lowest                                   -0.1521  -0.1203  -0.1251 (-0.1305 to -0.1185) V
+CT over VIN                                 0.0255   0.1798   **0.3072** (0.3025 to 0.3165) V
+recovery after the return                   -1.71    -1.37    0.85 (0.13 to 2.00)         us
+==========================================  =======  =======  ==========================  ====
+
+Margin to the clock path. With the lockout out of the way (SCRATCH: the
+lockout replaced by a hold that the deck releases for good after
+start-up, nominal devices, the power core extracted) the phases first
+overlap at slow at VIN 0.651 V on the bench's 20 us fall and at 0.637 V on
+a 100 us fall, where the shortest dead time has shrunk from 37 ns at
+1.08 V to 11 ns at 0.60 V; the lockout holds at 0.752 V, 101 mV above the
+first. On the slow samples the clock path was seen to fail at up to
+0.688 V (two samples that overlapped on the same bench before the
+lockout's sink was raised, doc/failures/84), 48 mV under the lowest
+sample's hold, about four and a half times the hold's spread over the
+samples (sigma 10.6 mV). At tt and fast the clock path did not overlap at
+all on the 100 us fall (SCRATCH), down to where its clock stops, 0.35 V
+at tt and 0.21 V at fast; its shortest dead time there was 16.6 ns at
+0.44 V at tt and 21.3 ns at fast. The bias and lockout alone (SCRATCH,
+the input at 4.3 mV/us up and down) hold at 0.792, 0.589 and 0.303 V and
+release the phases at 0.911, 0.721 and 0.440 V at ss 0 C, tt and ff
+70 C. At ss 0 C that slow rise also let HOLD fall for 2.5 us at 0.648 V,
+where the bias is starved and Is, and the lockout's threshold with it,
+is far below its settled value (the lockout before note 84 released
+there for good, at 0.639 V); on a rising input VOUT is still low and the
+clock path holds, and the 100 us ramp of bench startup_slow shows no
+overlap at slow, but no whole-converter run has checked a ramp that
+slow since (``make ramps``' 1 ms ramp was not rerun).
+
+**Not met**: at slow CT rides up to 0.307 V over VIN at the bottom of the
+fall (0.302-0.316 V on the samples) against the start-up rows' 0.3 V:
+once the lockout holds, the flying capacitor that was last in series can
+follow the falling input only through S1's drain junction into its well
+(doc/failures/84; rows fall_ct_over_vin and fall_ct_over_vin_samples on
+signoff/pending). A fall that stops at 0.5 V leaves 0.18 V (the dip
+above).
+
 With the IBIAS pin open, from a 100 us ramp on the extracted core (OPEN):
 
 ======  ===========  =================  =======
 corner  overlap, ns  input current, uA  VOUT, V
 ======  ===========  =================  =======
-tt      0            0.0016             5.1e-6
-slow    0            0.080              4.0e-7
-fast    0            0.050              2.7e-4
+tt      0            0.0014             5.1e-6
+slow    0            0.000048           4.0e-7
+fast    0            0.061              2.7e-4
 ======  ===========  =================  =======
 
 The input current is the mean over the last 20 us of a 140 us run. The
 lockout holds both phases low while the pin carries no current: an NMOS on
 the pin lets a leakage-lifted node reset its timer
 (doc/failures/77-ibias-open-current-at-fast.rst); before it, leakage alone
-released the phases at fast and the input drew 2.55 uA. An open IBIAS pin
+released the phases at fast and the input drew 2.55 uA. The same node
+holds the lockout's comparator input low, which took slow from 0.080 uA
+to 48 pA and costs fast 11.9 nA of leakage (doc/failures/86). An open IBIAS pin
 is a fault to be avoided, not a shutdown mode.
 
 The picture is ``make plots``' start-up run at slow (its footnote names the

@@ -66,5 +66,30 @@ Fix
   gate net of its own), in the core or the drivers. The rows
   fall_ct_over_vin and fall_ct_over_vin_samples are on signoff/pending.
 
+  The same bench stopped on slow sample 1 at the lockout's edge (VIN
+  0.756 V), under gear and under the trapezoidal rerun alike, "timestep
+  too small" at node vin (note 79); with 2 pF of decoupling on the
+  bench's input the rerun passes. Every supply has some; the whole
+  question of the input's decoupling is the design review's R38.
+
+  Open: with bias and lockout alone at ss, 0 C and the input rising at
+  4.3 mV/us, HOLD fell for 2.5 us at 0.648 V, where the bias is starved
+  (before this note it released there for good, at 0.639 V, under its own
+  falling threshold). A rising input leaves VOUT low and the clock path
+  holds; the 100 us ramp of startup_slow shows no overlap at slow.
+
 Figures
-  See below, filled from the runs of the fixed lockout.
+  ``signoff sim signoff/ransc.toml fall --corner slow --samples 10`` on
+  commit 68ae6dc: no overlap at the corner or on any sample, the shortest
+  dead time through the fall and return 33.09 ns (28.22-34.77 ns on the
+  samples); the lockout holds at 0.752 V (0.736-0.767 V, sigma 10.6 mV)
+  and its comparator turns on the return at 0.868 V (0.858-0.914 V); CB
+  at least -0.1251 V (-0.1305 V); recovery 0.85 us after the return
+  (0.13-2.00 us); CT 0.307 V over VIN (0.302-0.316 V), unmet. At tt and
+  fast (``--samples 0``): holds at 0.562 and 0.291 V, no overlap, CT
+  0.180 and 0.025 V. With the lockout out of the way (scratch deck on
+  the same cells) the clock path first overlaps at slow at 0.651 V on the
+  bench's 20 us fall: 101 mV under the corner's hold, and the highest
+  failure seen on a sample, 0.688 V, 48 mV under the lowest sample's
+  hold. ``signoff sim ... noload --corner tt --samples 0``: 0.3604 uA,
+  against 0.3575 uA in CI on commit 9d851a7, the sink's 3/8 Is.

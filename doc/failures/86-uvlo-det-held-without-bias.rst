@@ -26,6 +26,14 @@ Fix
   thresholds are unchanged. The comments say what the devices do.
 
 Figures
-  ``make ibias-open`` on commit 46acd3c (extracted core, 100 us ramp,
-  mean input current over the last 20 us of 140 us): slow 0.0000483 uA
-  (48 pA, against 0.080 uA), no overlap, VOUT 0.4 uV.
+  ``make ibias-open CORNER=...`` on commit be21167 (extracted core, 100 us
+  ramp, mean input current over the last 20 us of 140 us): slow
+  0.0000480 uA (48 pA, against 0.0795 uA on commit c6ab940), tt
+  0.0014 uA (0.0016 on a919a5d), fast 0.0614 uA; no overlap, VOUT at most
+  0.27 mV. Fast is 11.9 nA worse than the lockout of commit c6ab940 in the
+  same deck (0.0495 uA, scratch run of that cell): at ff, 70 C with no
+  bias VP floats only 0.14 V under VIN and XMPU leaks; det used to float
+  up to VIN on that leakage, and is now held low, so the leakage flows
+  through XMPS into XMNL (bias and lockout alone, scratch: 17.4 against
+  7.1 nA). Holding det high instead would cost nothing there, but needs a
+  node that is low while there is no bias, which the cell does not have.
