@@ -78,7 +78,7 @@ IBIAS                 48.7-51.5 nA      the clock scales with IBIAS (section Clo
 TRIM2..0              the trim table    high at least 0.8 V, low at most 0.1 V, never floating (section Clock and trim)
 load current          0-15 uA           section Output against load; the specification's rows are at 5 uA
 load capacitance      0-100 pF          every figure of section Output against load holds (LOADLINE)
-input ramp            1 us to 1 ms      phases exclusive at both ends and through a dip to 0.5 V (section Start-up)
+input ramp            1 us to 1 ms      phases exclusive at both ends, through a dip to 0.5 V and a fall to 0.2 V (section Start-up)
 ====================  ================  =====================================================
 
 Design
@@ -383,7 +383,8 @@ fast    dip to 0.5 V  0            -0.1483       0.004763        -2.37    988.4
 
 Every case kept the phases exclusive and the plates inside the start-up
 rows' limits (CB at least -0.3 V, CT at most 0.3 V over VIN). Through the
-dip the lockout holds the phases from about 0.70 V down at slow, and CT,
+dip the lockout held the phases from about 0.70 V down at slow (0.75 V since
+doc/failures/84, section Falling input), and CT,
 left floating while VIN falls under it, rides up to 0.18 V over VIN there
 before the series PMOS's junction takes it (doc/failures/78-dip-overlap-at-slow.rst;
 on the cells before that note the phases overlapped for 270.8 ns at slow). A
@@ -408,17 +409,17 @@ are read in the same runs: where HOLD rises through half the input in
 the fall, and where the lockout's comparator (det) does in the return;
 the phases are released a timer's charge of Is later.
 
-==========================================  =======  =======  ==========================  ====
-figure (FALL, extracted core, 5 uA)         fast     tt       slow (its 10 samples)       unit
-==========================================  =======  =======  ==========================  ====
-lockout holds, falling input                0.291    0.562    0.752 (0.736 to 0.767)      V
-lockout's comparator turns, rising input    0.417    0.661    0.868 (0.858 to 0.914)      V
-series/parallel overlap                     0        0        0 (0)                       ns
-shortest dead time, fall and return         12.75    25.14    33.09 (28.22 to 34.77)      ns
-CB lowest                                   -0.1521  -0.1203  -0.1251 (-0.1305 to -0.1185) V
-CT over VIN                                 0.0255   0.1798   **0.3072** (0.3025 to 0.3165) V
-recovery after the return                   -1.71    -1.37    0.85 (0.13 to 2.00)         us
-==========================================  =======  =======  ==========================  ====
+========================================  =======  =======  =============================  ====
+figure (FALL, extracted core, 5 uA)       fast     tt       slow (its 10 samples)          unit
+========================================  =======  =======  =============================  ====
+lockout holds, falling input              0.291    0.562    0.752 (0.736 to 0.767)         V
+lockout's comparator turns, rising input  0.417    0.661    0.868 (0.858 to 0.914)         V
+series/parallel overlap                   0        0        0 (0)                          ns
+shortest dead time, fall and return       12.75    25.14    33.09 (28.22 to 34.77)         ns
+CB lowest                                 -0.1521  -0.1203  -0.1251 (-0.1305 to -0.1185)   V
+CT over VIN                               0.0255   0.1798   **0.3072** (0.3025 to 0.3165)  V
+recovery after the return                 -1.71    -1.37    0.85 (0.13 to 2.00)            us
+========================================  =======  =======  =============================  ====
 
 Margin to the clock path. With the lockout out of the way (SCRATCH: the
 lockout replaced by a hold that the deck releases for good after
@@ -573,4 +574,6 @@ designed; the phases' balance on the mismatch samples (the project's row
 phase_balance_samples) misses at every corner, 18 of the 30 samples over
 10 %; the architecture's targets for the clock's law over supply and
 temperature and its mismatch sigma are not met; the clock before trim (a
-stretch row) misses at fast.
+stretch row) misses at fast; through the input's fall to 0.2 V at slow, CT
+rides 0.307 V over VIN against 0.3 V (the project's rows fall_ct_over_vin
+and fall_ct_over_vin_samples, section Falling input).
