@@ -441,9 +441,10 @@ release the phases at 0.911, 0.721 and 0.440 V at ss 0 C, tt and ff
 where the bias is starved and Is, and the lockout's threshold with it,
 is far below its settled value (the lockout before note 84 released
 there for good, at 0.639 V); on a rising input VOUT is still low and the
-clock path holds, and the 100 us ramp of bench startup_slow shows no
-overlap at slow, but no whole-converter run has checked a ramp that
-slow since (``make ramps``' 1 ms ramp was not rerun).
+clock path holds: the 100 us ramp of bench startup_slow shows no overlap
+at slow, nor does ``make ramps``' 1 ms ramp at slow rerun alone on commit
+be21167 (SCRATCH: the case ramp_1ms of ransc/ramps.py; CB -0.0827 V, CT
+0.0069 V over VIN, t90 -75.0 us).
 
 **Not met**: at slow CT rides up to 0.307 V over VIN at the bottom of the
 fall (0.302-0.316 V on the samples) against the start-up rows' 0.3 V:

@@ -76,7 +76,9 @@ Fix
   4.3 mV/us, HOLD fell for 2.5 us at 0.648 V, where the bias is starved
   (before this note it released there for good, at 0.639 V, under its own
   falling threshold). A rising input leaves VOUT low and the clock path
-  holds; the 100 us ramp of startup_slow shows no overlap at slow.
+  holds; the 100 us ramp of startup_slow shows no overlap at slow, nor
+  does the 1 ms ramp of ``make ramps`` at slow (that case alone, commit
+  be21167: CB -0.0827 V, CT 0.0069 V over VIN, t90 -75.0 us).
 
 Figures
   ``signoff sim signoff/ransc.toml fall --corner slow --samples 10`` on
