@@ -109,16 +109,26 @@ def ngspice_environment(folder):
 
 def run_ngspice(folder, name, text):
     """Write NAME.sp into the folder, run ngspice in batch there, fail on any error. A run
-    whose time step collapsed is run once more with trapezoidal integration, its first log
-    kept as NAME.gear.log beside the deck that says so (doc/failures/79); the bench's output
-    stays its figures alone, which signoff reads. If that run stops too, it fails."""
+    whose time step collapsed is run again with trapezoidal integration and, if that stops
+    too, once more with gear integration and a 1 ns maximum step; each stopped run's log is
+    kept beside the deck (NAME.gear.log, NAME.trap.log), which ends as the last run's
+    (doc/failures/79). The bench's output stays its figures alone, which signoff reads. A
+    run that stops all three ways fails."""
     folder = pathlib.Path(folder)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
-    done, bad = ngspice_once(folder, deck, log, text)
-    if (done.returncode or bad) and any(TIMESTEP_TOO_SMALL.search(line) for line in bad):
-        log.replace(folder / f"{name}.gear.log")
-        done, bad = ngspice_once(folder, deck, log, trapezoidal(text))
+    for kept, variant in (("gear", trapezoidal), ("trap", finer_step), (None, None)):
+        done, bad = ngspice_once(folder, deck, log, text)
+        if not (done.returncode or bad) or variant is None or \
+                not any(TIMESTEP_TOO_SMALL.search(line) for line in bad):
+            break
+        try:
+            again = variant(text)
+        except BenchError as why:
+            bad.append(f"not run again: {why}")
+            break
+        log.replace(folder / f"{name}.{kept}.log")
+        text = again
     if done.returncode or bad:
         raise BenchError(f"ngspice failed on {deck} (exit {done.returncode}): {bad[:2]}; see {log}")
 
@@ -141,6 +151,19 @@ def trapezoidal(text):
     if lines[-1].strip().lower() != ".end":
         raise BenchError("a deck to run again must end with .end")
     return "\n".join(lines[:-1] + [".option method=trap", lines[-1]]) + "\n"
+
+
+def finer_step(text):
+    """The deck back on gear integration (an option line before its .end, as `trapezoidal`
+    puts one) with a maximum time step of 1 ns on its one .tran line."""
+    lines = text.rstrip("\n").split("\n")
+    if lines[-1].strip().lower() != ".end":
+        raise BenchError("a deck to run again must end with .end")
+    tran = [k for k, line in enumerate(lines) if re.match(r"(?i)\s*\.tran\s", line)]
+    if len(tran) != 1 or not re.fullmatch(r"(?i)\s*\.tran\s+\S+\s+\S+\s*", lines[tran[0]]):
+        raise BenchError("a deck to run with a finer step must have one `.tran STEP STOP` line")
+    lines[tran[0]] = lines[tran[0]].rstrip() + " 0 1n"
+    return "\n".join(lines[:-1] + [".option method=gear", lines[-1]]) + "\n"
 
 
 def compose(title, includes, deck, code, wave=None):

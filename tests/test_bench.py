@@ -183,8 +183,13 @@ def test_a_clean_log_and_a_non_zero_exit(tmp_path, monkeypatch):
 
 
 FAKE_NGSPICE = """#!/bin/sh
-# stands in for ngspice: its time step collapses unless the deck asks for trapezoidal integration
-if grep -q "^.option method=trap$" "$2" && [ ! -f always_stops ]; then
+# stands in for ngspice: its time step collapses unless the deck's last option line asks for the
+# integration that the file passes_with names (trap, or gear with the finer step)
+last=$(grep "^.option method=" "$2" | tail -n 1)
+ok=no
+if [ -f passes_with ] && [ "$(cat passes_with)" = trap ] && [ "$last" = ".option method=trap" ]; then ok=yes; fi
+if [ -f passes_with ] && [ "$(cat passes_with)" = fine ] && [ "$last" = ".option method=gear" ] && grep -q "^.tran .* 0 1n$" "$2"; then ok=yes; fi
+if [ $ok = yes ]; then
   echo "No. of Data Rows : 10"
 else
   echo 'doAnalyses: TRAN:  Timestep too small; time = 1.39678e-05, timestep = 2.5e-21: trouble with node "vin"'
@@ -206,19 +211,51 @@ def fake_ngspice(tmp_path, monkeypatch):
     return run
 
 
+DECK = "* deck\n.option method=gear\nR1 a 0 1\n.tran 2n 40u\n.end"
+
+
 def test_a_run_whose_time_step_collapses_runs_again_with_trapezoidal_integration(fake_ngspice, capsys):
-    bench.run_ngspice(fake_ngspice, "load", "* deck\n.option method=gear\nR1 a 0 1\n.end")
-    assert fake_ngspice.joinpath("load.sp").read_text().endswith(".option method=trap\n.end\n")
+    fake_ngspice.joinpath("passes_with").write_text("trap")
+    bench.run_ngspice(fake_ngspice, "load", DECK)
+    assert fake_ngspice.joinpath("load.sp").read_text().endswith(".tran 2n 40u\n.option method=trap\n.end\n")
     assert "Timestep too small" in fake_ngspice.joinpath("load.gear.log").read_text()
+    assert not fake_ngspice.joinpath("load.trap.log").exists()
     assert "No. of Data Rows" in fake_ngspice.joinpath("load.log").read_text()
     printed = capsys.readouterr()
     assert printed.out == "" and printed.err == ""   # signoff reads a bench's output as its figures
 
 
-def test_a_run_that_stops_with_trapezoidal_integration_too_fails(fake_ngspice):
-    fake_ngspice.joinpath("always_stops").write_text("")
+def test_a_run_that_stops_with_trapezoidal_integration_too_runs_with_a_finer_step(fake_ngspice):
+    fake_ngspice.joinpath("passes_with").write_text("fine")
+    bench.run_ngspice(fake_ngspice, "load", DECK)
+    deck = fake_ngspice.joinpath("load.sp").read_text()
+    assert deck.endswith(".tran 2n 40u 0 1n\n.option method=trap\n.option method=gear\n.end\n")
+    assert "Timestep too small" in fake_ngspice.joinpath("load.gear.log").read_text()
+    assert "Timestep too small" in fake_ngspice.joinpath("load.trap.log").read_text()
+    assert "No. of Data Rows" in fake_ngspice.joinpath("load.log").read_text()
+
+
+def test_a_run_that_stops_all_three_ways_fails(fake_ngspice):
     with pytest.raises(bench.BenchError, match="Timestep too small"):
-        bench.run_ngspice(fake_ngspice, "load", "* deck\nR1 a 0 1\n.end")
+        bench.run_ngspice(fake_ngspice, "load", DECK)
+    assert fake_ngspice.joinpath("load.trap.log").exists()
+
+
+def test_a_run_that_fails_otherwise_is_not_run_again(tmp_path, monkeypatch):
+    _fake_ngspice(tmp_path, monkeypatch, "Circuit: fake\nError: unknown subckt: xdut ransc\nDone.")
+    with pytest.raises(bench.BenchError, match="unknown subckt"):
+        bench.run_ngspice(tmp_path, "load", DECK)
+    assert not tmp_path.joinpath("load.gear.log").exists()
+
+
+def test_the_finer_step_needs_one_plain_tran_line():
+    assert bench.finer_step(DECK).count(".tran 2n 40u 0 1n") == 1
+    with pytest.raises(bench.BenchError, match="one `.tran STEP STOP` line"):
+        bench.finer_step("* deck\nR1 a 0 1\n.end")
+    with pytest.raises(bench.BenchError, match="one `.tran STEP STOP` line"):
+        bench.finer_step("* deck\n.tran 2n 40u 0 1n\n.end")
+    with pytest.raises(bench.BenchError, match="must end with .end"):
+        bench.finer_step("* deck\n.tran 2n 40u\n")
 
 
 def test_a_deck_without_its_end_is_not_run_again():
