@@ -80,7 +80,7 @@ XMDK9 dk8 VN dk9 VSS sg13_lv_nmos w=0.15u l=8u
 XMDK10 dk9 VN dk10 VSS sg13_lv_nmos w=0.15u l=8u
 XMDK11 dk10 VN dk11 VSS sg13_lv_nmos w=0.15u l=8u
 XMDK12 dk11 VN VSS VSS sg13_lv_nmos w=0.15u l=8u
-XCV vc VSS cap_cmim w=7u l=7u ; 74 fF: the loop corrects about a quarter of the error a period, no MOS gate to leak at fast
+XCV vc VSS cap_cmim w=7u l=7u ; 74 fF: the loop takes 11-22% of the phases' difference a period; no MOS gate to leak at fast
 XMPR vc holdb dm VIN sg13_lv_pmos w=0.15u l=0.3u ; vc preset to dm while held: the loop starts near its point
 XMHP holdb HOLD VIN VIN sg13_lv_pmos w=0.15u l=0.13u
 XMHN holdb HOLD VSS VSS sg13_lv_nmos w=0.15u l=0.13u

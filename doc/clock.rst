@@ -365,8 +365,23 @@ a MIM capacitor, not a MOS gate, which at fast drained vc.
 
 It is an integrator: each period vc moves by the pumps' charge difference,
 (Is/2)(T1 - T2), over 74 fF, and the balance follows vc through b1's
-pull-up. With no pole of its own it cannot ring; its gain per period is
-well under one (scratch traces below: the error falls by a steady fraction
-each period, with no overshoot), and it settles from the preset within the
-first 10-15 periods after the lockout lets the phases run.
+pull-up within the same period. With no pole of its own it cannot ring,
+and its gain per period is well under one: in scratch clock decks on the
+cells of commit 47f2927 the error left after each period over the error
+before it reads 0.78-0.89 at tt, slow and fast once the first periods are
+past, falling steadily with no overshoot:
+
+=========  ==========  ===================================================  =======
+corner     first edge  signed balance, %, at periods 1, 3, 5, 7, 9, 11, 13  settled
+=========  ==========  ===================================================  =======
+tt         19.8 us     -15.7 -10.9 -6.6 -3.4 -1.0 +0.5 +1.6                 +2.9
+slow       22.6 us     -10.7 -8.6 -6.5 -4.8 -3.3 -2.3 -1.6                  -0.6
+fast       15.6 us     -54.7 -23.7 -16.4 -10.7 -6.3 -3.0 -0.7               +3.4
+fast, 3    15.1 us     -45.2 -33.8 -26.5 -20.1 -14.2 -8.6 -4.1              +1.0
+=========  ==========  ===================================================  =======
+
+(fast, 3 is the fixed-seed mismatch sample 3, 24.13 % without the loop.)
+The clock bench reads its figures once the period has settled, 14-20
+periods after the first edge, when the loop is within about 2 % of its
+point.
 
