@@ -2,7 +2,7 @@
 * Run by ransc/trim.py at the picked trim_code, at the corner's own supply, temperature
 * and mismatch sample; writes clock.txt.
 .param trim_code=4
-.param tstop=46u
+.param tstop=60u
 VSRC vsrc 0 pwl(0 0 2u {vdd})
 RSRC vsrc vin 10
 * the input's decoupling, as in the top cell (cells/ransc.spice)

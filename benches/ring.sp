@@ -22,7 +22,7 @@ XDRV1 vin 0 0 p1 g1 g1b g1h ransc_drv
 XDRV2 vin 0 0 p2 g2 g2b g2h ransc_drv
 .option num_threads=1 method=gear reltol=1e-4
 .save v(vin) v(ck)
-.tran 2n 44u
+.tran 2n 60u
 .control
 set wr_singlescale
 set wr_vecnames

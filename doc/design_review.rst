@@ -403,3 +403,110 @@ from slower input ramps. CI below is the run the README's table takes.
      - model_vout, model_offfit, model_ripple; ``make records``.
      - Met: model_vout, model_offfit and model_ripple in CI; the records
        regenerated with the present model (``make records``).
+
+Fifth review (R35-R43)
+----------------------
+
+From CI of commit c6ab940 in two fresh clones (one on a loaded machine, which
+failed on the model bench's time-out) and runs at points the benches never
+use. CI below is the run the README's table takes; SCRATCH marks design
+decks outside signoff, whose figures are estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 6 22 24 18 26
+
+   * - id
+     - severity
+     - failing case
+     - fix taken here
+     - covered by
+     - status
+   * - R35
+     - serious
+     - The model bench ran its ten simulations in turn: 10.7 of its 15
+       minutes on an idle machine, past 15 on a loaded one (three rows with
+       no value, the model fault "failing without the fault").
+     - Its eleven simulations run three side by side, the whole converter's
+       first; the load deck, which it runs three times, ends at 50 us, once
+       settled, not 70; the clock deck at the 2 ns step of the other decks.
+       CI prints each bench's longest run, faults' reruns included, beside
+       its time-out (ransc/runtimes.py).
+     - CI's table of run times (README).
+     - RUNTIMES
+   * - R36
+     - serious
+     - phase_balance_samples 24.13 % at fast sample 3, 18 of 30 samples
+       over 10 %: CK's duty is three starved rises against four.
+     - A duty loop in ransc_ring: pumps of Is/2 driven by both phases' switch
+       gates into a 74 fF MIM capacitor that sets the CK buffer's pull-up
+       (doc/clock.rst, Duty loop; doc/failures/80-83). The divide-by-two was
+       not built: its 30-40 nA are not in the budget.
+     - phase_balance_samples and phase_balance at every corner, with
+       clock_samples, clock_mismatch, nonoverlap_mismatch, noload_samples.
+     - BALANCE
+   * - R37
+     - serious
+     - The lockout's falling threshold sat about 40 mV over where the clock
+       path overlapped at slow, never run on samples; nothing in CI took the
+       input below 0.5 V.
+     - The falling-input bench (benches/fall.sp): down to 0.2 V and back, rows
+       for overlap, plates and recovery at every corner and on the slow
+       samples; the lockout's sink at Is/2, which holds 101 mV over the
+       clock path's failure at slow (doc/failures/84).
+     - The fall rows; the datasheet's thresholds.
+     - FALL
+   * - R38
+     - serious
+     - VIN carried 7 fF behind 10 Ohm; the first S1 turn-on drew a 637 uA
+       spike where ngspice stopped.
+     - 16.9 pF of MIM from VIN to VSS in the top cell, the same units in every
+       deck that wires the blocks itself (doc/failures/87); the stops counted
+       again: 1 of 49 decks (SCRATCH, b38489f), so the reruns stay, now with a
+       third try (gear, 1 ns maximum step) after two decks stopped both ways.
+     - The stop count (doc/failures/79); the datasheet's decoupling section.
+     - STOPS
+   * - R39
+     - serious
+     - The clock bench took 238 of 332 run-minutes: every crossing point
+       repeated its corner's trim search and the untrimmed deck, every
+       sample the untrimmed deck.
+     - Only a corner's own run searches and reads the untrimmed clock
+       (ransc/trim.py, own_run); the no-load deck ends at 45 us, the load
+       deck at 50.
+     - CI's wall time and CPU-minutes (README).
+     - CITIME
+   * - R40
+     - minor
+     - The slow-ramp record ended 60 us after the ramp, short of its row's
+       100 us.
+     - The record runs to 215 us, or stops at 160 us once settled
+       (doc/failures/85).
+     - startup_slow_t90; a test on the deck's lengths.
+     - SLOWREC
+   * - R41
+     - minor
+     - The lockout's comments were wrong; with IBIAS open, det floated.
+     - Comments corrected; det held low by the no-bias detector
+       (doc/failures/86).
+     - ``make ibias-open``.
+     - OPEN
+   * - R42
+     - minor
+     - The non-overlap generator's NMOS sources sit on the IBIAS pin.
+     - Measured: the load bench prints the pin's and VN's peak-to-peak ripple.
+       A ripple of amplitude a on a subthreshold gate lifts the mean current
+       by about (a / 2 n Ut)^2; at the figures below that is under 0.1 %,
+       and the whole converter's clock equals the trim table's within the
+       trim_order row's figure, so the generator keeps the pin.
+     - load bench (ibias_ripple_mv, vn_ripple_mv); trim_order.
+     - RIPPLE
+   * - R43
+     - minor
+     - The trim table held codes for tt, ss and ff only; an sf die trimmed
+       as tt ran at 0.785 MHz at 1.2 V, 0 C.
+     - The procedure picks codes for sf and fs too (benches/trim_codes.csv);
+       ``make sweeps`` records every process at its code over 1.08/1.2/1.32 V
+       and 0/27/70 C (doc/clock_sweep.csv); CI keeps the three corners.
+     - The trim table; doc/clock_sweep.csv.
+     - CROSS
