@@ -5,9 +5,6 @@
 .param tstop=60u
 VSRC vsrc 0 pwl(0 0 2u {vdd})
 RSRC vsrc vin 10
-* the input's decoupling, as in the top cell (cells/ransc.spice)
-XCDEC1 vin 0 cap_cmim w=75u l=75u
-XCDEC2 vin 0 cap_cmim w=75u l=75u
 BIB vin ibias i=50n*min(1, max(0, v(vin)/0.8))
 BT2 t2 0 v=v(vin)*floor(trim_code/4)
 BT1 t1 0 v=v(vin)*floor((trim_code-4*floor(trim_code/4))/2)
@@ -16,7 +13,7 @@ RT2 t2 trim2 1k
 RT1 t1 trim1 1k
 RT0 t0 trim0 1k
 XBIAS vin 0 ibias trim2 trim1 trim0 vn vp vpfixed ransc_bias
-XRING vin 0 vn vp hold g1 g1b g2 g2b ck ransc_ring
+XRING vin 0 vn vp vc ck ransc_ring
 XUVLO vin 0 ibias vn vp hold ransc_uvlo
 XNOV  vin 0 ibias vpfixed ck hold p1 p2 ransc_nov
 XDRV1 vin 0 vo p1 g1 g1b g1h ransc_drv
@@ -57,6 +54,11 @@ IREF aux nref 5u
 XMLD nref nref 0 0 sg13_lv_nmos w=2u l=2u
 XMLO vo nref 0 0 sg13_lv_nmos w=2u l=2u
 CLOAD vo 0 10p
+* the input's decoupling, as in the top cell (cells/ransc.spice)
+XCDEC1 vin 0 cap_cmim w=75u l=75u
+XCDEC2 vin 0 cap_cmim w=75u l=75u
+* the clock's duty loop, last as in the top cell, so the blocks above keep their mismatch draws
+XDUTY vin 0 vn vp hold g1 g1b g2 g2b vc ransc_duty
 .option num_threads=1 method=gear reltol=1e-4
 .save v(vin) v(vo) v(g1) v(g1b) v(g1h) v(g2) v(g2b) v(g2h) i(vsrc) i(vdiv)
 .tran 2n {tstop}

@@ -3,7 +3,7 @@
 * Subthreshold MOS LSIs", sections 3.1-3.4); wiring and the input's decoupling
 .subckt ransc VIN VSS VOUT IBIAS TRIM2 TRIM1 TRIM0
 XBIAS VIN VSS IBIAS TRIM2 TRIM1 TRIM0 VN VP VPFIXED ransc_bias
-XRING VIN VSS VN VP HOLD G1 G1B G2 G2B CK ransc_ring  ; its duty loop reads the switch gates of both phases
+XRING VIN VSS VN VP VC CK ransc_ring
 XUVLO VIN VSS IBIAS VN VP HOLD ransc_uvlo
 XNOV  VIN VSS IBIAS VPFIXED CK HOLD P1 P2 ransc_nov  ; starved from the untrimmed references: the IBIAS diode and VPFIXED
 XDRV1 VIN VSS VOUT P1 G1 G1B G1H ransc_drv     ; phase 1: branch A series, B parallel
@@ -17,4 +17,7 @@ XPWR  VIN VSS VOUT G1 G1B G1H G2 G2B G2H ransc_power
 * costs nothing. Decks that wire the blocks without this cell carry the same two units.
 XCDEC1 VIN VSS cap_cmim w=75u l=75u
 XCDEC2 VIN VSS cap_cmim w=75u l=75u
+* the clock's duty loop reads both phases' switch gates and sets the ring's CK buffer through VC;
+* last in the cell, so the blocks above keep the mismatch draws they had before it (doc/clock.rst)
+XDUTY VIN VSS VN VP HOLD G1 G1B G2 G2B VC ransc_duty
 .ends ransc

@@ -340,7 +340,14 @@ but raises the clock's sigma by about the square root of 7/3, which the
 fast samples' margin to 1.2 MHz does not hold. So the phases' widths are
 made equal by a loop, at the ring's power.
 
-The loop sits in ransc_ring. The control node vc is the gate of b1's
+The loop is its own cell, ransc_duty; its output VC is the gate of the
+ring's b1 pull-up (ransc_ring's port VC). It is the last instance in the top
+cell and in the decks that wire the blocks themselves: ngspice draws each
+device's mismatch in instance order, so with the loop last every block before
+it keeps the draw it had on the fixed-seed samples before the loop was
+added (with the loop inside ransc_ring and the clock deck's decoupling
+before the blocks, the draws moved, and a new tt sample ran at 0.7908 MHz,
+under the locked 0.8; doc/failures/80). The control node vc is the gate of b1's
 pull-up: b1's rise after r7 falls sets CK's fall, which ends phase 1 and,
 after the generator's dead time, starts phase 2, so the boundary between the
 phases moves while CK's rise and the dead times stay. Two pumps, each always

@@ -92,9 +92,11 @@ Design
    +----v-------------v---+ VN,VP +------------+ CK +-------------+ P1,P2 +-----------+
    | ransc_bias           |------>| ransc_ring |--->| ransc_nov   |------>| ransc_drv |x2
    | PMOS trim mirror     |       | 7 starved  |    | starved NAND|       | G, GB, GH |
-   +----------------------+       | inverters  |    | + hold      |       | per phase |
-        | VPFIXED (untrimmed)     +------------+    +------^------+       +-----+-----+
-        +--------------------------------------------------+                    |  6 gate nets
+   +----------------------+       | inverters, |    | + hold      |       | per phase |
+        | VPFIXED (untrimmed)     | duty loop  |    +------^------+       +-----+-----+
+        |                         +-----^------+           |                    |  6 gate nets
+        |                               +-- G1 G1B G2 G2B -+--------------------+
+        +--------------------------------------------------+                    |
                                   ransc_uvlo --HOLD--------+                    |
    VIN ----------------------------------------------------------> +-----------v-----------+
                                                                    | ransc_power           |--> VOUT
@@ -127,7 +129,13 @@ stages are starved from the trimmed bias (ransc_bias: Is = IBIAS (14 + code) /
 generator (ransc_nov) starved from untrimmed references, so that its dead time
 does not follow the code. An undervoltage lockout (ransc_uvlo) holds both
 phases low until the input passes two PMOS thresholds, with hysteresis, and a
-timer on a mirrored leg of Is has run. Two inverter drivers (ransc_drv) make
+timer on a mirrored leg of Is has run. The two phases' widths do not follow the
+ring's duty, which mismatch moves by up to a fifth of the period: a duty loop in
+ransc_ring pumps Is/2 out of a 74 fF MIM capacitor while phase 1's gates are
+driven and Is/2 into it while phase 2's are, and the capacitor's voltage sets
+the pull-up of the CK buffer's first stage, so the end of phase 1 moves until
+both phases' charges, and so their widths, agree (doc/clock.rst, Duty loop).
+Two inverter drivers (ransc_drv) make
 three gate nets per phase: G (0..VIN) for S2 and the other branch's S4, GB
 (VIN..0) for S1, and GH (VOUT..VIN) for S3, whose gate charge returns to the
 output. Sizes and their reasons: doc/power.rst, doc/clock.rst and the comments
@@ -314,8 +322,9 @@ Clock and trim
 --------------
 
 The clock is trimmed once per process corner, not per die: ransc/trim.py
-(``make trim``) takes the bias and ring with the lockout and non-overlap
-generator as their load (benches/ring.sp), on nominal devices at 1.2 V and
+(``make trim``) takes the bias and ring with the lockout, the non-overlap
+generator and the drivers as their load (benches/ring.sp; the drivers close
+the ring's duty loop), on nominal devices at 1.2 V and
 27 C, and picks the 3-bit code whose clock is nearest 0.89 MHz by successive
 approximation, four runs. The target sits low in the window because the fast
 corner's heat and mismatch raise the clock far more than anything lowers it
@@ -329,10 +338,19 @@ itself, so this is what checks the order of the trim pins in the top cell.
 =======  ====  ===================================
 process  code  clock at the search, MHz
 =======  ====  ===================================
-tt       4     0.8906
-ss       6     0.8791
-ff       1     0.8989
+tt       4     0.8831
+ss       6     0.8737
+ff       1     0.8899
+sf       6     0.8835
+fs       2     0.8772
 =======  ====  ===================================
+
+(``make trim`` on the cells and decks of commit ff95382, which commits the
+table.) sf and fs are the kit's cross corners: CI runs the
+specification's three, and a die of a cross corner takes its own row. Trimmed
+as tt, an sf die ran at 0.785 MHz at 1.2 V, 0 C (the design review, R43);
+at its own code its clock over supply and temperature is in
+doc/clock_sweep.csv (SWEEP).
 
 The trim pins switch over 0.16-0.71 V (PINS: TRIM2 swept from VSS to VIN at
 each corner): a leg has made 10 % of its step at 0.164 V at fast and 90 % at

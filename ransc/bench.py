@@ -384,7 +384,7 @@ def ibias_open_figures(w):
 FIGURES = {"load": load_figures, "noload": noload_figures, "startup": startup_figures,
            "startup_slow": startup_slow_figures, "fall": fall_figures}
 OUTSIDE = {"ibias_open": ibias_open_figures}
-CELLS = ("ransc_bias", "ransc_ring", "ransc_uvlo", "ransc_nov", "ransc_drv", "ransc_power")
+CELLS = ("ransc_bias", "ransc_ring", "ransc_uvlo", "ransc_nov", "ransc_drv", "ransc_power", "ransc_duty")
 
 
 def own_header(process, vdd=SEARCH_VDD, temp=SEARCH_TEMP, cap="typ", res="typ"):

@@ -17,7 +17,7 @@ CORNERS = {"tt": ("tt", 1.2, 27, "typ", "typ"), "slow": ("ss", 1.08, 0, "bcs", "
 LOADS_UA = (1, 2, 5, 10, 15)
 CLOADS_PF = (0, 100)          # at tt and 5 uA, beside the benches' 10 pF
 IBIAS_NA = (40, 50, 60)
-CLOCK_CELLS = ("ransc_bias", "ransc_ring", "ransc_uvlo", "ransc_nov", "ransc_drv")
+CLOCK_CELLS = ("ransc_bias", "ransc_ring", "ransc_uvlo", "ransc_nov", "ransc_drv", "ransc_duty")
 WORKERS = 3                   # ngspice runs side by side, one thread each
 
 

@@ -23,7 +23,7 @@ CASES = {
     "fast_small_mim": ("ff", 1.32, 70, "bcs"),
     "slow_large_mim": ("ss", 1.08, 0, "wcs"),
 }
-CLOCK_CELLS = ("ransc_bias", "ransc_ring", "ransc_uvlo", "ransc_nov", "ransc_drv")
+CLOCK_CELLS = ("ransc_bias", "ransc_ring", "ransc_uvlo", "ransc_nov", "ransc_drv", "ransc_duty")
 COLUMNS = ("case", "process", "vdd", "temp", "mim", "code", "freq_mhz", "nonoverlap_ns", "phase_balance_pct",
            "load_vout_v", "load_vout_ratio", "load_efficiency_pct", "load_ripple_mv", "load_phase_charge_ratio",
            "load_nonoverlap_ns")

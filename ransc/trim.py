@@ -28,7 +28,7 @@ TARGET_HZ = 0.89e6
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 LIMITS = ROOT / "signoff" / "ransc.limits.toml"
 WORKERS = 3          # ngspice runs side by side in make trim and make sweeps, one thread each
-CELLS = ("ransc_bias", "ransc_ring", "ransc_uvlo", "ransc_nov", "ransc_drv")
+CELLS = ("ransc_bias", "ransc_ring", "ransc_uvlo", "ransc_nov", "ransc_drv", "ransc_duty")
 
 
 def nominal(header, vdd=SEARCH_VDD, temp=SEARCH_TEMP):

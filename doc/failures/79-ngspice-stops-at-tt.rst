@@ -75,3 +75,15 @@ Fix
   fails. Dropping the rerun would make about one run in fifty fail CI by
   chance, not by the circuit. It stays on the pending list as
   ngspice-stops.
+
+  Later, two decks stopped under trapezoidal integration too: the
+  falling-input deck on a slow sample with its input bare (commit 46acd3c,
+  doc/failures/84), and a scratch clock deck on fast seed 8 of a duty-loop
+  version with two PMOS in series in each steering switch, whose middle
+  nodes float while off (since replaced; doc/failures/80). Of the scratch
+  clock decks of that version, 5 of 23 stopped under gear; of the version
+  built, 2 of 33 did, and both then ran with trapezoidal integration. So a
+  deck that stops under both now runs a third time, gear again with a
+  1 ns maximum step on its .tran line (the step note 79 found moves a
+  trajectory past its stop), its two stopped logs kept as NAME.gear.log
+  and NAME.trap.log; a deck that stops all three ways fails.
