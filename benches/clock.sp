@@ -65,7 +65,7 @@ XDUTY vin 0 vn vp hold g1 g1b g2 g2b vc ransc_duty
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=10
+option numdgt=12
 run
 wrdata clock.txt v(vin) v(vo) v(g1) v(g1b) v(g1h) v(g2) v(g2b) v(g2h) i(vsrc) i(vdiv)
 .endc

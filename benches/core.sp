@@ -39,7 +39,7 @@ CLOAD vout 0 10p
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=10
+option numdgt=12
 run
 wrdata core.txt v(vin) v(vout) i(vsrc) i(vsink) v(p1)
 meas tran vout_a avg v(vout) from=20.0025u to=30.0025u

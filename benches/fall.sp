@@ -1,9 +1,11 @@
 * RANSC falling-input bench: the input ramped to the supply in 5 us, settled at 5 uA, taken down to 0.2 V and back
+* the fall starts at 55 us: with the clock's duty loop the slow corner's samples run their first
+* phases near 28 us, and the output's settled mean before the fall needs two 5-period windows
 .param trim_code=4
-.param tramp=5u tfall=40u tdown=20u thold=10u tup=20u vlow=0.2 iload=5u
+.param tramp=5u tfall=55u tdown=20u thold=10u tup=20u vlow=0.2 iload=5u
 * the record: 105 us after the input's return, the recovery row's 100 us and a margin; it stops at tcheck
 * instead once the output has stayed above 91% of its mean before the fall for the last tabove
-.param tstop=195u tcheck=120u tabove=10u
+.param tstop=210u tcheck=135u tabove=10u
 .csparam tstop={tstop}
 .csparam tfall={tfall}
 .csparam tcheck={tcheck}
@@ -35,7 +37,7 @@ CLOAD vout 0 10p
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=10
+option numdgt=12
 stop when time > $&tcheck
 run
 * a rough look only, to spare the rest of the run (resume would repeat a finished one, and

@@ -25,7 +25,7 @@ CLOAD vout 0 10p
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=10
+option numdgt=12
 run
 wrdata ibias_open.txt v(vin) v(vout) i(vsrc) v(xdut.g1) v(xdut.g2) v(xdut.g1b) v(xdut.g2b) v(xdut.g1h) v(xdut.g2h)
 .endc

@@ -22,7 +22,7 @@ CLOAD vout 0 10p
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=10
+option numdgt=12
 run
 wrdata noload.txt v(vin) v(vout) i(vsrc) v(xdut.g1)
 .endc

@@ -28,7 +28,7 @@ XDUTY vin 0 vn vp hold g1 g1b g2 g2b vc ransc_duty
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=10
+option numdgt=12
 run
 wrdata ring.txt v(vin) v(ck)
 .endc

@@ -34,7 +34,7 @@ CLOAD vout 0 10p
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=10
+option numdgt=12
 stop when time > $&tcheck
 run
 * a rough look only, to spare the rest of the run (resume would repeat a finished one, and

@@ -14,7 +14,7 @@ VPD pp 0 {vdd/2}
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=10
+option numdgt=12
 run
 wrdata trim_pin.txt v(trim2) i(vpr)
 .endc

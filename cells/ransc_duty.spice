@@ -31,7 +31,7 @@ XMUCN ut G2 VC VSS sg13_lv_nmos w=0.15u l=0.13u
 XMUDP ut G2 dm VIN sg13_lv_pmos w=0.15u l=0.3u  ; to dm otherwise
 XMUDN ut G2B dm VSS sg13_lv_nmos w=0.15u l=0.13u
 * dm, where the pumps run while not pumping: a diode of the pull-up's width on Is/8 holds it
-* about 0.1 V under VC at every corner, and takes what the two pumps leave there
+* 30-100 mV under VC at the corners and samples, and takes what the two pumps leave there
 XMDD1 dd1 dm VIN VIN sg13_lv_pmos w=0.15u l=8u
 XMDD2 dd2 dm dd1 VIN sg13_lv_pmos w=0.15u l=8u
 XMDD3 dd3 dm dd2 VIN sg13_lv_pmos w=0.15u l=8u

@@ -358,7 +358,7 @@ high and the up pump while G2 is high, and each to a node dm otherwise, so a
 pump's stack never empties or refills (the offset of notes 80 and 83). At
 the loop's point the charges are equal and so are the phases' widths at the
 switch gates, whatever the ring's duty. dm is held by a PMOS diode of the
-pull-up's width on an Is/8 sink, about 0.1 V under vc at every corner, and
+pull-up's width on an Is/8 sink, 30-100 mV under vc at the corners and samples, and
 vc is preset to dm while HOLD is high. vc sits on a 74 fF MIM capacitor.
 
 Sizes, each tried in scratch clock decks (doc/failures/80): b1's pull-up

@@ -43,9 +43,15 @@ Every figure below names its run. The runs are:
   (doc/model_load.csv, doc/model_clock.csv), ``make crossings``
   (doc/crossings.csv) and ``make budget`` (commit 4691b45, printed).
 
-Every characterisation run above was made on the cells and decks of the CI
-commit unless its file names another; where it does, the cells it ran are
-the same (section Runs of the README).
+``make sweeps`` and ``make budget`` ran again on the cells of the CI commit
+(section Runs of the README). The other characterisation records above,
+LOADLINE, LOADSTEP, IBIAS, PINS, RAMPS, RECORDS and CROSSINGS, and the
+plots drawn from them (doc/load.png, doc/clock.png, doc/startup.png), were made on
+the cells before the duty loop (ransc_duty), the input's decoupling and the
+lockout's new sink; each names its commit in its first line, and they were
+not run again (signoff/pending, records-before-duty-loop). Their figures
+describe that earlier circuit: the loop moves the clock by about 1 % and
+the lockout's thresholds moved (section Falling input).
 
 Absolute maximum ratings
 ------------------------
@@ -92,10 +98,11 @@ Design
    +----v-------------v---+ VN,VP +------------+ CK +-------------+ P1,P2 +-----------+
    | ransc_bias           |------>| ransc_ring |--->| ransc_nov   |------>| ransc_drv |x2
    | PMOS trim mirror     |       | 7 starved  |    | starved NAND|       | G, GB, GH |
-   +----------------------+       | inverters, |    | + hold      |       | per phase |
-        | VPFIXED (untrimmed)     | duty loop  |    +------^------+       +-----+-----+
-        |                         +-----^------+           |                    |  6 gate nets
-        |                               +-- G1 G1B G2 G2B -+--------------------+
+   +----------------------+       | inverters  |    | + hold      |       | per phase |
+        | VPFIXED (untrimmed)     +-----^------+    +------^------+       +-----+-----+
+        |                            VC |  +------------+  |                    |  6 gate nets
+        |                               +--| ransc_duty |<-+-- G1 G1B G2 G2B ---+
+        |                                  +------------+  |                    |
         +--------------------------------------------------+                    |
                                   ransc_uvlo --HOLD--------+                    |
    VIN ----------------------------------------------------------> +-----------v-----------+
@@ -130,8 +137,8 @@ generator (ransc_nov) starved from untrimmed references, so that its dead time
 does not follow the code. An undervoltage lockout (ransc_uvlo) holds both
 phases low until the input passes two PMOS thresholds, with hysteresis, and a
 timer on a mirrored leg of Is has run. The two phases' widths do not follow the
-ring's duty, which mismatch moves by up to a fifth of the period: a duty loop in
-ransc_ring pumps Is/2 out of a 74 fF MIM capacitor while phase 1's gates are
+ring's duty, which mismatch moves by up to a fifth of the period: a duty loop
+(ransc_duty) pumps Is/2 out of a 74 fF MIM capacitor while phase 1's gates are
 driven and Is/2 into it while phase 2's are, and the capacitor's voltage sets
 the pull-up of the CK buffer's first stage, so the end of phase 1 moves until
 both phases' charges, and so their widths, agree (doc/clock.rst, Duty loop).

@@ -4,7 +4,7 @@ The input is the text that ngspice writes with
 
     set wr_singlescale
     set wr_vecnames
-    option numdgt=10
+    option numdgt=12
     wrdata FILE v(a) v(b) i(vin)
 
 i.e. one header line of vector names (the first is ``time``) and then rows

@@ -60,7 +60,7 @@ Fix
   both pumps always on at Is/2 and steered by transmission gates (two
   minimum PMOS in series and one minimum NMOS, gates from both polarities
   of the driver outputs) to vc while their phase drives its switches and
-  to dm otherwise; dm held about 0.1 V under vc by a PMOS diode of the
+  to dm otherwise; dm held 30-100 mV under vc by a PMOS diode of the
   pull-up's width on an Is/8 sink; a 74 fF MIM capacitor; vc preset to dm
   while HOLD is high; b1's pull-up w = 0.15, l = 8 um. The figures it
   gives on the corners and samples are in doc/clock.rst, Duty loop.

@@ -7,10 +7,10 @@ both clock phases (T. Hirose, T. Asai, Y. Amemiya, "Switched-Capacitor DC-DC
 Voltage Converter for Subthreshold MOS LSIs", sections 3.1-3.4). The clock is a
 seven-stage current-starved ring with a current-starved NAND non-overlap
 generator, both biased by a mirror of a 50 nA bench current with a 3-bit trim on
-pins; plain inverter buffers drive the switch gates. A duty loop in the ring
-cell pumps a capacitor from both phases' switch gates and sets the CK buffer's
-pull-up, so the two phases' widths stay equal whatever the ring's own duty
-(doc/clock.rst, Duty loop). Every block is hand-written
+pins; plain inverter buffers drive the switch gates. A duty loop (ransc_duty)
+pumps a capacitor from both phases' switch gates and sets the pull-up of the
+ring's CK buffer, so the two phases' widths stay equal whatever the ring's own
+duty (doc/clock.rst, Duty loop). Every block is hand-written
 SPICE in sg13_lv devices and cap_cmim; the power core is drawn by a klayout.db
 script (layout/ransc_power.py) and judged on its extracted netlist; a
 real-number SystemVerilog model (model/ransc.sv) is fitted to block simulations.
@@ -28,10 +28,11 @@ start-up, layout, the model and what is not met.
   +---v---------------v--+ VN,VP +------------+ CK +-------------+ P1,P2 +------------+
   | ransc_bias           |------>| ransc_ring |--->| ransc_nov   |------>| ransc_drv  |x2
   | mirror, 3-bit trim   |------>| 7 starved  |    | starved NAND|       | inverter   |
-  +----------------------+  VN,VP| inverters, |    | + 2-inv dly |       | buffers    |
-                          +----->| duty loop  |    +-------------+       +-----+------+
-                          |      +-----^------+                                |
-                          |            +---- G1 G1B G2 G2B (duty loop) --------+
+  +----------------------+  VN,VP| inverters  |    | + 2-inv dly |       | buffers    |
+                          +----->+-----^------+    +-------------+       +-----+------+
+                          |            | VC  +------------+  G1 G1B G2 G2B       |
+                          |            +-----| ransc_duty |<---------------------+
+                          |                  +------------+                      |
                           |  (VN,VP also bias ransc_nov)   G1 G1B G1H G2 G2B G2H |
                           |                                                     v
  VIN --------------------------------------------------------> +----------------------+
@@ -173,7 +174,8 @@ figure against the locked limits. Its last line is its verdict: only
 
 ## Layout of the repository
 
-    cells/      one block a file: ransc_bias, ransc_ring, ransc_uvlo, ransc_nov, ransc_drv, ransc_power; ransc (top)
+    cells/      one block a file: ransc_bias, ransc_ring, ransc_duty, ransc_uvlo, ransc_nov, ransc_drv, ransc_power;
+                ransc (top)
     benches/    plain ngspice decks (load, noload, startup, startup_slow, fall, clock, ring, core, budget, ibias_open, loadstep,
                 trim_pin, standalone) and the trim table
     ransc/      product Python: measure.py (figures from waveforms), bench.py (the whole-converter benches and
