@@ -43,9 +43,8 @@ Every figure below names its run. The runs are:
   (doc/model_load.csv, doc/model_clock.csv), ``make crossings``
   (doc/crossings.csv) and ``make budget`` (commit 4691b45, printed).
 
-``make sweeps`` and ``make budget`` ran again on the cells of the CI commit
-(section Runs of the README). The other characterisation records above,
-LOADLINE, LOADSTEP, IBIAS, PINS, RAMPS, RECORDS and CROSSINGS, and the
+The characterisation records above, LOADLINE, LOADSTEP, IBIAS, PINS, RAMPS,
+SWEEP, RECORDS, CROSSINGS and BUDGET, and the
 plots drawn from them (doc/load.png, doc/clock.png, doc/startup.png), were made on
 the cells before the duty loop (ransc_duty), the input's decoupling and the
 lockout's new sink; each names its commit in its first line, and they were
@@ -355,9 +354,11 @@ fs       2     0.8772
 (``make trim`` on the cells and decks of commit ff95382, which commits the
 table.) sf and fs are the kit's cross corners: CI runs the
 specification's three, and a die of a cross corner takes its own row. Trimmed
-as tt, an sf die ran at 0.785 MHz at 1.2 V, 0 C (the design review, R43);
-at its own code its clock over supply and temperature is in
-doc/clock_sweep.csv (SWEEP).
+as tt, an sf die ran at 0.785 MHz at 1.2 V, 0 C (the design review, R43).
+``make sweeps`` now records every process of the table, sf and fs too, at its
+own code over 1.08/1.2/1.32 V and 0/27/70 C, but doc/clock_sweep.csv was not
+made again on these cells: it still holds tt, ss and ff on the cells before
+the duty loop (signoff/pending, records-before-duty-loop).
 
 The trim pins switch over 0.16-0.71 V (PINS: TRIM2 swept from VSS to VIN at
 each corner): a leg has made 10 % of its step at 0.164 V at fast and 90 % at
