@@ -392,3 +392,17 @@ The clock bench reads its figures once the period has settled, 14-20
 periods after the first edge, when the loop is within about 2 % of its
 point.
 
+
+In CI (README, Results), the clock bench on the loop reads the phases'
+balance at 3.21, 1.34 and 3.56 % at tt, slow and fast and 0.19-4.88 % over the
+thirty fixed-seed samples, where CI on 9d851a7 read 1.14-24.13 %, 18 of 30
+over 10 %. The loop lowers the clock by about 1 % (its pumps load VN and VP;
+the trim search at tt reads 0.8831 MHz at code 4 where it read 0.8906), which
+the trim table follows with the same codes; the samples' clock spans
+0.8139-1.1766 MHz. Its cost is in the no-load budget: about 1 nA at tt in
+scratch clock decks (the clock path's input current less the drivers'
+divider, 247.6 nA on the cells of commit 47f2927 against 246.4 nA on those
+of 35ab869, whose b1 pull-up sat on VP), against
+the 8 nA that the tt samples had left; the no-load row on the tt samples
+reads 0.3958 uA at most in CI, with the lockout's new sink
+(doc/failures/84) in it too.

@@ -13,15 +13,15 @@ logic and no external component.
 Every figure below names its run. The runs are:
 
 ``CI``
-  ``bash .ci/run`` in a fresh clone of commit 9d851a7 with an empty HOME
-  (SIGNOFF PASS for ransc_power, SIGNOFF OPEN for ransc with only
-  phase_balance_samples failing, which is on the pending list; exit 0; 2406 s,
-  233.2 minutes of CPU): ``signoff run`` of both configurations, every row at the
+  ``bash .ci/run`` in a fresh clone of commit cadbb37 with an empty HOME
+  (its rows: 33 of 36 items, failing on a stale pending row and on the two
+  CT rows of the falling input, both pending; README, Results): ``signoff run`` of both configurations, every row at the
   corners tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, MIM and resistors at
   their slow corners) and fast (ff, 1.32 V, 70 C). The load, no-load,
-  start-up and model benches simulate the **extracted** power core with the
-  **schematic** bias, ring, lockout, non-overlap generator and drivers; the
-  clock bench simulates the schematic clock path alone.
+  start-up, falling-input and model benches simulate the **extracted**
+  power core with the **schematic** bias, ring, duty loop, lockout,
+  non-overlap generator and drivers; the clock bench simulates the schematic
+  clock path alone.
 ``LOADLINE``, ``LOADSTEP``, ``IBIAS``, ``PINS``
   ``make loadline``, ``make loadstep``, ``make ibias-range`` and
   ``make trim-pins``: doc/load_corners.csv, doc/load_step.csv,
@@ -32,9 +32,9 @@ Every figure below names its run. The runs are:
   (``make ramps`` on commit a919a5d; ``make ibias-open`` on commit be21167;
   their figures are printed, not written to a file).
 ``FALL``
-  ``signoff sim signoff/ransc.toml fall --corner slow --samples 10`` and
-  ``--corner tt|fast --samples 0`` on commit 68ae6dc (the falling-input
-  bench, extracted core); not yet a CI run.
+  The falling-input bench in CI (rows fall_*); where a figure below names
+  commit 68ae6dc it is ``signoff sim signoff/ransc.toml fall`` on that
+  commit, before the duty loop and the input's decoupling.
 ``SCRATCH``
   Decks outside the project, outside signoff, on the cells of commit
   68ae6dc: their figures are design estimates (doc/failures/84).
@@ -175,34 +175,39 @@ slow and fast; typ is tt. Source: CI.
 ==============================  =======================  ======  ===============  ======  ====  =========
 parameter                       condition                min     typ              max     unit  source
 ==============================  =======================  ======  ===============  ======  ====  =========
-output                          VIN = 1.08 V             0.5055  0.5102           0.5149  V     extracted
-output over VIN/2               corner's own supply      0.9362  0.9499           0.9627        extracted
-efficiency (all input power)    VIN = 1.2 V              80.49   83.70            84.05   %     extracted
-output ripple, peak to peak     corner's own supply      14.60   17.49            17.49   mV    extracted
-input charge, phase 1 over 2    corner's own supply      0.9946  1.0018           1.0079        extracted
-no-load input current           tt                               0.3575                   uA    extracted
-the same, 10 mismatch samples   tt                       0.3378                   0.3921  uA    extracted
-clock, trimmed                  corner's own supply      0.8917  0.8917           1.0560  MHz   schematic
-clock, trimmed                  1.08/1.32 V, 0/70 C      0.8284                   1.0560  MHz   schematic
-clock, 10 mismatch samples      each corner              0.8210                   1.1653  MHz   schematic
-clock sigma over mean, samples  tt / slow / fast                 6.2 / 7.1 / 5.5          %     schematic
-clock, code 4 (untrimmed)       corner's own supply      0.8134  0.8906           1.2177  MHz   schematic
-dead time at the switch gates   corner's own supply      36.6    44.5             51.3    ns    schematic
-the same, 1.08/1.32 V, 0/70 C   each corner              34.8                     57.7    ns    schematic
-the same, 10 mismatch samples   each corner              31.2                     54.3    ns    schematic
-phase 1 duty                    corner's own supply      41.4    44.3             44.3    %     schematic
-phase balance (high times)      corner's own supply      3.47    3.47             8.56    %     schematic
-the same, 10 mismatch samples   each corner              1.14                     24.13   %     schematic
-model output minus transistors  tt, 1.2 V, 5.26 uA               0.46                     mV    model
-the same, off the fit (worst)   tt, 1.08 V, 1 and 15 uA          1.99                     mV    model
-model ripple over transistors'  tt, 1.2 V, 5.26 uA               0.993                          model
-clock against the trim table    tt, the process's code           -0.02                    %     extracted
+output                          VIN = 1.08 V             0.5054  0.5099           0.5145  V     extracted
+output over VIN/2               corner's own supply      0.9359  0.9494           0.9620        extracted
+efficiency (all input power)    VIN = 1.2 V              80.43   83.46            83.67   %     extracted
+output ripple, peak to peak     corner's own supply      15.64   17.44            17.44   mV    extracted
+input charge, phase 1 over 2    corner's own supply      0.9988  1.0052           1.0151        extracted
+input ripple at the pin         corner's own supply      2.19    2.80             3.40    mV    extracted
+IBIAS pin ripple                corner's own supply      2.03    2.85             4.98    mV    extracted
+no-load input current           tt                               0.3609                   uA    extracted
+the same, 10 mismatch samples   tt                       0.3428                   0.3958  uA    extracted
+clock, trimmed                  corner's own supply      0.8830  0.8830           1.0375  MHz   schematic
+clock, trimmed                  1.08/1.32 V, 0/70 C      0.8218                   1.0381  MHz   schematic
+clock, 10 mismatch samples      each corner              0.8139                   1.1766  MHz   schematic
+clock sigma over mean, samples  tt / slow / fast                 6.3 / 7.1 / 6.3          %     schematic
+clock, code 4 (untrimmed)       corner's own supply      0.8088  0.8831           1.1986  MHz   schematic
+dead time at the switch gates   corner's own supply      36.4    44.7             51.5    ns    schematic
+the same, 1.08/1.32 V, 0/70 C   each corner              34.6                     58.3    ns    schematic
+the same, 10 mismatch samples   each corner              31.0                     54.2    ns    schematic
+phase 1 duty                    corner's own supply      46.2    47.6             47.6    %     schematic
+phase balance (high times)      corner's own supply      1.34    3.21             3.56    %     schematic
+the same, 1.08/1.32 V, 0/70 C   each corner              1.20                     4.58    %     schematic
+the same, 10 mismatch samples   each corner              0.19                     4.88    %     schematic
+model output minus transistors  tt, 1.2 V, 5.26 uA               0.55                     mV    model
+the same, off the fit (worst)   tt, 1.08 V, 1 and 15 uA          1.80                     mV    model
+model ripple over transistors'  tt, 1.2 V, 5.26 uA               1.009                          model
+clock against the trim table    tt, the process's code           -0.48                    %     extracted
 ==============================  =======================  ======  ===============  ======  ====  =========
 
-min and max: efficiency 80.49 % is fast's devices at 1.2 V and 70 C; the
-clock's min and typ are tt's, slow runs 0.9025 MHz. The start-up figures
-are in section Start-up, the load and no-load figures by block in the
-sections below.
+min and max: efficiency 80.43 % is fast's devices at 1.2 V and 70 C (78.96 %
+at fast's own 1.32 V); the clock's min and typ are tt's, slow runs 0.8951
+MHz. The phase balance holds on the samples through the duty loop
+(doc/clock.rst, Duty loop); before it the samples read up to 24.13 %. The
+start-up figures are in section Start-up, the load and no-load figures by
+block in the sections below.
 
 Limits of the specification that these meet: output at least 0.45 V at 1.08 V;
 efficiency at least 60% (stretch 75%); ripple at most 30 mV; clock within 20% of
@@ -484,15 +489,15 @@ the fall, and where the lockout's comparator (det) does in the return;
 the phases are released a timer's charge of Is later.
 
 ========================================  =======  =======  =============================  ====
-figure (FALL, extracted core, 5 uA)       fast     tt       slow (its 10 samples)          unit
+figure (CI, extracted core, 5 uA)         fast     tt       slow (its 10 samples)          unit
 ========================================  =======  =======  =============================  ====
-lockout holds, falling input              0.291    0.562    0.752 (0.736 to 0.767)         V
-lockout's comparator turns, rising input  0.417    0.661    0.868 (0.858 to 0.914)         V
+lockout holds, falling input              0.294    0.562    0.752 (0.736 to 0.767)         V
+lockout's comparator turns, rising input  0.420    0.661    0.868 (0.856 to 0.911)         V
 series/parallel overlap                   0        0        0 (0)                          ns
-shortest dead time, fall and return       12.75    25.14    33.09 (28.22 to 34.77)         ns
-CB lowest                                 -0.1521  -0.1203  -0.1251 (-0.1305 to -0.1185)   V
-CT over VIN                               0.0255   0.1798   **0.3072** (0.3025 to 0.3165)  V
-recovery after the return                 -1.71    -1.37    0.85 (0.13 to 2.00)            us
+shortest dead time, fall and return       28.12    25.45    32.83 (26.67 to 33.93)         ns
+CB lowest                                 -0.2063  -0.1274  -0.1349 (-0.1400 to -0.1149)   V
+CT over VIN                               0.0776   0.1808   **0.3080** (0.2916 to 0.3173)  V
+recovery after the return                 6.40     -1.13    1.83 (0.90 to 2.86)            us
 ========================================  =======  =======  =============================  ====
 
 Margin to the clock path. With the lockout out of the way (SCRATCH: the
@@ -520,8 +525,8 @@ at slow, nor does ``make ramps``' 1 ms ramp at slow rerun alone on commit
 be21167 (SCRATCH: the case ramp_1ms of ransc/ramps.py; CB -0.0827 V, CT
 0.0069 V over VIN, t90 -75.0 us).
 
-**Not met**: at slow CT rides up to 0.307 V over VIN at the bottom of the
-fall (0.302-0.316 V on the samples) against the start-up rows' 0.3 V:
+**Not met**: at slow CT rides up to 0.308 V over VIN at the bottom of the
+fall (0.292-0.317 V on the samples, CI) against the start-up rows' 0.3 V:
 once the lockout holds, the flying capacitor that was last in series can
 follow the falling input only through S1's drain junction into its well
 (doc/failures/84; rows fall_ct_over_vin and fall_ct_over_vin_samples on

@@ -433,7 +433,10 @@ decks outside signoff, whose figures are estimates.
        CI prints each bench's longest run, faults' reruns included, beside
        its time-out (ransc/runtimes.py).
      - CI's table of run times (README).
-     - RUNTIMES
+     - Met in part: in CI every bench's longest run took under half its
+       time-out (README, table of run times); the model bench's run took
+       6.1 of its 15 minutes, 10.7 before. CI's own wall time is under
+       R39.
    * - R36
      - serious
      - phase_balance_samples 24.13 % at fast sample 3, 18 of 30 samples
@@ -444,7 +447,11 @@ decks outside signoff, whose figures are estimates.
        not built: its 30-40 nA are not in the budget.
      - phase_balance_samples and phase_balance at every corner, with
        clock_samples, clock_mismatch, nonoverlap_mismatch, noload_samples.
-     - BALANCE
+     - Met: phase_balance_samples 0.19-4.88 % over the thirty samples and
+       phase_balance 1.3-3.6 % at the corners (CI); clock_samples,
+       clock_mismatch (0.8139-0.9997 MHz at tt), nonoverlap_mismatch and
+       noload_samples (at most 0.3958 uA) still met. The loop costs about
+       1 % of the clock, which the trim table follows (codes unchanged).
    * - R37
      - serious
      - The lockout's falling threshold sat about 40 mV over where the clock
@@ -455,7 +462,12 @@ decks outside signoff, whose figures are estimates.
        samples; the lockout's sink at Is/2, which holds 101 mV over the
        clock path's failure at slow (doc/failures/84).
      - The fall rows; the datasheet's thresholds.
-     - FALL
+     - Met in part: no overlap and CB, recovery within their rows at every
+       corner and on the slow samples (CI); CT rides 0.308 V over VIN at slow (0.292-0.317 on its samples)
+       against 0.3 V (rows fall_ct_over_vin and fall_ct_over_vin_samples, on
+       signoff/pending): once held, the flying capacitor last in series
+       follows the input only through S1's drain junction, which the lockout
+       cannot mend (doc/failures/84).
    * - R38
      - serious
      - VIN carried 7 fF behind 10 Ohm; the first S1 turn-on drew a 637 uA
@@ -465,7 +477,7 @@ decks outside signoff, whose figures are estimates.
        again: 1 of 49 decks (SCRATCH, b38489f), so the reruns stay, now with a
        third try (gear, 1 ns maximum step) after two decks stopped both ways.
      - The stop count (doc/failures/79); the datasheet's decoupling section.
-     - STOPS
+     - Open: stops remain (signoff/pending, ngspice-stops). In CI two decks stopped: the clock deck at fast, 0 C, 1.08 V under gear and trapezoidal integration, which ran with the finer step, and the falling-input deck on slow sample 9 under gear, which ran with trapezoidal integration.
    * - R39
      - serious
      - The clock bench took 238 of 332 run-minutes: every crossing point
@@ -475,7 +487,9 @@ decks outside signoff, whose figures are estimates.
        (ransc/trim.py, own_run); the no-load deck ends at 45 us, the load
        deck at 50.
      - CI's wall time and CPU-minutes (README).
-     - CITIME
+     - Open: the clock bench's run-minutes fell from 238 to 133, but the
+       rows' part of CI still took 2037 s against the aim of 1800, with the
+       falling-input bench's 53 run-minutes added (signoff/pending, ci-time).
    * - R40
      - minor
      - The slow-ramp record ended 60 us after the ramp, short of its row's
@@ -483,14 +497,17 @@ decks outside signoff, whose figures are estimates.
      - The record runs to 215 us, or stops at 160 us once settled
        (doc/failures/85).
      - startup_slow_t90; a test on the deck's lengths.
-     - SLOWREC
+     - Met: startup_slow_t90 -7.83 to -7.31 us (CI), read from a record that covers
+       the row's whole range.
    * - R41
      - minor
      - The lockout's comments were wrong; with IBIAS open, det floated.
      - Comments corrected; det held low by the no-bias detector
        (doc/failures/86).
      - ``make ibias-open``.
-     - OPEN
+     - Met: with the pin open, no overlap and 0.0014, 0.000048 and 0.061 uA
+       of input at tt, slow and fast (``make ibias-open`` on commit be21167,
+       before the duty loop and the decoupling; not run again).
    * - R42
      - minor
      - The non-overlap generator's NMOS sources sit on the IBIAS pin.
@@ -500,7 +517,8 @@ decks outside signoff, whose figures are estimates.
        and the whole converter's clock equals the trim table's within the
        trim_order row's figure, so the generator keeps the pin.
      - load bench (ibias_ripple_mv, vn_ripple_mv); trim_order.
-     - RIPPLE
+     - Met: IBIAS pin 2.03-4.98 mV and VN 0.69-0.85 mV peak to peak at 5 uA over
+       the corners (CI); trim_order -0.48 % at tt. No diode of its own.
    * - R43
      - minor
      - The trim table held codes for tt, ss and ff only; an sf die trimmed
@@ -509,4 +527,7 @@ decks outside signoff, whose figures are estimates.
        ``make sweeps`` records every process at its code over 1.08/1.2/1.32 V
        and 0/27/70 C (doc/clock_sweep.csv); CI keeps the three corners.
      - The trim table; doc/clock_sweep.csv.
-     - CROSS
+     - Open in part: codes sf 6 and fs 2 in the trim table (``make trim``,
+       commit ff95382); doc/clock_sweep.csv not made again on these cells,
+       so the cross corners' crossings are not recorded yet
+       (signoff/pending, records-before-duty-loop).

@@ -51,78 +51,102 @@ parallel branch's S3.
 
 ## Results
 
-Figures below come from one run of CI's script, `bash .ci/run`, in a fresh clone
-of commit 9d851a7 with an empty HOME (this machine, 8 cores, 2026-12-25): exit
-0, wall time 2406 s, CPU time 233.2 minutes (user and system time of everything it
-started), against the specification's aim of 30 minutes for CI: the clock bench
-runs thirty mismatch samples and the start-up benches two ramps at every
-corner. `make test`: the model's Icarus testbench passed and 185 tests passed.
-`signoff run signoff/ransc_power.toml`: **SIGNOFF PASS** (DRC, LVS, extraction,
-core_ratio 0.9396-0.9618, the layout fault caught). `signoff run
-signoff/ransc.toml`: **SIGNOFF OPEN**, spec 26 of 27 rows passed in 1780 s, the one row missed, phase_balance_samples, on the pending list; faults 4 of 4 caught in 565 s (the trim pins reversed by trim_order, -15.5 %; branch A's S4 on the series phase by function_typ, 0.322; both branches on one phase by interleave, 7.2-11.9; the S1 gate pins swapped by model_vout, 109.8 mV). Only SIGNOFF PASS is
-signed off: the converter's configuration is not, until the phases' balance
-holds on the mismatch samples. Everything open is in signoff/pending, which CI
-prints. One deck of the run stopped in ngspice and ran again with trapezoidal integration, the load bench at fast, 1.08 V (its folder keeps load.gear.log); no other deck. Two CI runs before this one did not pass, on 5bfea5c (ngspice
-stopped on the load bench at fast, 1.08 V, leaving vout_low_input unmeasured)
-and on 40ee92e (the bench said its rerun of that deck on stderr, which signoff
-refused as a figure); doc/failures/79.
+Figures below come from one run of CI's script, `bash .ci/run`, in a fresh
+clone of commit cadbb37 with an empty HOME (this machine, 8 cores,
+2026-12-25), stopped by hand during its planted faults at 36 minutes, once its rows had ended with
+**SIGNOFF FAIL** for one reason alone: the pending list still held phase_balance_samples, which that
+run met, and signoff refuses a pending row under which nothing fails. The row is gone from
+signoff/pending in the commit after it (docs and the pending list only); CI after this hand-over is
+the first to run on it, so no green CI run stands for this state yet. The rows' part of that run took
+2037 s of the 30-minute aim's 1800, the clock bench's 45 runs most of it. `make test`: the model's Icarus testbench passed and 217 tests
+passed. `signoff run signoff/ransc_power.toml`: **SIGNOFF PASS** (DRC, LVS,
+extraction, core_ratio, the layout fault caught). `signoff run
+signoff/ransc.toml`: spec 33 of 36 items passed; besides the stale pending row, the two rows
+missed are fall_ct_over_vin and fall_ct_over_vin_samples, both on the pending list. Only SIGNOFF
+PASS is signed off: the converter's configuration is not, while those rows miss.
+Everything open is in signoff/pending, which CI prints. Two decks of the
+run stopped in ngspice and ran again (their folders keep NAME.gear.log and
+NAME.trap.log): the clock deck at fast, 0 C, 1.08 V stopped under gear and
+trapezoidal integration and ran with gear and a 1 ns maximum step; the
+falling-input deck on slow sample 9 stopped under gear and ran with
+trapezoidal integration (doc/failures/79). The run before it, on d940fc4,
+refused two records (doc/failures/88).
 
-Signoff's table marks every row "met on the schematic" (section Commands);
-the load, noload, startup, startup_slow and model rows ran the **extracted**
-power core with the schematic clock path, the clock rows the schematic clock
-path alone. Worst value over the corners tt (1.2 V, 27 C), slow (ss, 1.08 V,
-0 C, MIM and resistors at their slow corners) and fast (ff, 1.32 V, 70 C);
-rows with `at` run at that supply or temperature at each corner.
+Each bench's longest run in that CI run, against its time-out (CI prints the
+table; rows' runs and the faults' reruns):
 
-| row | limit | worst | where (range over corners) | status |
+| bench | runs | longest run | its wall time, min | time-out, min | share | run-minutes |
+|---|---|---|---|---|---|---|
+| clock | 45 | spec/clock/fast (search and clock decks) | 12.5 | 30 | 42 % | 133 |
+| load | 14 | spec/load/fast | 1.7 | 15 | 11 % | 18 |
+| noload | 11 | spec/noload/tt_sample_5 | 1.4 | 15 | 9 % | 14 |
+| startup | 3 | spec/startup/fast | 2.2 | 15 | 15 % | 6 |
+| startup_slow | 3 | spec/startup_slow/fast | 5.6 | 25 | 23 % | 15 |
+| fall | 13 | spec/fall/slow_sample_9 (run again after a stop) | 7.1 | 15 | 47 % | 53 |
+| model | 2 | spec/model/tt | 6.1 | 15 | 41 % | 8 |
+
+(Read from the run's folders with ransc/runtimes.py while its model fault was still running.)
+
+Signoff marks every row "met on the schematic" (section Commands); the
+load, noload, startup, startup_slow, fall and model rows ran the
+**extracted** power core with the schematic clock path, the clock rows the
+schematic clock path alone. Worst value over the corners tt (1.2 V, 27 C),
+slow (ss, 1.08 V, 0 C, MIM and resistors at their slow corners) and fast
+(ff, 1.32 V, 70 C); rows with `at` run at that supply or temperature at
+each corner, rows with samples on ten fixed-seed mismatch samples a corner.
+
+| row | limit | worst | where (range over its runs) | status |
 |---|---|---|---|---|
-| vout_low_input | >= 0.45 V | 0.5055 V | slow, 1.08 V (0.5055-0.5149; fast's deck rerun with trapezoidal integration) | met |
-| efficiency | >= 60 % | 80.49 % | fast, 1.2 V (80.49-84.05) | met |
-| efficiency_stretch (stretch) | >= 75 % | 80.49 % | fast, 1.2 V | met |
-| ripple | <= 30 mV | 17.49 mV | tt (14.60-17.49) | met |
-| clock_freq (after trim) | 0.8-1.2 MHz | 0.8917 MHz | tt (0.8917-1.0560) | met |
-| clock_untrimmed (reported, stretch) | 0.8-1.2 MHz | 1.2177 MHz | fast (0.8134-1.2177) | missed at fast; gates nothing |
-| startup (t90) | <= 100 us | 20.87 us | slow (14.52-20.87) | met |
-| noload_current | <= 0.4 uA | 0.3575 uA | tt | met |
-| model_vout | <= 15 mV | 0.46 mV | tt | met |
-| function_typ | >= 0.93 | 0.9499 | tt | met |
-| function_corners | >= 0.88 | 0.9362 | slow (0.9362-0.9627) | met |
-| clock_mismatch (10 samples) | 0.8-1.2 MHz | 0.8210 MHz | tt sample 3 (0.8210-1.0066) | met |
-| nonoverlap_mismatch (10 samples) | >= 10 ns | 38.2 ns | tt sample 2 (38.2-44.7) | met |
-| startup_cb_min (project) | >= -0.3 V | -0.1483 V | fast | met |
-| startup_ct_over_vin (project) | <= 0.3 V | 0.0067 V | slow | met |
-| clock_crossings (project) | 0.8-1.2 MHz | 0.8284 MHz | slow, 1.32 V, 0 C (0.8284-1.0560) | met |
-| phase_balance (project) | <= 10 % | 8.56 % | slow (3.47-8.56) | met |
-| clock_samples (project, 10 samples at slow and fast) | 0.8-1.2 MHz | 1.1653 MHz | fast sample 6 (0.8249-1.1653) | met |
-| phase_balance_samples (project, 10 samples a corner) | <= 10 % | 24.13 % | fast sample 3 (1.14-24.13, 18 of 30 over) | **missed, pending** |
-| noload_samples (project, 10 samples at tt) | <= 0.4 uA | 0.3921 uA | tt sample 9 (0.3378-0.3921) | met |
+| vout_low_input | >= 0.45 V | 0.5054 V | slow, 1.08 V (0.5054-0.5145) | met |
+| efficiency | >= 60 % | 80.43 % | fast, 1.2 V (80.43-83.67) | met |
+| efficiency_stretch (stretch) | >= 75 % | 80.43 % | fast, 1.2 V | met |
+| ripple | <= 30 mV | 17.44 mV | tt (15.64-17.44) | met |
+| clock_freq | 0.8-1.2 MHz | 0.8830 MHz | tt (0.8830-1.0375) | met |
+| clock_untrimmed (stretch) | 0.8-1.2 MHz | 1.1986 MHz | fast (0.8088-1.1986) | met |
+| startup (t90) | <= 100 us | 28.46 us | slow (19.07-28.46) | met |
+| noload_current | <= 0.4 uA | 0.3609 uA | tt | met |
+| model_vout | <= 15 mV | 0.55 mV | tt | met |
+| function_typ | >= 0.93 | 0.9494 | tt | met |
+| function_corners | >= 0.88 | 0.9359 | slow (0.9359-0.9620) | met |
+| clock_mismatch (10 samples) | 0.8-1.2 MHz | 0.8139 MHz | tt sample 3 (0.8139-0.9997) | met |
+| nonoverlap_mismatch (10 samples) | >= 10 ns | 38.4 ns | tt sample 2 | met |
+| startup_cb_min (project) | >= -0.3 V | -0.1557 V | fast | met |
+| startup_ct_over_vin (project) | <= 0.3 V | 0.0064 V | slow | met |
+| clock_crossings (project) | 0.8-1.2 MHz | 0.8218 MHz | slow, 1.32 V, 0 C (0.8218-1.0381) | met |
+| phase_balance (project) | <= 10 % | 3.56 % | fast (1.34-3.56) | met |
+| clock_samples (project, slow and fast) | 0.8-1.2 MHz | 1.1766 MHz | fast sample 6 (0.8190-1.1766) | met |
+| phase_balance_samples (project, 30 samples) | <= 10 % | 4.88 % | slow sample 6 (0.19-4.88) | met (24.13 % before the duty loop) |
+| noload_samples (project, tt) | <= 0.4 uA | 0.3958 uA | tt sample 9 (0.3428-0.3958) | met |
 | startup_overlap (project) | <= 1 ns | 0 ns | every corner | met |
-| startup_slow_t90 (project, after a 100 us ramp's end) | <= 100 us | -7.30 us | slow (-8.37 to -7.30) | met |
-| startup_slow_overlap (project) | <= 1 ns | 0 ns | every corner | met |
-| startup_slow_cb_min (project) | >= -0.3 V | -0.0736 V | slow | met |
-| startup_slow_ct_over_vin (project) | <= 0.3 V | 0.0069 V | slow | met |
-| interleave (project) | 0.8-1.25 | 0.9946 | slow (0.9946-1.0079) | met |
-| trim_order (project) | -5 to +5 % | -0.02 % | tt | met |
-| model_offfit (project) | <= 15 mV | 1.99 mV | tt, 1.08 V, 1 and 15 uA | met |
-| model_ripple (project) | 0.8-1.2 | 0.993 | tt | met |
-| core_ratio (signoff/ransc_power.toml) | >= 0.88 | 0.9396 | slow (0.9396-0.9618) | met |
+| startup_slow_t90 (project) | <= 100 us | -7.31 us | slow (-7.83 to -7.31) | met |
+| startup_slow_overlap, _cb_min, _ct_over_vin (project) | 1 ns, -0.3 V, 0.3 V | 0 ns, -0.0764 V, 0.0064 V | slow | met |
+| fall_overlap (project, and on the slow samples as the shortest gap, >= -1 ns) | <= 1 ns | 0 ns; gap 25.4 ns | every corner and sample | met |
+| fall_cb_min (project, and samples) | >= -0.3 V | -0.2063 V | fast | met |
+| fall_ct_over_vin (project) | <= 0.3 V | 0.308 V | slow (0.078-0.308) | **missed, pending** |
+| fall_ct_over_vin_samples (project) | <= 0.3 V | 0.317 V | slow sample 10 (0.292-0.317, 9 of 10 over) | **missed, pending** |
+| fall_recovery (project, and samples) | <= 100 us | 6.40 us | fast | met |
+| interleave (project) | 0.8-1.25 | 1.0151 | fast (0.9988-1.0151) | met |
+| trim_order (project) | -5 to +5 % | -0.48 % | tt | met |
+| model_offfit (project) | <= 15 mV | 1.80 mV | tt, 1.08 V, 1 and 15 uA | met |
+| model_ripple (project) | 0.8-1.2 | 1.009 | tt | met |
+| core_ratio (signoff/ransc_power.toml) | >= 0.88 | met | SIGNOFF PASS | met |
 
 ### Runs
 
 The datasheet (doc/datasheet.rst) names a run for every figure. Besides CI:
-`make ramps`, `make budget` and `make records` on commit 4691b45; `make
-ibias-open` at the three corners and `make sweeps` on a919a5d; `make
-loadline` on eb6ed78; `make ibias-range` on ffd64c4; `make loadstep`,
-`make crossings` and `make plots` on ea47638; `make standalone` on
-a919a5d; `make trim-pins` on b688fdd. Each generated file names its commit
-in its first line. The cells that each of these ran are those of the CI
-commit, except `make trim-pins`, which runs the bias cell alone, unchanged
-since; its decks differ from the CI commit's only in the digits that the
-whole-converter decks print (seven before eb6ed78, ten since), and
-`make ibias-range` and the records before ffd64c4 in how a failed point is
-kept. Failed runs stay in the records as rows that say so (the fast point at
-10 uA of `make loadline` and the fast point at 40 nA of `make ibias-range`,
-both stopped by ngspice; doc/failures/79).
+`make trim` on the cells and decks of ff95382 (the table, codes for tt, ss,
+ff and the cross corners sf and fs); `make ramps`, `make budget` and `make
+records` on commit 4691b45; `make sweeps` on a919a5d; `make ibias-open` at
+the three corners on be21167; `make loadline` on eb6ed78; `make
+ibias-range` on ffd64c4; `make loadstep`, `make crossings` and `make plots`
+on ea47638; `make standalone` on a919a5d; `make trim-pins` on b688fdd. Each
+generated file names its commit in its first line. All of these but `make
+trim` ran on cells before this issue's duty loop (ransc_duty), input
+decoupling and lockout sink, and were not run again: their figures describe
+that earlier circuit (signoff/pending, records-before-duty-loop). Failed runs
+stay in the records as rows that say so (the fast point at 10 uA of `make
+loadline` and the fast point at 40 nA of `make ibias-range`, both stopped by
+ngspice; doc/failures/79).
 
 ## Commands
 
