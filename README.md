@@ -135,7 +135,7 @@ each corner, rows with samples on ten fixed-seed mismatch samples a corner.
 | trim_order (project) | -5 to +5 % | -0.48 % | tt | met |
 | model_offfit (project) | <= 15 mV | 1.80 mV | tt, 1.08 V, 1 and 15 uA | met |
 | model_ripple (project) | 0.8-1.2 | 1.009 | tt | met |
-| core_ratio (signoff/ransc_power.toml) | >= 0.88 | met | SIGNOFF PASS | met |
+| core_ratio (signoff/ransc_power.toml) | >= 0.88 | 0.9396 | slow (0.9396-0.9618) | met |
 
 ### Runs
 
