@@ -288,6 +288,20 @@ def startup_figures(w, ramp_end=0.0):
     }
 
 
+def deck_times(deck, names):
+    """The named `.param` times of a deck, in seconds."""
+    return {name: deck_param(deck, name) for name in names}
+
+
+def settled_before_stop(end, back, times, how):
+    """A record that ends before the deck's full length (`tstop`), at `end`, must show the
+    output back (from `back` on) for at least `tabove`; both decks that may stop early share it."""
+    if end < times["tstop"] * (1 - 1e-9) and end - back < times["tabove"]:
+        raise measure.MeasureError(
+            f"the record stops at {end:.4e} s, {1e6 * (end - back):.3g} us after the output {how}: one "
+            f"that stops before its full length must show it there for {1e6 * times['tabove']:.3g} us")
+
+
 SLOW_DECK = ROOT / "benches" / "startup_slow.sp"
 SLOW_TIMES = ("tramp", "tstop", "tabove")
 
@@ -297,14 +311,9 @@ def startup_slow_figures(w, times=None):
     the input's peak current. The deck runs for the t90 row's whole range and the settling
     windows after it, unless it stopped early with the output settled: a record shorter
     than its full length must show the output above 90% of its final value for `tabove`."""
-    times = times or {name: deck_param(SLOW_DECK, name) for name in SLOW_TIMES}
+    times = times or deck_times(SLOW_DECK, SLOW_TIMES)
     figures = startup_figures(w, times["tramp"])
-    end = w["time"][-1]
-    back = times["tramp"] + 1e-6 * figures["t90_us"]
-    if end < times["tstop"] * (1 - 1e-9) and end - back < times["tabove"]:
-        raise measure.MeasureError(
-            f"the record stops at {end:.4e} s, {1e6 * (end - back):.3g} us after the output came above 90%: one "
-            f"that stops before its full length must show it there for {1e6 * times['tabove']:.3g} us")
+    settled_before_stop(w["time"][-1], times["tramp"] + 1e-6 * figures["t90_us"], times, "came above 90%")
     figures["iin_peak_ua"] = 1e6 * float(np.max(-w["i(vsrc)"]))
     return figures
 
@@ -319,7 +328,7 @@ def fall_times(deck=FALL_DECK):
     """The falling-input deck's times (s): the fall's start, the fall, the hold at its low
     level, the return, the record's full length and how long the output must have stayed
     back above 90% in a record that stops early."""
-    return {name: deck_param(deck, name) for name in FALL_TIMES}
+    return deck_times(deck, FALL_TIMES)
 
 
 def fall_figures(w, times=None):
@@ -347,10 +356,7 @@ def fall_figures(w, times=None):
     start = measure.settled_start(t, vout, before)
     final = measure.mean_between(t, vout, before[start], before[-1])
     recovered = back + measure.t90(t, vout, back, final)
-    if t[-1] < times["tstop"] * (1 - 1e-9) and t[-1] - recovered < times["tabove"]:
-        raise measure.MeasureError(
-            f"the record stops at {t[-1]:.4e} s, {1e6 * (t[-1] - recovered):.3g} us after the output came back "
-            f"above 90%: one that stops before its full length must show it there for {1e6 * times['tabove']:.3g} us")
+    settled_before_stop(t[-1], recovered, times, "came back above 90%")
     cb_min, ct_over = [], []
     for branch in "ab":
         low, over = measure.stress(t, w[f"v(xdut.xpwr.cb{branch})"], w[f"v(xdut.xpwr.ct{branch})"], vin)
