@@ -25,7 +25,7 @@ RG1H s1h g1h 1k
 RG2  s2  g2  1k
 RG2B s2b g2b 1k
 RG2H s2h g2h 1k
-XDUT vin 0 vout g1 g1b g1h g2 g2b g2h ransc_power
+XDUT vin 0 vout g1 g1b g1h g2 g2b g2h cta ctb ransc_power
 * load: NMOS mirror sink, 5 uA (saturated above 0.3 V), plus 10 pF; reference from a bench rail
 VAUX aux 0 1.2
 IREF aux nref {iload}

@@ -20,13 +20,13 @@ XMLO sink nref 0 0 sg13_lv_nmos w=2u l=2u
 VSINK vout sink 0
 CLOAD vout 0 10p
 .option num_threads=1 method=gear reltol=1e-4
-.save v(vin) v(vout) i(vsrc) v(xdut.g1) v(xdut.g2) v(xdut.g1b) v(xdut.g2b) v(xdut.g1h) v(xdut.g2h)
+.save v(vin) v(vout) i(vsrc) v(xdut.g1) v(xdut.g2) v(xdut.g1b) v(xdut.g2b) v(xdut.g1h) v(xdut.g2h) v(xdut.xhold.kg)
 .tran 2n {tstop}
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
 run
-wrdata ibias_open.txt v(vin) v(vout) i(vsrc) v(xdut.g1) v(xdut.g2) v(xdut.g1b) v(xdut.g2b) v(xdut.g1h) v(xdut.g2h)
+wrdata ibias_open.txt v(vin) v(vout) i(vsrc) v(xdut.g1) v(xdut.g2) v(xdut.g1b) v(xdut.g2b) v(xdut.g1h) v(xdut.g2h) v(xdut.xhold.kg)
 .endc
 .end

@@ -15,6 +15,7 @@
 .include ../cells/ransc_nov.spice
 .include ../cells/ransc_drv.spice
 .include ../cells/ransc_duty.spice
+.include ../cells/ransc_hold.spice
 .include ../build/extracted/ransc_power.spice
 .include ../cells/ransc.spice
 * input 1.2 V ramped in 5 us through 10 Ohm; 50 nA into IBIAS from the input once it is up

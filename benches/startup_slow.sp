@@ -29,7 +29,7 @@ XMLO sink nref 0 0 sg13_lv_nmos w=2u l=2u
 VSINK vout sink 0
 CLOAD vout 0 10p
 .option num_threads=1 method=gear reltol=1e-4
-.save v(vin) v(vout) i(vsrc) v(xdut.g1) v(xdut.g1b) v(xdut.g1h) v(xdut.g2) v(xdut.g2b) v(xdut.g2h) v(xdut.xpwr.cta) v(xdut.xpwr.cba) v(xdut.xpwr.ctb) v(xdut.xpwr.cbb)
+.save v(vin) v(vout) i(vsrc) v(xdut.g1) v(xdut.g1b) v(xdut.g1h) v(xdut.g2) v(xdut.g2b) v(xdut.g2h) v(xdut.cta) v(xdut.xpwr.cba) v(xdut.ctb) v(xdut.xpwr.cbb) v(xdut.xhold.kg)
 .tran 2n {tstop}
 .control
 set wr_singlescale
@@ -53,6 +53,6 @@ if stopped < tstop & stopped >= tcheck
     resume
   end
 end
-wrdata startup_slow.txt v(vin) v(vout) i(vsrc) v(xdut.g1) v(xdut.g1b) v(xdut.g1h) v(xdut.g2) v(xdut.g2b) v(xdut.g2h) v(xdut.xpwr.cta) v(xdut.xpwr.cba) v(xdut.xpwr.ctb) v(xdut.xpwr.cbb)
+wrdata startup_slow.txt v(vin) v(vout) i(vsrc) v(xdut.g1) v(xdut.g1b) v(xdut.g1h) v(xdut.g2) v(xdut.g2b) v(xdut.g2h) v(xdut.cta) v(xdut.xpwr.cba) v(xdut.ctb) v(xdut.xpwr.cbb) v(xdut.xhold.kg)
 .endc
 .end

@@ -6,7 +6,7 @@
 * GkH swings VOUT..VIN: S3's terminals never fall below VOUT, so its gate charge returns to the
 * output. S2 stays an NMOS on full swing: a PMOS on 0..VOUT is 16x worse at
 * ss, 0 C (doc/failures/03-s2-device.rst). Sizes: doc/power.rst.
-.subckt ransc_power VIN VSS VOUT G1 G1B G1H G2 G2B G2H
+.subckt ransc_power VIN VSS VOUT G1 G1B G1H G2 G2B G2H CTA CTB
 * branch a
 XS1A  CTA G1B VIN  VIN sg13_lv_pmos w=3u l=0.13u    ; S1: VIN-CT, full Vsg: 7k at tt, 9k at slow
 XS2A  CBA G1  VOUT VSS sg13_lv_nmos w=2u l=0.5u     ; S2: CB-VOUT, Vgs ~ VIN/2; long L for a lower Vt; 2 um: gate charge (no-load row)

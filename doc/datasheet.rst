@@ -103,8 +103,9 @@ Design
         |                               +--| ransc_duty |<-+-- G1 G1B G2 G2B ---+
         |                                  +------------+  |                    |
         +--------------------------------------------------+                    |
-                                  ransc_uvlo --HOLD--------+                    |
-   VIN ----------------------------------------------------------> +-----------v-----------+
+                 ransc_uvlo --HOLD--> ransc_hold --HOLDK---+                    |
+                                      keepers --CTA, CTB (to VIN while held)-+  |
+   VIN ----------------------------------------------------------> +---------v-v-----------+
                                                                    | ransc_power           |--> VOUT
    VSS ----------------------------------------------------------> | branch A: series P1   |
                                                                    | branch B: series P2   |
@@ -141,6 +142,15 @@ ring's duty, which mismatch moves by up to a fifth of the period: a duty loop
 driven and Is/2 into it while phase 2's are, and the capacitor's voltage sets
 the pull-up of the CK buffer's first stage, so the end of phase 1 moves until
 both phases' charges, and so their widths, agree (doc/clock.rst, Duty loop).
+While the lockout holds, two keepers (ransc_hold: a 0.5/0.13 um PMOS from each
+branch's top plate CT to VIN) keep the flying capacitors' top plates at the
+input, so that a falling input takes CT down through a channel and not through
+S1's drain junction (doc/failures/89). The keepers' gate kg falls through a
+long NMOS into 54 fF, after the drivers have taken S3 and S4 off, and the
+non-overlap generator is held by HOLDK, which falls only once kg is back up,
+so the first phase after a release finds the keepers off; the benches count
+each keeper as a series-phase switch of its branch wherever they read the
+phases' overlap.
 Two inverter drivers (ransc_drv) make
 three gate nets per phase: G (0..VIN) for S2 and the other branch's S4, GB
 (VIN..0) for S1, and GH (VOUT..VIN) for S3, whose gate charge returns to the

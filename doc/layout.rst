@@ -40,6 +40,12 @@ Floorplan
   (CT) into the channel. There each branch has one CB strap (Metal4, 0.6 um) and one CT
   strap (Metal3, 0.6 um); the branches' straps are 12 um and 18.5 um apart, and each
   unit's stubs are as long as its mirror image's, so the two branches' wires are equal.
+* Top-plate pins. CTA and CTB are pins of the core (the labels on the CT straps,
+  Metal3, in the channel) for the keepers of ransc_hold, which tie each top plate to VIN
+  while the lockout holds (doc/failures/89). The keepers are not drawn: they are two
+  0.5/0.13 um PMOS that belong in S1's NWell beside S1, when the core is next redrawn;
+  until then the whole converter's benches take them from cells/ransc_hold.spice, as the
+  other blocks outside the core.
 * Reservoir. Nine 75 x 75 um units in a 3 x 3 array to the right, bottom plates merged
   on VSS (Metal5), top plates joined by three TopMetal2 columns into the VOUT strap.
 

@@ -276,7 +276,7 @@ def startup_figures(w, ramp_end=0.0):
     final = measure.mean_between(t, w["v(vout)"], periods[0], periods[-1])
     cb_min, ct_over = [], []
     for branch in "ab":
-        low, over = measure.stress(t, w[f"v(xdut.xpwr.cb{branch})"], w[f"v(xdut.xpwr.ct{branch})"], w["v(vin)"])
+        low, over = measure.stress(t, w[f"v(xdut.xpwr.cb{branch})"], w[f"v(xdut.ct{branch})"], w["v(vin)"])
         cb_min.append(low)
         ct_over.append(over)
     return {
@@ -284,7 +284,7 @@ def startup_figures(w, ramp_end=0.0):
         "vout_final_v": final,
         "cb_min_v": min(cb_min),
         "ct_over_vin_v": max(ct_over),
-        "phase_overlap_ns": 1e9 * measure.phase_overlap(t, w, GATE_PREFIX, w["v(vin)"], w["v(vout)"]),
+        "phase_overlap_ns": 1e9 * measure.phase_overlap(t, w, GATE_PREFIX, w["v(vin)"], w["v(vout)"], keepers=True),
     }
 
 
@@ -321,7 +321,7 @@ def startup_slow_figures(w, times=None):
 FALL_DECK = ROOT / "benches" / "fall.sp"
 FALL_TIMES = ("tfall", "tdown", "thold", "tup", "tstop", "tabove")
 FALL_VECTORS = ("v(vin)", "v(vout)", "v(xdut.g1)", "v(xdut.hold)", "v(xdut.xuvlo.det)",
-                *(f"v(xdut.xpwr.{node}{branch})" for node in ("cb", "ct") for branch in "ab"))
+                *(f"v(xdut.xpwr.cb{branch})" for branch in "ab"), *(f"v(xdut.ct{branch})" for branch in "ab"))
 
 
 def fall_times(deck=FALL_DECK):
@@ -359,7 +359,7 @@ def fall_figures(w, times=None):
     settled_before_stop(t[-1], recovered, times, "came back above 90%")
     cb_min, ct_over = [], []
     for branch in "ab":
-        low, over = measure.stress(t, w[f"v(xdut.xpwr.cb{branch})"], w[f"v(xdut.xpwr.ct{branch})"], vin)
+        low, over = measure.stress(t, w[f"v(xdut.xpwr.cb{branch})"], w[f"v(xdut.ct{branch})"], vin)
         cb_min.append(low)
         ct_over.append(over)
     return {
@@ -367,8 +367,8 @@ def fall_figures(w, times=None):
         "vout_before_v": final,
         "cb_min_v": min(cb_min),
         "ct_over_vin_v": max(ct_over),
-        "phase_overlap_ns": 1e9 * measure.phase_overlap(t, w, GATE_PREFIX, vin, vout),
-        "phase_gap_ns": 1e9 * measure.phase_gap(t, w, GATE_PREFIX, vin, vout),
+        "phase_overlap_ns": 1e9 * measure.phase_overlap(t, w, GATE_PREFIX, vin, vout, keepers=True),
+        "phase_gap_ns": 1e9 * measure.phase_gap(t, w, GATE_PREFIX, vin, vout, keepers=True),
         "uvlo_fall_v": measure.input_at_half_swing(t, w["v(xdut.hold)"], vin, fall, back, rising=True),
         "uvlo_rise_v": measure.input_at_half_swing(t, w["v(xdut.xuvlo.det)"], vin, back, t[-1], rising=True),
         "vin_low_v": float(np.min(vin[t >= fall])),
@@ -381,7 +381,7 @@ def ibias_open_figures(w):
     t = w["time"]
     t0 = t[-1] - 20e-6
     return {
-        "phase_overlap_ns": 1e9 * measure.phase_overlap(t, w, GATE_PREFIX, w["v(vin)"], w["v(vout)"]),
+        "phase_overlap_ns": 1e9 * measure.phase_overlap(t, w, GATE_PREFIX, w["v(vin)"], w["v(vout)"], keepers=True),
         "iin_ua": 1e6 * measure.mean_between(t, -w["i(vsrc)"], t0, t[-1]),
         "vout_v": measure.mean_between(t, w["v(vout)"], t0, t[-1]),
     }
@@ -390,7 +390,7 @@ def ibias_open_figures(w):
 FIGURES = {"load": load_figures, "noload": noload_figures, "startup": startup_figures,
            "startup_slow": startup_slow_figures, "fall": fall_figures}
 OUTSIDE = {"ibias_open": ibias_open_figures}
-CELLS = ("ransc_bias", "ransc_ring", "ransc_uvlo", "ransc_nov", "ransc_drv", "ransc_power", "ransc_duty")
+CELLS = ("ransc_bias", "ransc_ring", "ransc_uvlo", "ransc_nov", "ransc_drv", "ransc_power", "ransc_duty", "ransc_hold")
 
 
 def own_header(process, vdd=SEARCH_VDD, temp=SEARCH_TEMP, cap="typ", res="typ"):

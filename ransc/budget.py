@@ -5,7 +5,8 @@ import sys
 from ransc.bench import ROOT, BenchError, command, outside_run
 
 NAMES = ("-i_total*1e9", "i_bench_bias*1e9", "i_bias*1e9", "i_ring*1e9", "i_nov*1e9", "i_uvlo*1e9",
-         "i_drv1*1e9", "i_drv2*1e9", "i_power*1e9", "i_duty*1e9", "vout_v")
+         "i_drv1*1e9", "i_drv2*1e9", "i_power*1e9", "i_duty*1e9",
+         "i_hold*1e9", "vout_v")
 
 
 def main(argv):

@@ -430,6 +430,19 @@ GATES = {
 }
 # branch: (its series-phase switches, its parallel-phase switches)
 BRANCHES = {"a": (("s1a", "s2a"), ("s3a", "s4a")), "b": (("s1b", "s2b"), ("s3b", "s4b"))}
+# The top plates' keepers (ransc_hold): one PMOS from each branch's CT to VIN, both on the net kg,
+# which falls while the lockout holds. Each is a series-phase switch of its branch, so a record that
+# saves kg has them counted where the phases' overlap is (keepers=True).
+KEEPERS = {"ka": ("xhold.kg", False, "full"), "kb": ("xhold.kg", False, "full")}
+KEEPER_OF = {"a": "ka", "b": "kb"}
+
+
+def _switches(keepers):
+    """(gates, branches) of the power core, with the keepers as series-phase switches when asked."""
+    if not keepers:
+        return GATES, BRANCHES
+    return ({**GATES, **KEEPERS},
+            {b: ((*series, KEEPER_OF[b]), parallel) for b, (series, parallel) in BRANCHES.items()})
 
 
 def _gate(w, prefix, net):
@@ -439,14 +452,14 @@ def _gate(w, prefix, net):
     return w[name]
 
 
-def gate_drive(t, w, prefix, vin, vout):
+def gate_drive(t, w, prefix, vin, vout, keepers=False):
     """How far each switch is driven past half swing (V), positive while on:
     {switch: array}.  vin and vout are arrays (levels that move, as in a
-    start-up) or scalars."""
+    start-up) or scalars.  With keepers, the top plates' keepers too."""
     t = _time(t)
     vin, vout = _wave(t, vin, "vin"), _wave(t, vout, "vout")
     drive = {}
-    for switch, (net, active_high, swing) in GATES.items():
+    for switch, (net, active_high, swing) in _switches(keepers)[0].items():
         v = _wave(t, _gate(w, prefix, net), net)
         level = vin / 2 if swing == "full" else (vin + vout) / 2
         drive[switch] = v - level if active_high else level - v
@@ -466,15 +479,16 @@ def dead_time(t, w, prefix, vin, vout):
                for series, parallel in BRANCHES.values() for a in series for b in parallel)
 
 
-def phase_overlap(t, w, prefix, vin, vout, vin_from=0.4):
+def phase_overlap(t, w, prefix, vin, vout, vin_from=0.4, keepers=False):
     """Total time (s), once vin first reaches vin_from, in which a series-phase
     and a parallel-phase switch of one branch are both driven past half swing
     (levels follow vin and vout as they ramp).  The signals are taken as linear
     between samples, and every zero crossing of a drive is a breakpoint, so the
-    sum is exact for the piecewise-linear record."""
+    sum is exact for the piecewise-linear record.  With keepers, each branch's top-plate
+    keeper counts as one of its series-phase switches."""
     t = _time(t)
     vin = _wave(t, vin, "vin")
-    drive = gate_drive(t, w, prefix, vin, vout)
+    drive = gate_drive(t, w, prefix, vin, vout, keepers)
     start = edges(t, vin, vin_from, rising=True)
     if vin[0] >= vin_from:
         start = np.concatenate(([t[0]], start))
@@ -490,30 +504,30 @@ def phase_overlap(t, w, prefix, vin, vout, vin_from=0.4):
     mid = 0.5 * (grid[1:] + grid[:-1])
     on = {s: np.interp(mid, t, d) > 0.0 for s, d in drive.items()}
     both = np.zeros(mid.shape, dtype=bool)
-    for series, parallel in BRANCHES.values():
-        both |= (on[series[0]] | on[series[1]]) & (on[parallel[0]] | on[parallel[1]])
+    for series, parallel in _switches(keepers)[1].values():
+        both |= np.logical_or.reduce([on[s] for s in series]) & np.logical_or.reduce([on[s] for s in parallel])
     return float(np.sum(np.diff(grid)[both]))
 
 
-def phase_gap(t, w, prefix, vin, vout, vin_from=0.4):
+def phase_gap(t, w, prefix, vin, vout, vin_from=0.4, keepers=False):
     """Once vin first reaches vin_from: minus the total overlap (s) of a series-phase and a
     parallel-phase switch of one branch (phase_overlap) if there is any, else the shortest
     time from one of them turning off to the other turning on, over both edges and both
     branches.  Drives at half swing follow vin and vout as in phase_overlap.  A figure that
     is at least -1 ns holds the overlap to 1 ns, and that still tells exclusive runs apart."""
-    total = phase_overlap(t, w, prefix, vin, vout, vin_from)
+    total = phase_overlap(t, w, prefix, vin, vout, vin_from, keepers)
     if total > 0.0:
         return -total
     t = _time(t)
     vin = _wave(t, vin, "vin")
-    drive = gate_drive(t, w, prefix, vin, vout)
+    drive = gate_drive(t, w, prefix, vin, vout, keepers)
     first = int(np.searchsorted(t, edges(t, vin, vin_from, rising=True)[0] if vin[0] < vin_from else t[0]))
     tk = t[first:]
     if tk.size < 2:
         raise MeasureError("the record ends where the input reaches its level")
     on = {s: switch_on(tk, d[first:], 0.0, True) for s, d in drive.items()}
     return min(nonoverlap(tk, on[a], on[b])
-               for series, parallel in BRANCHES.values() for a in series for b in parallel)
+               for series, parallel in _switches(keepers)[1].values() for a in series for b in parallel)
 
 
 def input_at_half_swing(t, x, vin, t0, t1, rising=True):

@@ -109,11 +109,20 @@ def clock_bench():
     folder = pathlib.Path(env["SIGNOFF_DIR"])
     header = pathlib.Path(env["SIGNOFF_HEADER"]).read_text()
     netlist = env["SIGNOFF_NETLIST"]
-    own = own_run(header, env["SIGNOFF_CORNER"], float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"]))
+    own = own_run(header, env["SIGNOFF_CORNER"], float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"]), folder)
     if own:
-        code = checked_code(env["SIGNOFF_PROCESS"], lambda c: ring_frequency(folder, nominal(header), netlist, c,
-                                                                             f"search{c}"))
-        untrimmed = ring_frequency(folder, header, netlist, 4, "untrimmed")
+        runs = {}
+
+        def ring(text, code, name):
+            # where the corner's own conditions are the search's (tt: nominal devices, 1.2 V, 27 C), the
+            # untrimmed deck is the search's deck at code 4 and is not run twice
+            key = (text.strip(), code)
+            if key not in runs:
+                runs[key] = ring_frequency(folder, text, netlist, code, name)
+            return runs[key]
+
+        code = checked_code(env["SIGNOFF_PROCESS"], lambda c: ring(nominal(header), c, f"search{c}"))
+        untrimmed = ring(header, 4, "untrimmed")
     else:
         # a mismatch sample's or another supply's search would repeat, run for run, the one its corner's own run
         # makes (nominal devices, 1.2 V, 27 C), which checks the table: this run takes the table's code, and the
@@ -147,11 +156,13 @@ def corner_conditions(corner, limits=LIMITS):
     raise BenchError(f"{limits} has no corner {corner!r}")
 
 
-def own_run(header, corner, vdd, temp, limits=LIMITS):
-    """True for a corner's own run (nominal devices at its own supply and temperature), which searches the
-    code and reads the untrimmed clock; False for a mismatch sample or a run at another supply or
-    temperature (a row's `at` point)."""
-    if is_sample(header):
+def own_run(header, corner, vdd, temp, folder, limits=LIMITS):
+    """True for a corner's own run (nominal devices at its own supply and temperature, in the run
+    folder that signoff names after the corner), which searches the code and reads the untrimmed
+    clock; False for a mismatch sample, a run at another supply or temperature (a row's `at` point),
+    or an `at` point that falls on the corner's own supply and temperature (its folder is named
+    after the point: the search there would repeat the corner's, run for run)."""
+    if is_sample(header) or pathlib.Path(folder).name != corner:
         return False
     own_vdd, own_temp = corner_conditions(corner, limits)
     return abs(vdd - own_vdd) < 1e-9 and abs(temp - own_temp) < 1e-9

@@ -83,9 +83,9 @@ def test_startup_figures_pick_the_worse_branch_in_either_order(record):
     assert K.BENCH_CB_DIP["b"][1] < K.BENCH_CB_DIP["a"][1] and K.BENCH_CT_PEAK["a"][1] > K.BENCH_CT_PEAK["b"][1]
     # the same record with the branches swapped gives the same worst figures
     swapped = dict(record)
-    for node in ("ct", "cb"):
-        swapped[f"v(xdut.xpwr.{node}a)"], swapped[f"v(xdut.xpwr.{node}b)"] = (
-            record[f"v(xdut.xpwr.{node}b)"], record[f"v(xdut.xpwr.{node}a)"])
+    for node in ("ct", "xpwr.cb"):
+        swapped[f"v(xdut.{node}a)"], swapped[f"v(xdut.{node}b)"] = (
+            record[f"v(xdut.{node}b)"], record[f"v(xdut.{node}a)"])
     g = bench.startup_figures(swapped)
     assert (g["cb_min_v"], g["ct_over_vin_v"]) == (f["cb_min_v"], f["ct_over_vin_v"])
 

@@ -512,6 +512,22 @@ def test_phase_overlap_is_zero_for_exclusive_phases():
     assert m.phase_overlap(d["time"], d, "", d["v(vin)"], d["v(vo)"]) == 0.0
 
 
+def test_a_keeper_counts_as_its_branchs_series_switch():
+    """The top plates' keepers (kg low) overlap a branch's parallel phase as its S1 would."""
+    d = case("clock_a.txt")
+    vin, vo = d["v(vin)"], d["v(vo)"]
+    off = {**d, "v(xhold.kg)": vin}
+    assert m.phase_overlap(d["time"], off, "", vin, vo, keepers=True) == 0.0
+    held = {**d, "v(xhold.kg)": 0.0 * vin}
+    s1_on = {**d, "v(g1b)": 0.0 * vin, "v(g2b)": 0.0 * vin}
+    want = m.phase_overlap(d["time"], s1_on, "", vin, vo)
+    assert want > 0.0
+    assert m.phase_overlap(d["time"], held, "", vin, vo, keepers=True) == pytest.approx(want, abs=1e-15)
+    assert m.phase_overlap(d["time"], held, "", vin, vo) == 0.0           # not asked: the keepers are not read
+    with pytest.raises(MeasureError, match="no gate vector"):
+        m.phase_overlap(d["time"], d, "", vin, vo, keepers=True)
+
+
 # input charge per phase
 
 def test_phase_charge_ratio_known_answer_in_both_orders():

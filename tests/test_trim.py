@@ -173,13 +173,17 @@ def test_only_a_corners_own_run_searches(tmp_path):
     limits = tmp_path / "limits.toml"
     limits.write_text(LIMITS)
     corner = '.lib "/k/cornerMOSlv.lib" mos_ss\n.option seed=1\n'
+    own = tmp_path / "spec" / "clock" / "slow"
     assert trim.corner_conditions("slow", limits) == (1.08, 0.0)
-    assert trim.own_run(corner, "slow", 1.08, 0, limits)
-    assert not trim.own_run(corner, "slow", 1.32, 0, limits)        # a crossing: another supply
-    assert not trim.own_run(corner, "slow", 1.08, 70, limits)       # another temperature
-    assert not trim.own_run(corner, "tt", 1.08, 0, limits)          # the slow corner's conditions, not tt's
-    assert trim.own_run(corner, "tt", 1.2, 27, limits)
-    assert not trim.own_run(corner.replace("mos_ss", "mos_ss_mismatch"), "slow", 1.08, 0, limits)   # a sample
+    assert trim.own_run(corner, "slow", 1.08, 0, own, limits)
+    assert not trim.own_run(corner, "slow", 1.32, 0, own.with_name("slow_temp_0_vdd_1.32"), limits)   # a crossing
+    assert not trim.own_run(corner, "slow", 1.08, 70, own.with_name("slow_temp_70_vdd_1.08"), limits)  # another temperature
+    # a crossing on the corner's own supply and temperature: the same run as the corner's, which searches
+    assert not trim.own_run(corner, "slow", 1.08, 0, own.with_name("slow_temp_0_vdd_1.08"), limits)
+    assert not trim.own_run(corner, "tt", 1.08, 0, own.with_name("tt"), limits)   # the slow corner's conditions, not tt's
+    assert trim.own_run(corner, "tt", 1.2, 27, own.with_name("tt"), limits)
+    assert not trim.own_run(corner.replace("mos_ss", "mos_ss_mismatch"), "slow", 1.08, 0,
+                            own.with_name("slow_sample_1"), limits)   # a sample
 
 
 def test_corner_conditions_refuse_what_they_cannot_read(tmp_path):

@@ -358,7 +358,8 @@ def case_bench(outdir):
     for b in "ab":
         ct = bump(BENCH_CT_PEAK[b][0], BENCH_CT_PEAK[b][1] + BENCH_VIN / 2, BENCH_VIN / 2)
         cb = bump(BENCH_CB_DIP[b][0], BENCH_CB_DIP[b][1], 0.0)
-        cols += [(f"v(xdut.xpwr.ct{b})", [ct(x) for x in t]), (f"v(xdut.xpwr.cb{b})", [cb(x) for x in t])]
+        cols += [(f"v(xdut.ct{b})", [ct(x) for x in t]), (f"v(xdut.xpwr.cb{b})", [cb(x) for x in t])]
+    cols += [("v(xdut.xhold.kg)", [BENCH_VIN] * len(t))]   # the keepers off: the phases run throughout
     return write(outdir, "bench.txt", cols)
 
 
@@ -527,10 +528,11 @@ def case_fall(outdir):
             ("v(xdut.g2)", [g2(x) for x in t]), ("v(xdut.g2b)", [vin(x) - g2(x) for x in t]),
             ("v(xdut.g2h)", [vout(x) + (vin(x) - vout(x)) * g2(x) / max(vin(x), 1e-9) for x in t])]
     for b in "ab":
-        cols += [(f"v(xdut.xpwr.ct{b})", [vin(x) + ct[b](x) for x in t]),
+        cols += [(f"v(xdut.ct{b})", [vin(x) + ct[b](x) for x in t]),
                  (f"v(xdut.xpwr.cb{b})", [cb[b](x) for x in t])]
     cols += [("v(xdut.hold)", [vin(x) * step(x, *held) for x in t]),
-             ("v(xdut.xuvlo.det)", [vin(x) * (1.0 - step(x, *det_low)) for x in t])]
+             ("v(xdut.xuvlo.det)", [vin(x) * (1.0 - step(x, *det_low)) for x in t]),
+             ("v(xdut.xhold.kg)", [vin(x) * (1.0 - step(x, *held)) for x in t])]   # the keepers on while held
     return write(outdir, "fall.txt", cols)
 
 

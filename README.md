@@ -10,7 +10,10 @@ generator, both biased by a mirror of a 50 nA bench current with a 3-bit trim on
 pins; plain inverter buffers drive the switch gates. A duty loop (ransc_duty)
 pumps a capacitor from both phases' switch gates and sets the pull-up of the
 ring's CK buffer, so the two phases' widths stay equal whatever the ring's own
-duty (doc/clock.rst, Duty loop). Every block is hand-written
+duty (doc/clock.rst, Duty loop). While the undervoltage lockout holds the
+phases, two keepers (ransc_hold) tie each flying capacitor's top plate to the
+input, so that a falling input does not leave it riding over VIN on S1's junction
+(doc/failures/89). Every block is hand-written
 SPICE in sg13_lv devices and cap_cmim; the power core is drawn by a klayout.db
 script (layout/ransc_power.py) and judged on its extracted netlist; a
 real-number SystemVerilog model (model/ransc.sv) is fitted to block simulations.
@@ -34,12 +37,12 @@ start-up, layout, the model and what is not met.
                           |            +-----| ransc_duty |<---------------------+
                           |                  +------------+                      |
                           |  (VN,VP also bias ransc_nov)   G1 G1B G1H G2 G2B G2H |
-                          |                                                     v
- VIN --------------------------------------------------------> +----------------------+
-                                                                | ransc_power          |--> VOUT
- VSS --------------------------------------------------------> | branch A: ser P1,par P2
-                                                                | branch B: ser P2,par P1
-                                                                +----------------------+
+   ransc_uvlo --HOLD--> ransc_hold --HOLDK (holds ransc_nov)                      v
+                        keepers ----CTA,CTB (while held: to VIN) ---> +----------------------+
+ VIN ---------------------------------------------------------------> | ransc_power          |--> VOUT
+ VSS ---------------------------------------------------------------> | branch A: ser P1,par P2
+                                                                       | branch B: ser P2,par P1
+                                                                       +----------------------+
 ```
 
 Top cell `ransc VIN VSS VOUT IBIAS TRIM2 TRIM1 TRIM0` (cells/ransc.spice). The top
@@ -204,7 +207,7 @@ figure against the locked limits. Its last line is its verdict: only
 
 ## Layout of the repository
 
-    cells/      one block a file: ransc_bias, ransc_ring, ransc_duty, ransc_uvlo, ransc_nov, ransc_drv, ransc_power;
+    cells/      one block a file: ransc_bias, ransc_ring, ransc_duty, ransc_uvlo, ransc_hold, ransc_nov, ransc_drv, ransc_power;
                 ransc (top)
     benches/    plain ngspice decks (load, noload, startup, startup_slow, fall, clock, ring, core, budget, ibias_open, loadstep,
                 trim_pin, standalone) and the trim table
