@@ -29,8 +29,8 @@ Every figure below names its run. The runs are:
   first line.
 ``RAMPS``, ``OPEN``
   ``make ramps`` (doc/ramps.csv) and ``make ibias-open CORNER=tt|slow|fast``
-  (``make ramps`` on commit a919a5d; ``make ibias-open`` on commit be21167;
-  their figures are printed, not written to a file).
+  (``make ramps`` on commit a919a5d; ``make ibias-open`` on commit 39a12a5,
+  the cells of commit c37bbe9; its figures are printed, not written to a file).
 ``FALL``
   The falling-input bench in CI (rows fall_*); where a figure below names
   commit 68ae6dc it is ``signoff sim signoff/ransc.toml fall`` on that
@@ -548,10 +548,15 @@ With the IBIAS pin open, from a 100 us ramp on the extracted core (OPEN):
 ======  ===========  =================  =======
 corner  overlap, ns  input current, uA  VOUT, V
 ======  ===========  =================  =======
-tt      0            0.0014             5.1e-6
-slow    0            0.000048           4.0e-7
-fast    0            0.061              2.7e-4
+tt      0            0.0042             4.1e-5
+slow    0            0.00033            1.2e-6
+fast    0            0.114              1.2e-3
 ======  ===========  =================  =======
+
+(``make ibias-open`` at each corner on commit 39a12a5, the keepers counted
+in the overlap; on commit be21167, before the duty loop, the input's
+decoupling and the keepers, the same runs read 0.0014, 0.000048 and
+0.061 uA.)
 
 The input current is the mean over the last 20 us of a 140 us run. The
 lockout holds both phases low while the pin carries no current: an NMOS on
