@@ -491,7 +491,10 @@ overlap row counts from VIN first passing 0.4 V on the first ramp to the
 record's end, so through the fall, the hold at 0.2 V, the return and the
 recovery; on the slow samples its row holds the same bound through the
 shortest dead time of a series and a parallel switch of one branch, or
-minus the overlap where there is one. Recovery is timed from the end of
+minus the overlap where there is one. The top plates' keepers (ransc_hold)
+count as series-phase switches of their branches, so the shortest dead time
+is a keeper's against the first phase after the release where that is the
+shorter. Recovery is timed from the end of
 the return until the output stays above 90% of its settled mean before
 the fall (negative: back before the input is). The lockout's thresholds
 are read in the same runs: where HOLD rises through half the input in
@@ -535,13 +538,12 @@ at slow, nor does ``make ramps``' 1 ms ramp at slow rerun alone on commit
 be21167 (SCRATCH: the case ramp_1ms of ransc/ramps.py; CB -0.0827 V, CT
 0.0069 V over VIN, t90 -75.0 us).
 
-**Not met**: at slow CT rides up to 0.308 V over VIN at the bottom of the
-fall (0.292-0.317 V on the samples, CI) against the start-up rows' 0.3 V:
-once the lockout holds, the flying capacitor that was last in series can
-follow the falling input only through S1's drain junction into its well
-(doc/failures/84; rows fall_ct_over_vin and fall_ct_over_vin_samples on
-signoff/pending). A fall that stops at 0.5 V leaves 0.18 V (the dip
-above).
+CT over VIN: once the lockout holds, all four switches of each branch are
+off, and the flying capacitor that was last in series would follow the
+falling input only through S1's drain junction into its well (0.308 V over
+VIN at slow, 0.292-0.317 V on its samples, in CI on commit cadbb37, before
+the keepers; doc/failures/84). The keepers give CT a channel to VIN while
+held (doc/failures/89); the figures above are with them.
 
 With the IBIAS pin open, from a 100 us ramp on the extracted core (OPEN):
 

@@ -65,6 +65,8 @@ def clock_plot():
         mine = [r for r in sweep if r["process"] == process]
         if not mine:
             raise BenchError(f"doc/clock_sweep.csv has no rows for process {process}")
+        if any(r.get("status") != "ran" for r in mine):
+            raise BenchError(f"doc/clock_sweep.csv has a point of process {process} that did not run: run make sweeps")
         for temp, mark in (("0", "v-"), ("27", "o-"), ("70", "^-")):
             pts = [r for r in mine if r["temp"] == temp]
             ax.plot([float(r["vdd"]) for r in pts], [float(r["freq_mhz"]) for r in pts], mark, ms=4,
