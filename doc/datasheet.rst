@@ -80,7 +80,7 @@ quantity              range             what holds there
 ====================  ================  =====================================================
 VIN                   1.08-1.32 V       every row of the specification (CI)
 temperature           0-70 C            the same
-IBIAS                 48.7-51.5 nA      the clock scales with IBIAS (section Clock and trim)
+IBIAS                 49.2-51.0 nA      the clock scales with IBIAS (section Clock and trim)
 TRIM2..0              the trim table    high at least 0.8 V, low at most 0.1 V, never floating (section Clock and trim)
 load current          0-15 uA           section Output against load; the specification's rows are at 5 uA
 load capacitance      0-100 pF          every figure of section Output against load holds (LOADLINE)
@@ -379,8 +379,8 @@ The trim pins switch over 0.16-0.71 V (PINS: TRIM2 swept from VSS to VIN at
 each corner): a leg has made 10 % of its step at 0.164 V at fast and 90 % at
 0.707 V at slow, its middle at 0.236, 0.471 and 0.683 V at fast, tt and slow.
 A vp-diode unit (w = 0.3, l = 4 um) carries 4.59-4.87 nA at code 0 and
-5.91-6.24 nA at code 4 over the corners (PINS, commit b688fdd, whose bias
-cell is the CI commit's); the ring's weak side, 6 % longer, carries about
+5.91-6.24 nA at code 4 over the corners (PINS, commit 688267f, the same
+figures as on commit b688fdd: the bias cell has not changed); the ring's weak side, 6 % longer, carries about
 4 % less.
 
 Over supply and temperature at each process's own code, the ring-only deck
@@ -402,26 +402,25 @@ The clock scales with IBIAS (IBIAS, the clock path at each corner's code):
 ======  =========  ==========  =============  ============
 corner  IBIAS, nA  clock, MHz  dead time, ns  IBIAS pin, V
 ======  =========  ==========  =============  ============
-tt      40         0.7258      56.7           0.2347
-tt      50         (CI)        (CI)           0.2476
-tt      60         1.0553      36.3           0.2589
-slow    40         0.7281      47.5           0.3249
-slow    50         (CI)        (CI)           0.3371
-slow    60         1.0761      29.6           0.3477
-fast    40         failed      failed         failed
-fast    50         (CI)        (CI)           0.1481
-fast    60         1.2135      42.4           0.1603
+tt      40         0.7186      56.9           0.2347
+tt      50         0.8830      44.7           0.2476
+tt      60         1.0452      36.5           0.2589
+slow    40         0.7229      47.4           0.3249
+slow    50         0.8951      36.4           0.3371
+slow    60         1.0675      29.4           0.3477
+fast    40         0.8788      64.9           0.1341
+fast    50         1.0375      51.5           0.1481
+fast    60         1.1918      42.7           0.1603
 ======  =========  ==========  =============  ============
 
 The clock follows IBIAS nearly in proportion (+-20 % of current gives
--19 to +19 %, +15 % at fast, 60 nA), and the dead time inversely, since the non-overlap generator
-is starved from IBIAS too. The point at fast, 40 nA did not run: ngspice
-stopped at 14.8 us with its time step too small at node vin (its row in
-doc/ibias_range.csv says so; doc/failures/79-ngspice-stops-at-tt.rst).
-Inside 0.8-1.2 MHz at each corner's own supply lie
-about 45-57 nA; with the lowest mismatch sample (tt, row clock_mismatch)
-and the highest (fast, row clock_samples) scaled in proportion, about
-48.7-51.5 nA, so IBIAS wants 50 nA within 2.5 %.
+-19 to +19 %, -15 and +15 % at fast), and the dead time inversely, since the
+non-overlap generator is starved from IBIAS too (IBIAS on commit 688267f,
+the duty loop's cells; the 50 nA points are the clock bench's own runs in
+CI, within 0.0001 MHz). Inside 0.8-1.2 MHz at each corner's own supply lie
+about 45-60 nA; with the lowest mismatch sample (tt, 0.8139 MHz, row
+clock_mismatch) and the highest (fast, 1.1766 MHz, row clock_samples)
+scaled in proportion, about 49.2-51.0 nA, so IBIAS wants 50 nA within 1.6 %.
 
 Start-up and input ramps
 ------------------------
