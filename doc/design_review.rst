@@ -505,9 +505,11 @@ decks outside signoff, whose figures are estimates.
      - Comments corrected; det held low by the no-bias detector
        (doc/failures/86).
      - ``make ibias-open``.
-     - Met: with the pin open, no overlap and 0.0014, 0.000048 and 0.061 uA
-       of input at tt, slow and fast (``make ibias-open`` on commit be21167,
-       before the duty loop and the decoupling; not run again).
+     - Met: with the pin open, no overlap (the keepers counted) and 0.0042,
+       0.00033 and 0.114 uA of input at tt, slow and fast (``make
+       ibias-open`` on commit 39a12a5, the cells of c37bbe9; 0.0014,
+       0.000048 and 0.061 uA on be21167, before the duty loop, the
+       decoupling and the keepers).
    * - R42
      - minor
      - The non-overlap generator's NMOS sources sit on the IBIAS pin.
