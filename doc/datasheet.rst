@@ -370,10 +370,12 @@ fs       2     0.8772
 table.) sf and fs are the kit's cross corners: CI runs the
 specification's three, and a die of a cross corner takes its own row. Trimmed
 as tt, an sf die ran at 0.785 MHz at 1.2 V, 0 C (the design review, R43).
-``make sweeps`` now records every process of the table, sf and fs too, at its
-own code over 1.08/1.2/1.32 V and 0/27/70 C, but doc/clock_sweep.csv was not
-made again on these cells: it still holds tt, ss and ff on the cells before
-the duty loop (signoff/pending, records-before-duty-loop).
+``make sweeps`` records every process of the table at its own code over
+1.08/1.2/1.32 V and 0/27/70 C (SWEEP): the cross corners stay inside
+0.8-1.2 MHz at every point that ran, sf at 0.8338-0.9609 MHz and fs at
+0.8220-0.9849 MHz. The fs point at 1.08 V, 0 C did not run: ngspice
+stopped on it under gear, trapezoidal and finer-step gear integration alike
+(its row in doc/clock_sweep.csv says so; signoff/pending, ngspice-stops).
 
 The trim pins switch over 0.16-0.71 V (PINS: TRIM2 swept from VSS to VIN at
 each corner): a leg has made 10 % of its step at 0.164 V at fast and 90 % at
@@ -390,8 +392,9 @@ Over supply and temperature at each process's own code, the ring-only deck
    :alt: clock against supply at 0, 27 and 70 C for ss, tt and ff at their trim codes
 
 At its own code each process's ring moves over 1.08-1.32 V and 0-70 C by
--6.1 to +10.1 % at tt, -5.9 to +8.9 % at ss and -6.5 to +17.3 % at ff, the ff
-excursion all at 70 C, where the ring switches' threshold falls (SWEEP). The
+-6.2 to +10.2 % at tt, -5.9 to +8.9 % at ss, -6.4 to +16.6 % at ff, -5.6 to
++8.8 % at sf and -6.3 to +12.3 % at fs, the ff and fs excursions at 70 C,
+where the ring switches' threshold falls (SWEEP). The
 architecture's target of +-10 % is missed at ff, hot (signoff/pending,
 clock-law); every crossing stays inside 0.8-1.2 MHz with the whole clock path
 (row clock_crossings, CI). The clock runs faster at the lower supply, except
