@@ -37,7 +37,8 @@ Every figure below names its run. The runs are:
   commit, before the duty loop and the input's decoupling.
 ``SCRATCH``
   Decks outside the project, outside signoff, on the cells of commit
-  68ae6dc: their figures are design estimates (doc/failures/84).
+  68ae6dc unless a commit is named: their figures are design estimates
+  (doc/failures/84).
 ``SWEEP``, ``RECORDS``, ``CROSSINGS``, ``BUDGET``
   ``make sweeps`` (doc/clock_sweep.csv), ``make records``
   (doc/model_load.csv, doc/model_clock.csv), ``make crossings``
@@ -376,6 +377,10 @@ as tt, an sf die ran at 0.785 MHz at 1.2 V, 0 C (the design review, R43).
 0.8220-0.9849 MHz. The fs point at 1.08 V, 0 C did not run: ngspice
 stopped on it under gear, trapezoidal and finer-step gear integration alike
 (its row in doc/clock_sweep.csv says so; signoff/pending, ngspice-stops).
+The same deck run by hand with a 1.5 ns step, or with a 1 TOhm shunt on
+every node, or with tighter absolute tolerances, finished each time, at
+0.8686-0.8691 MHz, -0.9 % from fs's 1.2 V, 27 C figure (SCRATCH, the
+cells of commit d1b82ac).
 
 The trim pins switch over 0.16-0.71 V (PINS: TRIM2 swept from VSS to VIN at
 each corner): a leg has made 10 % of its step at 0.164 V at fast and 90 % at
