@@ -110,27 +110,38 @@ def clock_bench():
     header = pathlib.Path(env["SIGNOFF_HEADER"]).read_text()
     netlist = env["SIGNOFF_NETLIST"]
     own = own_run(header, env["SIGNOFF_CORNER"], float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"]), folder)
+    # every run takes the table's code; a corner's own run checks it by the search, which must pick the same
+    code = trim_code(env["SIGNOFF_PROCESS"])
+
+    def clock_deck():
+        run_ngspice(folder, "clock", compose(f"clock bench, trim code {code}", [env["SIGNOFF_HEADER"], netlist],
+                                             ROOT / "benches" / "clock.sp", code))
+
     if own:
-        runs = {}
+        # the search, the untrimmed deck and the clock deck at the table's code are independent runs, so they run
+        # side by side (one thread each): the corner's own run lasts about as long as its search
+        searched = {}
 
-        def ring(text, code, name):
-            # where the corner's own conditions are the search's (tt: nominal devices, 1.2 V, 27 C), the
-            # untrimmed deck is the search's deck at code 4 and is not run twice
-            key = (text.strip(), code)
-            if key not in runs:
-                runs[key] = ring_frequency(folder, text, netlist, code, name)
-            return runs[key]
+        def search_at(c):
+            searched[c] = ring_frequency(folder, nominal(header), netlist, c, f"search{c}")
+            return searched[c]
 
-        code = checked_code(env["SIGNOFF_PROCESS"], lambda c: ring(nominal(header), c, f"search{c}"))
-        untrimmed = ring(header, 4, "untrimmed")
+        # where the corner's own conditions are the search's (tt: nominal devices, 1.2 V, 27 C), the untrimmed
+        # deck is the search's deck at code 4 and is not run twice
+        same = nominal(header).strip() == header.strip()
+        with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+            clock_job = pool.submit(clock_deck)
+            search_job = pool.submit(checked_code, env["SIGNOFF_PROCESS"], search_at)
+            untrimmed_job = None if same else pool.submit(ring_frequency, folder, header, netlist, 4, "untrimmed")
+            search_job.result()   # refuses a search that picks another code than the table's
+            clock_job.result()
+            untrimmed = searched[4] if same else untrimmed_job.result()
     else:
         # a mismatch sample's or another supply's search would repeat, run for run, the one its corner's own run
         # makes (nominal devices, 1.2 V, 27 C), which checks the table: this run takes the table's code, and the
         # untrimmed clock is read where its row reads it, at the corner's own run
-        code = trim_code(env["SIGNOFF_PROCESS"])
         print(f"search: none here, code {code} from {CODES.name} as checked at the corner's own run")
-    run_ngspice(folder, "clock", compose(f"clock bench, trim code {code}", [env["SIGNOFF_HEADER"], netlist],
-                                         ROOT / "benches" / "clock.sp", code))
+        clock_deck()
     figures = clock_figures(measure.read_wrdata(folder / "clock.txt"))
     print(f"trim_code = {code}")
     print(f"freq_mhz = {figures['freq'] / 1e6:.6g}")
