@@ -188,15 +188,15 @@ parameter                       condition                min     typ            
 ==============================  =======================  ======  ===============  ======  ====  =========
 output                          VIN = 1.08 V             0.5054  0.5099           0.5145  V     extracted
 output over VIN/2               corner's own supply      0.9359  0.9494           0.9620        extracted
-efficiency (all input power)    VIN = 1.2 V              80.43   83.46            83.67   %     extracted
-output ripple, peak to peak     corner's own supply      15.64   17.44            17.44   mV    extracted
+efficiency (all input power)    VIN = 1.2 V              80.22   83.41            83.66   %     extracted
+output ripple, peak to peak     corner's own supply      15.63   17.44            17.44   mV    extracted
 input charge, phase 1 over 2    corner's own supply      0.9988  1.0052           1.0151        extracted
 input ripple at the pin         corner's own supply      2.19    2.80             3.40    mV    extracted
 IBIAS pin ripple                corner's own supply      2.03    2.85             4.98    mV    extracted
-no-load input current           tt                               0.3609                   uA    extracted
-the same, 10 mismatch samples   tt                       0.3428                   0.3958  uA    extracted
+no-load input current           tt                               0.3626                   uA    extracted
+the same, 10 mismatch samples   tt                       0.3441                   0.3971  uA    extracted
 clock, trimmed                  corner's own supply      0.8830  0.8830           1.0375  MHz   schematic
-clock, trimmed                  1.08/1.32 V, 0/70 C      0.8218                   1.0381  MHz   schematic
+clock, trimmed                  1.08/1.32 V, 0/70 C      0.8218                   1.0375  MHz   schematic
 clock, 10 mismatch samples      each corner              0.8139                   1.1766  MHz   schematic
 clock sigma over mean, samples  tt / slow / fast                 6.3 / 7.1 / 6.3          %     schematic
 clock, code 4 (untrimmed)       corner's own supply      0.8088  0.8831           1.1986  MHz   schematic
@@ -213,7 +213,7 @@ model ripple over transistors'  tt, 1.2 V, 5.26 uA               1.009          
 clock against the trim table    tt, the process's code           -0.48                    %     extracted
 ==============================  =======================  ======  ===============  ======  ====  =========
 
-min and max: efficiency 80.43 % is fast's devices at 1.2 V and 70 C (78.96 %
+min and max: efficiency 80.22 % is fast's devices at 1.2 V and 70 C (78.68 %
 at fast's own 1.32 V); the clock's min and typ are tt's, slow runs 0.8951
 MHz. The phase balance holds on the samples through the duty loop
 (doc/clock.rst, Duty loop); before it the samples read up to 24.13 %. The
@@ -288,9 +288,12 @@ No-load current
 ~~~~~~~~~~~~~~~
 
 Block by block at tt with no load (BUDGET, the mean over 40-70 us, the
-power core as its schematic): bias 27.1 nA, ring 44.7 nA, non-overlap
-generator 44.6 nA, lockout 3.6 nA, drivers 32.4 and 32.1 nA, power core
--2.4 nA, 182.0 nA in all besides the 50 nA drawn into IBIAS. The extracted core adds its plates'
+power core as its schematic): bias 27.1 nA, ring 42.7 nA, non-overlap
+generator 44.8 nA, lockout 6.5 nA, drivers 33.0 and 33.2 nA, duty loop
+6.5 nA, the keepers' cell 1.1 nA (their off leakage from VIN to CT), power
+core -2.2 nA, 192.8 nA in all besides the 49.5 nA drawn into IBIAS
+(``make budget`` on commit c37bbe9; on 4691b45, before the duty loop, the
+lockout's Is/2 sink and the keepers, 182.0 nA). The extracted core adds its plates'
 parasitic charge, which the schematic core does not have; the whole
 converter's figure on the extracted core is the no-load row above (CI).
 
@@ -446,18 +449,22 @@ at every corner:
 =====================================  =======  =======  =======  ====
 figure (CI, extracted core, 5 uA)      fast     tt       slow     unit
 =====================================  =======  =======  =======  ====
-5 us ramp: t90 from the ramp's start   14.52    18.33    20.87    us
-100 us ramp: t90 after the ramp's end  -8.37    -7.42    -7.30    us
+5 us ramp: t90 from the ramp's start   19.07    25.22    28.46    us
+100 us ramp: t90 after the ramp's end  -7.83    -7.50    -7.31    us
 series/parallel overlap, either ramp   0        0        0        ns
-CB lowest, 5 us ramp                   -0.1483  -0.1206  -0.0971  V
-CB lowest, 100 us ramp                 -0.0622  -0.0549  -0.0736  V
-CT over VIN, 5 us ramp                 0.0020   0.0043   0.0067   V
-CT over VIN, 100 us ramp               0.0020   0.0043   0.0069   V
+CB lowest, 5 us ramp                   -0.1547  -0.1265  -0.1003  V
+CB lowest, 100 us ramp                 -0.0716  -0.0778  -0.0782  V
+CT over VIN, 5 us ramp                 0.0012   0.0030   0.0062   V
+CT over VIN, 100 us ramp               0.0003   0.0031   0.0064   V
 =====================================  =======  =======  =======  ====
 
 All within their rows: t90 at most 100 us, no overlap (at most 1 ns), CB at
 least -0.3 V and CT at most 0.3 V over VIN. S4 pulls CB to VSS harder than S3
-pulls CT, so CB dips at the first parallel phase while CT hardly rises.
+pulls CT, so CB dips at the first parallel phase while CT hardly rises; the
+keepers (ransc_hold) hold CT at the input until the release, and count as
+series-phase switches in the overlap. t90 on the 5 us ramp is 4.6-7.6 us
+longer than in CI on commit 9d851a7, before the duty loop (14.5-20.9 us),
+whose start with the clock's first edges waits for the loop (doc/failures/88).
 
 The ends of the input ramp range and a dip (RAMPS, the extracted core, 5 uA;
 t90 from the end of the ramp or of the dip's return, negative when the output
@@ -513,11 +520,11 @@ figure (CI, extracted core, 5 uA)         fast     tt       slow (its 10 samples
 ========================================  =======  =======  =============================  ====
 lockout holds, falling input              0.294    0.562    0.752 (0.736 to 0.767)         V
 lockout's comparator turns, rising input  0.420    0.661    0.868 (0.856 to 0.911)         V
-series/parallel overlap                   0        0        0 (0)                          ns
-shortest dead time, fall and return       28.12    25.45    32.83 (26.67 to 33.93)         ns
-CB lowest                                 -0.2063  -0.1274  -0.1349 (-0.1400 to -0.1149)   V
-CT over VIN                               0.0776   0.1808   **0.3080** (0.2916 to 0.3173)  V
-recovery after the return                 6.40     -1.13    1.83 (0.90 to 2.86)            us
+series/parallel overlap, keepers counted  0        0        0 (0)                          ns
+shortest dead time, fall and return       8.59     3.70     5.03 (4.76 to 5.27)            ns
+CB lowest                                 -0.2060  -0.1265  -0.1332 (-0.1384 to -0.1288)   V
+CT over VIN                               0.0396   0.0873   0.1305 (0.1223 to 0.1375)      V
+recovery after the return                 6.38     -1.14    1.90 (0.95 to 2.86)            us
 ========================================  =======  =======  =============================  ====
 
 Margin to the clock path. With the lockout out of the way (SCRATCH: the
@@ -674,13 +681,14 @@ Not met, not built
 ------------------
 
 From signoff/pending, which CI prints: the 3:2 mode is later work and not
-designed; the phases' balance on the mismatch samples (the project's row
-phase_balance_samples) misses at every corner, 18 of the 30 samples over
-10 %; the architecture's targets for the clock's law over supply and
-temperature and its mismatch sigma are not met; the clock before trim (a
-stretch row) misses at fast; through the input's fall to 0.2 V at slow, CT
-rides 0.307 V over VIN against 0.3 V (the project's rows fall_ct_over_vin
-and fall_ct_over_vin_samples, section Falling input); ngspice still stops on about one deck in fifty
-with the input decoupled (1 of 49 in a scratch count on commit b38489f), so
-the benches keep their trapezoidal rerun of a stopped deck
-(doc/failures/79).
+designed (mode-3to2); the architecture's targets for the clock's law over
+supply and temperature (+16.6 % at ff, 70 C, against 10 %; clock-law) and
+for its mismatch sigma (6.3-7.1 % against 3-4 %; clock-mismatch-sigma) are
+not met, though every crossing and sample holds the specification's
+0.8-1.2 MHz; ngspice still stops on some decks with the input decoupled
+(ngspice-stops: the benches rerun a stopped deck twice, and one point of
+doc/clock_sweep.csv stopped all three ways); CI takes longer than the
+specification's aim of 30 minutes (ci-time, README); and the records named
+in records-before-duty-loop, if that key is still on the list, were made on
+earlier cells. Every row of the specification, locked and the project's,
+is met (README, Results).

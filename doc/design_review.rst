@@ -462,12 +462,12 @@ decks outside signoff, whose figures are estimates.
        samples; the lockout's sink at Is/2, which holds 101 mV over the
        clock path's failure at slow (doc/failures/84).
      - The fall rows; the datasheet's thresholds.
-     - Met in part: no overlap and CB, recovery within their rows at every
-       corner and on the slow samples (CI); CT rides 0.308 V over VIN at slow (0.292-0.317 on its samples)
-       against 0.3 V (rows fall_ct_over_vin and fall_ct_over_vin_samples, on
-       signoff/pending): once held, the flying capacitor last in series
-       follows the input only through S1's drain junction, which the lockout
-       cannot mend (doc/failures/84).
+     - Met: no overlap, the keepers counted, and CB, CT and recovery within
+       their rows at every corner and on the slow samples (CI on 0001e4c): CT
+       at most 0.130 V over VIN at slow (0.122-0.137 V on its samples), where
+       it rode 0.308 V (0.292-0.317 V) before the top plates' keepers
+       (ransc_hold, doc/failures/89: while held, a PMOS from each CT to VIN,
+       ordered against S3, S4 and the first phase after the release).
    * - R38
      - serious
      - VIN carried 7 fF behind 10 Ohm; the first S1 turn-on drew a 637 uA
@@ -529,7 +529,9 @@ decks outside signoff, whose figures are estimates.
        ``make sweeps`` records every process at its code over 1.08/1.2/1.32 V
        and 0/27/70 C (doc/clock_sweep.csv); CI keeps the three corners.
      - The trim table; doc/clock_sweep.csv.
-     - Open in part: codes sf 6 and fs 2 in the trim table (``make trim``,
-       commit ff95382); doc/clock_sweep.csv not made again on these cells,
-       so the cross corners' crossings are not recorded yet
-       (signoff/pending, records-before-duty-loop).
+     - Met but one point: codes sf 6 and fs 2 in the trim table (``make
+       trim``, commit ff95382); ``make sweeps`` on d1b82ac records sf at
+       0.8338-0.9609 MHz and fs at 0.8220-0.9849 MHz over the crossings,
+       but ngspice stopped all three ways on fs at 1.08 V, 0 C, whose row
+       says so (0.869 MHz by hand with a 1.5 ns step; signoff/pending,
+       ngspice-stops).
