@@ -433,10 +433,12 @@ decks outside signoff, whose figures are estimates.
        CI prints each bench's longest run, faults' reruns included, beside
        its time-out (ransc/runtimes.py).
      - CI's table of run times (README).
-     - Met in part: in CI every bench's longest run took under half its
-       time-out (README, table of run times); the model bench's run took
-       6.1 of its 15 minutes, 10.7 before. CI's own wall time is under
-       R39.
+     - Met in part: in CI on 0001e4c every bench's longest run took under
+       half its time-out (README, table of run times; the model bench's 7.3
+       of its 15 minutes the nearest, 10.7 before); in a run of the same
+       commit that shared the machine with three more ngspice runs, the
+       clock, fall and model benches went over half (16.9, 7.5 and 10.9
+       minutes; README). CI's own wall time is under R39.
    * - R36
      - serious
      - phase_balance_samples 24.13 % at fast sample 3, 18 of 30 samples
@@ -487,9 +489,11 @@ decks outside signoff, whose figures are estimates.
        (ransc/trim.py, own_run); the no-load deck ends at 45 us, the load
        deck at 50.
      - CI's wall time and CPU-minutes (README).
-     - Open: the clock bench's run-minutes fell from 238 to 133, but the
-       rows' part of CI still took 2037 s against the aim of 1800, with the
-       falling-input bench's 53 run-minutes added (signoff/pending, ci-time).
+     - Open: the clock bench's run-minutes fell from 238 to 133, and a
+       crossing on a corner's own supply and temperature no longer repeats
+       its search (commit c37bbe9), but CI on 0001e4c still took 2490 s, its
+       rows 2125 s and 272 run-minutes, against the aim of 1800 s for the
+       whole (signoff/pending, ci-time).
    * - R40
      - minor
      - The slow-ramp record ended 60 us after the ramp, short of its row's

@@ -55,46 +55,54 @@ parallel branch's S3.
 ## Results
 
 Figures below come from one run of CI's script, `bash .ci/run`, in a fresh
-clone of commit cadbb37 with an empty HOME (this machine, 8 cores,
-2026-12-25), wall time about 2380 s (16:07 to 16:47), exit 1: its rows ended
-**SIGNOFF FAIL** for one reason alone, that the pending list still held
-phase_balance_samples, which that run met, and signoff refuses a pending row
-under which nothing fails. The row is gone from signoff/pending in the
-commits after it (docs and the pending list only); CI after this hand-over is
-the first to run on that state, so no green CI run stands for it yet. The
-rows' part of the run took 2037 s and the planted faults 287 s, against the
-specification's aim of 30 minutes (signoff/pending, ci-time); the runs of
-signoff/ransc.toml add up to about 247 run-minutes, each run's own wall time
-summed (CI's CPU line did not print: the script stops on the verdict). `make test`: the model's Icarus testbench passed and 217 tests
-passed. `signoff run signoff/ransc_power.toml`: **SIGNOFF PASS** (DRC, LVS,
-extraction, core_ratio, the layout fault caught). `signoff run
-signoff/ransc.toml`: spec 33 of 36 items passed; besides the stale pending row, the two rows
-missed are fall_ct_over_vin and fall_ct_over_vin_samples, both on the pending list; faults 4 of 4
-caught in 287 s. Only SIGNOFF
-PASS is signed off: the converter's configuration is not, while those rows miss.
-Everything open is in signoff/pending, which CI prints. Two decks of the
-run stopped in ngspice and ran again (their folders keep NAME.gear.log and
-NAME.trap.log): the clock deck at fast, 0 C, 1.08 V stopped under gear and
-trapezoidal integration and ran with gear and a 1 ns maximum step; the
-falling-input deck on slow sample 9 stopped under gear and ran with
-trapezoidal integration (doc/failures/79). The run before it, on d940fc4,
-refused two records (doc/failures/88).
+clone of commit 0001e4c with an empty HOME (this machine, 8 cores,
+2026-12-25, 20:14 to 20:56; one ngspice run of a make target, outside CI, ran
+beside it): **exit 0**, wall time 2490 s, CPU time 255.8 min. `make test`:
+the model's Icarus testbench passed and 218 tests passed. `signoff run
+signoff/ransc_power.toml`: **SIGNOFF PASS** (DRC, LVS, extraction, core_ratio,
+the layout fault caught). `signoff run signoff/ransc.toml`: **SIGNOFF PASS**,
+spec 35 of 35 items in 2125 s, faults 4 of 4 caught in 312 s. Only SIGNOFF
+PASS is signed off. What signoff/pending still lists, which CI prints, is the
+3:2 mode (not designed), architecture targets that no row holds, CI's time
+against the specification's aim of 30 minutes, and the ngspice stops
+(section Runs and the datasheet, Not met).
+
+An earlier run of the same commit (CI3: 19:17 to 20:11, wall 3222 s, CPU
+250.8 min) shared the machine with three more ngspice runs of make targets:
+the same figures to the last digit (values.csv identical), SIGNOFF PASS
+for both, and three benches over half their time-out (clock 16.9 of 30 min,
+fall 7.5 of 15, model 10.9 of 15), which is what a machine loaded beyond
+CI's own eight runs does to them.
+
+Two decks of the run stopped in ngspice and ran again (their folders keep
+NAME.gear.log and NAME.trap.log): the clock deck at fast, 0 C, 1.08 V stopped
+under gear and trapezoidal integration and ran with gear and a 1 ns maximum
+step; the falling-input deck on slow sample 8 stopped under gear and ran with
+trapezoidal integration (doc/failures/79; signoff/pending, ngspice-stops).
 
 Each bench's longest run in that CI run, against its time-out (CI prints the
-table; rows' runs and the faults' reruns):
+table; rows' runs and the faults' reruns; run-minutes are each run's own wall
+time summed, read from the run's folders):
 
 | bench | runs | longest run | its wall time, min | time-out, min | share | run-minutes |
 |---|---|---|---|---|---|---|
-| clock | 45 | spec/clock/fast (search and clock decks) | 12.5 | 30 | 42 % | 133 |
-| load | 14 | spec/load/fast | 1.7 | 15 | 11 % | 18 |
-| noload | 11 | spec/noload/tt_sample_5 | 1.4 | 15 | 9 % | 14 |
-| startup | 3 | spec/startup/fast | 2.2 | 15 | 15 % | 6 |
-| startup_slow | 3 | spec/startup_slow/fast | 5.6 | 25 | 23 % | 15 |
-| fall | 13 | spec/fall/slow_sample_9 (run again after a stop) | 7.1 | 15 | 47 % | 53 |
-| model | 2 | spec/model/tt | 6.1 | 15 | 41 % | 8 |
+| clock | 45 | spec/clock/fast (search, untrimmed and clock decks side by side) | 11.4 | 30 | 38 % | 133 |
+| load | 14 | spec/load/fast | 3.7 | 15 | 25 % | 26 |
+| noload | 11 | spec/noload/tt | 2.7 | 15 | 18 % | 19 |
+| startup | 3 | spec/startup/fast | 4.4 | 15 | 29 % | 13 |
+| startup_slow | 3 | spec/startup_slow/fast | 6.7 | 25 | 27 % | 18 |
+| fall | 13 | spec/fall/slow_sample_8 (run again after a stop) | 6.4 | 15 | 43 % | 64 |
+| model | 2 | spec/model/tt | 7.3 | 15 | 49 % | 13 |
 
-(Read from the run's folders with ransc/runtimes.py while its model fault was still running; CI
-prints the table only after a PASS or OPEN verdict.)
+The rows' runs add up to 272 run-minutes and the faults' to 13: on 8
+cores the rows alone need 34 minutes, against the specification's aim of 30
+for the whole of CI (signoff/pending, ci-time). The clock bench's crossings
+on a corner's own supply and temperature no longer repeat its search, and a
+corner's own run runs its decks side by side (38 % of its time-out, 42 %
+before), but every run of this CI took longer than in the run on cadbb37
+(load 18 run-minutes against 13, startup 13 against 6), so the total did not
+fall: the benches' decks are as long as the duty loop's settling (the clock
+settles at 37-44 us) and the falling input's record need.
 
 Signoff marks every row "met on the schematic" (section Commands); the
 load, noload, startup, startup_slow, fall and model rows ran the
@@ -107,37 +115,37 @@ each corner, rows with samples on ten fixed-seed mismatch samples a corner.
 | row | limit | worst | where (range over its runs) | status |
 |---|---|---|---|---|
 | vout_low_input | >= 0.45 V | 0.5054 V | slow, 1.08 V (0.5054-0.5145) | met |
-| efficiency | >= 60 % | 80.43 % | fast, 1.2 V (80.43-83.67) | met |
-| efficiency_stretch (stretch) | >= 75 % | 80.43 % | fast, 1.2 V | met |
-| ripple | <= 30 mV | 17.44 mV | tt (15.64-17.44) | met |
+| efficiency | >= 60 % | 80.22 % | fast, 1.2 V (80.22-83.66) | met |
+| efficiency_stretch (stretch) | >= 75 % | 80.22 % | fast, 1.2 V | met |
+| ripple | <= 30 mV | 17.44 mV | tt (15.63-17.44) | met |
 | clock_freq | 0.8-1.2 MHz | 0.8830 MHz | tt (0.8830-1.0375) | met |
 | clock_untrimmed (stretch) | 0.8-1.2 MHz | 1.1986 MHz | fast (0.8088-1.1986) | met |
 | startup (t90) | <= 100 us | 28.46 us | slow (19.07-28.46) | met |
-| noload_current | <= 0.4 uA | 0.3609 uA | tt | met |
+| noload_current | <= 0.4 uA | 0.3626 uA | tt | met |
 | model_vout | <= 15 mV | 0.55 mV | tt | met |
 | function_typ | >= 0.93 | 0.9494 | tt | met |
 | function_corners | >= 0.88 | 0.9359 | slow (0.9359-0.9620) | met |
 | clock_mismatch (10 samples) | 0.8-1.2 MHz | 0.8139 MHz | tt sample 3 (0.8139-0.9997) | met |
 | nonoverlap_mismatch (10 samples) | >= 10 ns | 38.4 ns | tt sample 2 | met |
-| startup_cb_min (project) | >= -0.3 V | -0.1557 V | fast | met |
-| startup_ct_over_vin (project) | <= 0.3 V | 0.0064 V | slow | met |
-| clock_crossings (project) | 0.8-1.2 MHz | 0.8218 MHz | slow, 1.32 V, 0 C (0.8218-1.0381) | met |
+| startup_cb_min (project) | >= -0.3 V | -0.1547 V | fast | met |
+| startup_ct_over_vin (project) | <= 0.3 V | 0.0062 V | slow | met |
+| clock_crossings (project) | 0.8-1.2 MHz | 0.8218 MHz | slow, 1.32 V, 0 C (0.8218-1.0375) | met |
 | phase_balance (project) | <= 10 % | 3.56 % | fast (1.34-3.56) | met |
 | clock_samples (project, slow and fast) | 0.8-1.2 MHz | 1.1766 MHz | fast sample 6 (0.8190-1.1766) | met |
-| phase_balance_samples (project, 30 samples) | <= 10 % | 4.88 % | slow sample 6 (0.19-4.88) | met (24.13 % before the duty loop) |
-| noload_samples (project, tt) | <= 0.4 uA | 0.3958 uA | tt sample 9 (0.3428-0.3958) | met |
-| startup_overlap (project) | <= 1 ns | 0 ns | every corner | met |
+| phase_balance_samples (project, 30 samples) | <= 10 % | 4.88 % | slow sample 6 (0.19-4.88) | met |
+| noload_samples (project, tt) | <= 0.4 uA | 0.3971 uA | tt sample 9 (0.3441-0.3971) | met |
+| startup_overlap (project, keepers counted) | <= 1 ns | 0 ns | every corner | met |
 | startup_slow_t90 (project) | <= 100 us | -7.31 us | slow (-7.83 to -7.31) | met |
-| startup_slow_overlap, _cb_min, _ct_over_vin (project) | 1 ns, -0.3 V, 0.3 V | 0 ns, -0.0764 V, 0.0064 V | slow | met |
-| fall_overlap (project, and on the slow samples as the shortest gap, >= -1 ns) | <= 1 ns | 0 ns; gap 25.4 ns | every corner and sample | met |
-| fall_cb_min (project, and samples) | >= -0.3 V | -0.2063 V | fast | met |
-| fall_ct_over_vin (project) | <= 0.3 V | 0.308 V | slow (0.078-0.308) | **missed, pending** |
-| fall_ct_over_vin_samples (project) | <= 0.3 V | 0.317 V | slow sample 10 (0.292-0.317, 9 of 10 over) | **missed, pending** |
-| fall_recovery (project, and samples) | <= 100 us | 6.40 us | fast | met |
-| interleave (project) | 0.8-1.25 | 1.0151 | fast (0.9988-1.0151) | met |
+| startup_slow_overlap, _cb_min, _ct_over_vin (project) | 1 ns, -0.3 V, 0.3 V | 0 ns, -0.0782 V, 0.0064 V | slow | met |
+| fall_overlap (project, keepers counted; on the slow samples as the shortest gap, >= -1 ns) | <= 1 ns | 0 ns; gap 4.76 ns | every corner and sample | met |
+| fall_cb_min (project, and samples) | >= -0.3 V | -0.2060 V | fast | met |
+| fall_ct_over_vin (project) | <= 0.3 V | 0.1305 V | slow (0.0396-0.1305) | met (0.308 before the keepers) |
+| fall_ct_over_vin_samples (project) | <= 0.3 V | 0.1375 V | slow sample 1 (0.1223-0.1375) | met (0.317 before the keepers) |
+| fall_recovery (project, and samples) | <= 100 us | 6.38 us | fast | met |
+| interleave (project) | 0.8-1.25 | 1.0152 | fast (0.9988-1.0152) | met |
 | trim_order (project) | -5 to +5 % | -0.48 % | tt | met |
 | model_offfit (project) | <= 15 mV | 1.80 mV | tt, 1.08 V, 1 and 15 uA | met |
-| model_ripple (project) | 0.8-1.2 | 1.009 | tt | met |
+| model_ripple (project) | 0.8-1.2 | 1.008 | tt | met |
 | core_ratio (signoff/ransc_power.toml) | >= 0.88 | 0.9396 | slow (0.9396-0.9618) | met |
 
 ### Runs
