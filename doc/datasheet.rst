@@ -13,9 +13,9 @@ logic and no external component.
 Every figure below names its run. The runs are:
 
 ``CI``
-  ``bash .ci/run`` in a fresh clone of commit cadbb37 with an empty HOME
-  (its rows: 33 of 36 items, failing on a stale pending row and on the two
-  CT rows of the falling input, both pending; README, Results): ``signoff run`` of both configurations, every row at the
+  ``bash .ci/run`` in a fresh clone of commit 0001e4c with an empty HOME
+  (exit 0, SIGNOFF PASS for both configurations, 35 of 35 rows; README,
+  Results): ``signoff run`` of both configurations, every row at the
   corners tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, MIM and resistors at
   their slow corners) and fast (ff, 1.32 V, 70 C). The load, no-load,
   start-up, falling-input and model benches simulate the **extracted**
