@@ -21,7 +21,7 @@ TRANSISTOR_LOADS_UA = (1, 5, 15)
 SUPPLIES = (1.08, 1.2, 1.32)
 TRANSISTOR_CLOCKS = [(0, 1.08, 27), (0, 1.32, 27), (7, 1.08, 27), (7, 1.32, 27), (4, 1.2, 0), (4, 1.2, 70)]
 WORKERS = 3          # ngspice runs side by side, one thread each
-CLOCK_TSTOP = 40e-6  # s: code 0 and the cold bias need more than the clock bench's 20 us to settle
+CLOCK_TSTOP = 80e-6  # s: with the duty loop the first edge comes at 21-27 us, and code 0 and the cold bias settle after the clock bench's 60 us
 
 
 def transistor_load(folder, header, netlist, code, iload):
