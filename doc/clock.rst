@@ -404,5 +404,7 @@ scratch clock decks (the clock path's input current less the drivers'
 divider, 247.6 nA on the cells of commit 47f2927 against 246.4 nA on those
 of 35ab869, whose b1 pull-up sat on VP), against
 the 8 nA that the tt samples had left; the no-load row on the tt samples
-reads 0.3958 uA at most in CI, with the lockout's new sink
-(doc/failures/84) in it too.
+reads 0.3971 uA at most in CI, with the lockout's new sink
+(doc/failures/84) and the top plates' keepers (doc/failures/89) in it too
+(0.3958 uA before the keepers). In ``make budget`` (commit c37bbe9) the
+loop's own supply carries 6.5 nA.

@@ -24,13 +24,13 @@ Every figure below names its run. The runs are:
   clock path alone.
 ``LOADLINE``, ``LOADSTEP``, ``IBIAS``, ``PINS``
   ``make loadline``, ``make loadstep``, ``make ibias-range`` and
-  ``make trim-pins``: doc/load_corners.csv, doc/load_step.csv,
-  doc/ibias_range.csv and doc/trim_pins.csv, each naming its commit in its
-  first line.
+  ``make trim-pins``: doc/load_corners.csv, doc/load_step.csv (commit
+  c37bbe9), doc/ibias_range.csv and doc/trim_pins.csv (commit 688267f, whose
+  clock path and bias are c37bbe9's), each naming its commit in its first line.
 ``RAMPS``, ``OPEN``
-  ``make ramps`` (doc/ramps.csv) and ``make ibias-open CORNER=tt|slow|fast``
-  (``make ramps`` on commit a919a5d; ``make ibias-open`` on commit 39a12a5,
-  the cells of commit c37bbe9; its figures are printed, not written to a file).
+  ``make ramps`` (doc/ramps.csv, commit c37bbe9) and ``make ibias-open
+  CORNER=tt|slow|fast`` (commit 39a12a5, the cells of c37bbe9; its figures
+  are printed, not written to a file).
 ``FALL``
   The falling-input bench in CI (rows fall_*); where a figure below names
   commit 68ae6dc it is ``signoff sim signoff/ransc.toml fall`` on that
@@ -39,19 +39,19 @@ Every figure below names its run. The runs are:
   Decks outside the project, outside signoff, on the cells of commit
   68ae6dc unless a commit is named: their figures are design estimates
   (doc/failures/84).
-``SWEEP``, ``RECORDS``, ``CROSSINGS``, ``BUDGET``
-  ``make sweeps`` (doc/clock_sweep.csv), ``make records``
-  (doc/model_load.csv, doc/model_clock.csv), ``make crossings``
-  (doc/crossings.csv) and ``make budget`` (commit 4691b45, printed).
+``SWEEP``, ``RECORDS``, ``CROSSINGS``, ``BUDGET``, ``PLOTS``
+  ``make sweeps`` (doc/clock_sweep.csv, commit d1b82ac), ``make records``
+  (doc/model_load.csv, doc/model_clock.csv, commit 4608639), ``make
+  crossings`` (doc/crossings.csv, commit c37bbe9), ``make budget`` (commit
+  c37bbe9, printed) and ``make plots`` (doc/load.png, doc/clock.png and
+  doc/startup.png, drawn from those records and a start-up run at slow;
+  each names its run in its footnote).
 
-The characterisation records above, LOADLINE, LOADSTEP, IBIAS, PINS, RAMPS,
-SWEEP, RECORDS, CROSSINGS and BUDGET, and the
-plots drawn from them (doc/load.png, doc/clock.png, doc/startup.png), were made on
-the cells before the duty loop (ransc_duty), the input's decoupling and the
-lockout's new sink; each names its commit in its first line, and they were
-not run again (signoff/pending, records-before-duty-loop). Their figures
-describe that earlier circuit: the loop moves the clock by about 1 % and
-the lockout's thresholds moved (section Falling input).
+Every record above ran on the cells of the CI commit: the duty loop, the
+input's decoupling, the lockout's Is/2 sink and the top plates' keepers
+(commits 688267f and d1b82ac differ from c37bbe9 only outside the clock
+path and bias that their records run). Their failed runs stay in them as
+rows that say so (one point of doc/clock_sweep.csv).
 
 Absolute maximum ratings
 ------------------------
@@ -235,28 +235,29 @@ electrical characteristics above):
 ======  ========  =======  ============  =============  ==========  =======
 corner  load, uA  VOUT, V  VOUT/(VIN/2)  efficiency, %  ripple, mV  t90, us
 ======  ========  =======  ============  =============  ==========  =======
-tt      1.173     0.5928   0.9880        61.44          3.83        18.35
-tt      2.227     0.5869   0.9781        74.12          7.33        18.34
-tt      10.159    0.5431   0.9053        84.66          34.12       18.90
-tt      14.971    0.5173   0.8622        82.38          50.88       18.90
-slow    1.111     0.5318   0.9848        64.28          3.50        20.90
-slow    2.132     0.5249   0.9720        76.13          6.80        20.89
-slow    9.905     0.4756   0.8809        83.19          33.53       21.41
-slow    14.636    0.4474   0.8286        79.72          51.10       21.42
-fast    1.229     0.6540   0.9909        50.40          3.31        14.52
-fast    2.312     0.6491   0.9835        65.01          6.25        14.52
-fast    5.401     0.6354   0.9627        78.94          14.60       14.52
-fast    10 set    failed   failed        failed         failed      failed
-fast    15.265    0.5922   0.8973        83.31          41.83       15.02
+tt      1.173     0.5928   0.9880        61.01          3.84        25.23
+tt      2.227     0.5868   0.9779        73.75          7.32        25.22
+tt      10.158    0.5427   0.9045        84.45          34.16       25.84
+tt      14.969    0.5166   0.8611        82.17          50.90       25.85
+slow    1.111     0.5318   0.9847        63.34          3.35        28.48
+slow    2.132     0.5248   0.9719        75.41          6.52        28.48
+slow    9.904     0.4754   0.8805        82.92          32.37       28.89
+slow    14.635    0.4471   0.8281        79.50          49.34       29.54
+fast    1.229     0.6539   0.9908        50.11          3.65        19.08
+fast    2.312     0.6490   0.9833        64.72          6.91        19.07
+fast    5.401     0.6350   0.9621        78.71          15.63       19.07
+fast    10.378    0.6127   0.9284        83.16          30.26       19.72
+fast    15.262    0.5911   0.8957        83.02          44.77       19.73
 ======  ========  =======  ============  =============  ==========  =======
 
-The point at fast, 10 uA set did not run: ngspice stopped at 13.7 us with
-its time step too small at node vin (its row in doc/load_corners.csv says so;
-doc/failures/79-ngspice-stops-at-tt.rst).
-The output stays at 0.45 V or more at 1.08 V (slow) up to 9.9 uA and reads
-0.4474 V at 14.6 uA; the specification's rows are at 5 uA.
+(``make loadline`` on commit c37bbe9.) Every point ran. The output stays at
+0.45 V or more at 1.08 V (slow) up to 9.9 uA and reads 0.4471 V at 14.6 uA;
+the specification's rows are at 5 uA. Against the record before the duty
+loop (commit eb6ed78) the output moved by at most 1.1 mV, the efficiency
+fell by 0.2-0.9 points and t90 grew by 5-8 us, the duty loop's start
+(section Start-up).
 
-Against the load capacitance at tt and 5 uA (LOADLINE): at 0 pF 0.5704 V, 83.77 %, ripple 19.26 mV, t90 18.31 us; at 100 pF 0.5679 V, 83.39 %, ripple 9.52 mV, t90 20.08 us (10 pF: the electrical characteristics).
+Against the load capacitance at tt and 5 uA (LOADLINE): at 0 pF 0.5702 V, 83.51 %, ripple 19.22 mV, t90 25.19 us; at 100 pF 0.5677 V, 83.12 %, ripple 9.52 mV, t90 27.07 us (10 pF: the electrical characteristics).
 
 .. image:: load.png
    :alt: mean output, efficiency and ripple against load current at tt, 1.2 V: model
@@ -274,15 +275,15 @@ The sink stepped from 1 to 10 uA at 50 us and back at 90 us, 10 ns edges
 ======  ==========================  ==============  ===========================  ==============
 corner  lowest after 1 to 10 uA, V  settles in, us  highest after 10 to 1 uA, V  settles in, us
 ======  ==========================  ==============  ===========================  ==============
-tt      0.5225                      2.71            0.5943                       3.13
-slow    0.4544                      3.67            0.5330                       3.66
-fast    0.5962                      2.26            0.6552                       3.01
+tt      0.5220                      3.38            0.5943                       2.99
+slow    0.4570                      3.14            0.5329                       3.35
+fast    0.5957                      2.13            0.6552                       2.57
 ======  ==========================  ==============  ===========================  ==============
 
-The settled levels before and after are within 0.1 mV of those of the
-load table at 1 and 10 uA (whose fast point at 10 uA did not run); the
-undershoot below the 10 uA level is 20.7 mV at tt, 21.3 mV at slow and
-17.3 mV at fast, and the output settles within four clock periods each way.
+(``make loadstep`` on commit c37bbe9.) The settled levels before and after
+are within 0.2 mV of those of the load table at 1 and 10 uA; the undershoot
+below the 10 uA level is 20.8 mV at tt, 18.5 mV at slow and 17.2 mV at fast,
+and the output settles within four clock periods each way.
 
 No-load current
 ~~~~~~~~~~~~~~~
@@ -473,26 +474,30 @@ is back above 90% before it):
 ======  ============  ===========  ============  ==============  =======  ==============
 corner  input         overlap, ns  CB lowest, V  CT over VIN, V  t90, us  peak input, uA
 ======  ============  ===========  ============  ==============  =======  ==============
-tt      1 ms ramp     0            -0.07672      0.004837        -78.83   360.2
-tt      1 us ramp     0            -0.1258       0.004323        16.64    544.3
-tt      dip to 0.5 V  0            -0.1206       0.01558         -2.633   637.4
-slow    1 ms ramp     0            -0.1489       0.006971        -74.71   261.5
-slow    1 us ramp     0            -0.0971       0.006955        18.39    358.7
-slow    dip to 0.5 V  0            -0.1188       0.179           -1.882   357.9
-fast    1 ms ramp     0            -0.0714       0.00205         -84.4    465.5
-fast    1 us ramp     0            -0.1526       0.002017        12.94    761.1
-fast    dip to 0.5 V  0            -0.1483       0.004763        -2.37    988.4
+tt      1 ms ramp     0            -0.07311      0.003939        -80.48   280.2
+tt      1 us ramp     0            -0.1267       0.003046        22.91    437.1
+tt      dip to 0.5 V  0            -0.1265       0.006678        -1.986   438.3
+slow    1 ms ramp     0            -0.08445      0.008335        -76.70   220.8
+slow    1 us ramp     0            -0.1003       0.00638         25.98    295.3
+slow    dip to 0.5 V  0            -0.1271       0.008757        -1.597   295.3
+fast    1 ms ramp     0            -0.07169      0.001045        -84.26   339.3
+fast    1 us ramp     0            -0.1537       0.002211        16.84    544.2
+fast    dip to 0.5 V  0            -0.1547       0.003559        1.144    542.5
 ======  ============  ===========  ============  ==============  =======  ==============
 
-Every case kept the phases exclusive and the plates inside the start-up
-rows' limits (CB at least -0.3 V, CT at most 0.3 V over VIN). Through the
-dip the lockout held the phases from about 0.70 V down at slow (0.75 V since
-doc/failures/84, section Falling input), and CT,
-left floating while VIN falls under it, rides up to 0.18 V over VIN there
-before the series PMOS's junction takes it (doc/failures/78-dip-overlap-at-slow.rst;
-on the cells before that note the phases overlapped for 270.8 ns at slow). A
-supply that ramps in 1 us must deliver the peak input current above, most of
-it the reservoir's and flying capacitors' charge.
+(``make ramps`` on commit c37bbe9; the 1 ms ramps at fast and slow stopped
+in ngspice and ran again, with gear and a 1 ns maximum step and with
+trapezoidal integration.) Every case kept the phases exclusive, the keepers
+counted, and the plates inside the start-up rows' limits (CB at least
+-0.3 V, CT at most 0.3 V over VIN). Through the dip the lockout holds the
+phases from about 0.75 V down at slow (section Falling input), and the
+keepers hold CT at the input: 0.009 V over VIN at slow, where it rode
+0.179 V on S1's junction before them (``make ramps`` on a919a5d;
+doc/failures/78-dip-overlap-at-slow.rst, 89). At fast the output is back
+above 90 % 1.1 us after the dip's return ends (2.4 us before it ends, before
+the duty loop). A supply that ramps in 1 us must deliver the peak input
+current above, most of it the reservoir's and flying capacitors' charge;
+the peaks are 15-45 % lower than on a919a5d, before the input's own 16.9 pF.
 
 Falling input and the lockout's thresholds
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -635,11 +640,16 @@ netlist, RSW, RV and CPB from the core alone at the clock path's own period
 and dead time at 2 and 10 uA and two supplies, F0, FA and FV from the clock
 path and ring-only deck, and the quiescent current from the clock path. The
 whole converter is never used in the fit; it is compared at the end (CI, tt):
-the model's mean output is 0.46 mV from the transistors' at 5.26 uA, 1.2 V
-(row model_vout), at most 1.99 mV at 1 and 15 uA, 1.08 V (row model_offfit),
-and its ripple 0.993 times theirs at 5.26 uA (row model_ripple). The fitted parameters and the model over 0.5-20 uA beside transistor
-points at 1, 5 and 15 uA, and over supply, are in doc/model_load.csv and
-doc/model_clock.csv (RECORDS).
+the model's mean output is 0.55 mV from the transistors' at 5.26 uA, 1.2 V
+(row model_vout), at most 1.80 mV at 1 and 15 uA, 1.08 V (row model_offfit),
+and its ripple 1.008 times theirs at 5.26 uA (row model_ripple). The fitted
+parameters and the model over 0.5-20 uA beside transistor points at 1, 5 and
+15 uA, and over supply, are in doc/model_load.csv and doc/model_clock.csv
+(RECORDS): at 1.2 V the model's output is +0.17, +0.55 and -0.29 mV from the
+transistors' at 1.17, 5.26 and 14.97 uA, and its ripple 1.02, 1.01 and 0.98
+times theirs; its clock at codes 0 and 7 is within 1.3 % of the transistors'
+at 1.08 and 1.32 V, and it has no temperature term (0.8572 MHz at 0 C and
+0.9417 MHz at 70 C on the transistors against its 0.8829).
 
 ``make model-test`` runs model/tb_ransc.sv in Icarus: with R = 0, the steady
 state against the exact closed form of instantaneous sharing over 0.5-20 uA
@@ -687,8 +697,6 @@ for its mismatch sigma (6.3-7.1 % against 3-4 %; clock-mismatch-sigma) are
 not met, though every crossing and sample holds the specification's
 0.8-1.2 MHz; ngspice still stops on some decks with the input decoupled
 (ngspice-stops: the benches rerun a stopped deck twice, and one point of
-doc/clock_sweep.csv stopped all three ways); CI takes longer than the
-specification's aim of 30 minutes (ci-time, README); and the records named
-in records-before-duty-loop, if that key is still on the list, were made on
-earlier cells. Every row of the specification, locked and the project's,
-is met (README, Results).
+doc/clock_sweep.csv stopped all three ways); and CI takes longer than the
+specification's aim of 30 minutes (ci-time: 2490 s, README). Every row of
+the specification, locked and the project's, is met (README, Results).

@@ -150,20 +150,19 @@ each corner, rows with samples on ten fixed-seed mismatch samples a corner.
 
 ### Runs
 
-The datasheet (doc/datasheet.rst) names a run for every figure. Besides CI:
-`make trim` on the cells and decks of ff95382 (the table, codes for tt, ss,
-ff and the cross corners sf and fs); `make ramps`, `make budget` and `make
-records` on commit 4691b45; `make sweeps` on a919a5d; `make ibias-open` at
-the three corners on be21167; `make loadline` on eb6ed78; `make
-ibias-range` on ffd64c4; `make loadstep`, `make crossings` and `make plots`
-on ea47638; `make standalone` on a919a5d; `make trim-pins` on b688fdd. Each
-generated file names its commit in its first line. All of these but `make
-trim` ran on cells before this issue's duty loop (ransc_duty), input
-decoupling and lockout sink, and were not run again: their figures describe
-that earlier circuit (signoff/pending, records-before-duty-loop). Failed runs
-stay in the records as rows that say so (the fast point at 10 uA of `make
-loadline` and the fast point at 40 nA of `make ibias-range`, both stopped by
-ngspice; doc/failures/79).
+The datasheet (doc/datasheet.rst) names a run for every figure. Besides CI,
+all on the cells of CI's commit (the duty loop, the input's decoupling, the
+lockout's Is/2 sink and the top plates' keepers): `make trim` on the cells
+and decks of ff95382 (the table, codes for tt, ss, ff and the cross corners
+sf and fs; its clock path is unchanged since); `make sweeps` on d1b82ac;
+`make ibias-range` and `make trim-pins` on 688267f; `make loadline`, `make
+loadstep`, `make crossings`, `make ramps` and `make budget` on c37bbe9;
+`make ibias-open` at the three corners on 39a12a5; `make records` on
+4608639; `make plots` and `make standalone` after it (their footnote and
+output name the commit). Each generated file names its commit in its first
+line. Failed runs stay in the records as rows that say so: the fs point at
+1.08 V, 0 C of `make sweeps`, which ngspice stopped under all three of the
+benches' integration settings (signoff/pending, ngspice-stops).
 
 ## Commands
 
