@@ -670,14 +670,18 @@ Standalone testbench
 benches/standalone.sp runs one RANSC in plain ngspice, outside signoff: the
 kit's typical corner libraries (cornerMOSlv.lib mos_tt, cornerRES.lib
 res_typ, cornerCAP.lib cap_typ) through the kit's start-up file
-(SPICE_USERINIT_DIR=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice), the five clock
-path cells and the extracted core included, and the instance::
+(SPICE_USERINIT_DIR=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice), the seven
+schematic cells (the clock path, the duty loop, the lockout and the keepers)
+and the extracted core included, and the instance::
 
   *    VIN VSS VOUT IBIAS TRIM2 TRIM1 TRIM0
   XDUT vin 0   vout ibias trim2 trim1 trim0 ransc
 
 with 1.2 V in, 50 nA into IBIAS, code 4 tied and a 114 kOhm load with 10 pF.
-``make standalone`` draws and extracts the core and runs it. Its deck, run by itself on commit a919a5d on the core that signoff had extracted from the same layout script, printed VOUT 0.5713 V with 16.5 mV peak to peak over 40-60 us, 5.01 uA into the resistor and 83.9 % efficiency.
+``make standalone`` draws and extracts the core and runs it: on commit
+e8ace87 it printed VOUT 0.5711 V with 16.6 mV peak to peak over 40-60 us,
+5.01 uA into the resistor and 83.6 % efficiency (83.9 % on a919a5d, before
+the duty loop, the input's decoupling and the keepers).
 
 Logic
 -----

@@ -158,8 +158,8 @@ sf and fs; its clock path is unchanged since); `make sweeps` on d1b82ac;
 `make ibias-range` and `make trim-pins` on 688267f; `make loadline`, `make
 loadstep`, `make crossings`, `make ramps` and `make budget` on c37bbe9;
 `make ibias-open` at the three corners on 39a12a5; `make records` on
-4608639; `make plots` and `make standalone` after it (their footnote and
-output name the commit). Each generated file names its commit in its first
+4608639; `make plots` on 91c321b (each plot's footnote names its run) and
+`make standalone` on e8ace87. Each generated file names its commit in its first
 line. Failed runs stay in the records as rows that say so: the fs point at
 1.08 V, 0 C of `make sweeps`, which ngspice stopped under all three of the
 benches' integration settings (signoff/pending, ngspice-stops).
