@@ -452,7 +452,7 @@ decks outside signoff, whose figures are estimates.
      - Met: phase_balance_samples 0.19-4.88 % over the thirty samples and
        phase_balance 1.3-3.6 % at the corners (CI); clock_samples,
        clock_mismatch (0.8139-0.9997 MHz at tt), nonoverlap_mismatch and
-       noload_samples (at most 0.3958 uA) still met. The loop costs about
+       noload_samples (at most 0.3958 uA; 0.3971 uA with the keepers, CI on 0001e4c) still met. The loop costs about
        1 % of the clock, which the trim table follows (codes unchanged).
    * - R37
      - serious
@@ -479,7 +479,14 @@ decks outside signoff, whose figures are estimates.
        again: 1 of 49 decks (SCRATCH, b38489f), so the reruns stay, now with a
        third try (gear, 1 ns maximum step) after two decks stopped both ways.
      - The stop count (doc/failures/79); the datasheet's decoupling section.
-     - Open: stops remain (signoff/pending, ngspice-stops). In CI two decks stopped: the clock deck at fast, 0 C, 1.08 V under gear and trapezoidal integration, which ran with the finer step, and the falling-input deck on slow sample 9 under gear, which ran with trapezoidal integration.
+     - Open: stops remain (signoff/pending, ngspice-stops). In CI on 0001e4c
+       two decks stopped: the clock deck at fast, 0 C, 1.08 V under gear and
+       trapezoidal integration, which ran with the finer step, and the
+       falling-input deck on slow sample 8 under gear, which ran with
+       trapezoidal integration. ``make sweeps`` on d1b82ac saw 5 of 45
+       ring-only decks stop under gear, all at 1.08 V, and one (fs, 0 C)
+       under all three settings; its row in doc/clock_sweep.csv says so
+       (doc/failures/90).
    * - R39
      - serious
      - The clock bench took 238 of 332 run-minutes: every crossing point
