@@ -13,7 +13,7 @@ logic and no external component.
 Every figure below names its run. The runs are:
 
 ``CI``
-  ``bash .ci/run`` in a fresh clone of commit 0001e4c with an empty HOME
+  ``bash .ci/run`` in a fresh clone of commit ef18288 (the same figures as on 0001e4c) with an empty HOME
   (exit 0, SIGNOFF PASS for both configurations, 35 of 35 rows; README,
   Results): ``signoff run`` of both configurations, every row at the
   corners tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, MIM and resistors at
@@ -702,5 +702,5 @@ not met, though every crossing and sample holds the specification's
 0.8-1.2 MHz; ngspice still stops on some decks with the input decoupled
 (ngspice-stops: the benches rerun a stopped deck twice, and one point of
 doc/clock_sweep.csv stopped all three ways); and CI takes longer than the
-specification's aim of 30 minutes (ci-time: 2490 s, README). Every row of
+specification's aim of 30 minutes (ci-time: 2206 s, README). Every row of
 the specification, locked and the project's, is met (README, Results).

@@ -433,10 +433,10 @@ decks outside signoff, whose figures are estimates.
        CI prints each bench's longest run, faults' reruns included, beside
        its time-out (ransc/runtimes.py).
      - CI's table of run times (README).
-     - Met in part: in CI on 0001e4c every bench's longest run took under
-       half its time-out (README, table of run times; the model bench's 7.3
-       of its 15 minutes the nearest, 10.7 before); in a run of the same
-       commit that shared the machine with three more ngspice runs, the
+     - Met in part: in CI on ef18288 every bench's longest run took under
+       half its time-out (README, table of run times; the model bench's 6.5
+       of its 15 minutes the nearest, 10.7 before); in a run of 0001e4c, the
+       same benches, that shared the machine with three more ngspice runs, the
        clock, fall and model benches went over half (16.9, 7.5 and 10.9
        minutes; README). CI's own wall time is under R39.
    * - R36
@@ -498,9 +498,10 @@ decks outside signoff, whose figures are estimates.
      - CI's wall time and CPU-minutes (README).
      - Open: the clock bench's run-minutes fell from 238 to 133, and a
        crossing on a corner's own supply and temperature no longer repeats
-       its search (commit c37bbe9), but CI on 0001e4c still took 2490 s, its
-       rows 2125 s and 272 run-minutes, against the aim of 1800 s for the
-       whole (signoff/pending, ci-time).
+       its search and a corner's own run runs its decks side by side (110
+       run-minutes), but CI on ef18288 still took 2206 s, its rows 1861 s
+       and 237 run-minutes, against the aim of 1800 s for the whole
+       (signoff/pending, ci-time).
    * - R40
      - minor
      - The slow-ramp record ended 60 us after the ramp, short of its row's

@@ -55,24 +55,25 @@ parallel branch's S3.
 ## Results
 
 Figures below come from one run of CI's script, `bash .ci/run`, in a fresh
-clone of commit 0001e4c with an empty HOME (this machine, 8 cores,
-2026-12-25, 20:14 to 20:56; one ngspice run of a make target, outside CI, ran
-beside it): **exit 0**, wall time 2490 s, CPU time 255.8 min. `make test`:
-the model's Icarus testbench passed and 218 tests passed. `signoff run
-signoff/ransc_power.toml`: **SIGNOFF PASS** (DRC, LVS, extraction, core_ratio,
-the layout fault caught). `signoff run signoff/ransc.toml`: **SIGNOFF PASS**,
-spec 35 of 35 items in 2125 s, faults 4 of 4 caught in 312 s. Only SIGNOFF
-PASS is signed off. What signoff/pending still lists, which CI prints, is the
-3:2 mode (not designed), architecture targets that no row holds, CI's time
-against the specification's aim of 30 minutes, and the ngspice stops
-(section Runs and the datasheet, Not met).
+clone of commit ef18288 with an empty HOME (this machine, 8 cores,
+2026-12-25, 21:23 to 22:00, nothing else running): **exit 0**, wall time
+2206 s, CPU time 248.1 min. `make test`: the model's Icarus testbench passed
+and 218 tests passed. `signoff run signoff/ransc_power.toml`: **SIGNOFF
+PASS** (DRC, LVS, extraction, core_ratio, the layout fault caught). `signoff
+run signoff/ransc.toml`: **SIGNOFF PASS**, spec 35 of 35 items in 1861 s,
+faults 4 of 4 caught in 284 s. Only SIGNOFF PASS is signed off. What
+signoff/pending still lists, which CI prints, is the 3:2 mode (not
+designed), architecture targets that no row holds, CI's time against the
+specification's aim of 30 minutes, and the ngspice stops (section Runs and
+the datasheet, Not met).
 
-An earlier run of the same commit (CI3: 19:17 to 20:11, wall 3222 s, CPU
-250.8 min) shared the machine with three more ngspice runs of make targets:
-the same figures to the last digit (values.csv identical), SIGNOFF PASS
-for both, and three benches over half their time-out (clock 16.9 of 30 min,
-fall 7.5 of 15, model 10.9 of 15), which is what a machine loaded beyond
-CI's own eight runs does to them.
+Two earlier runs of commit 0001e4c, whose cells and benches are the same,
+printed the same figures to the last digit (values.csv identical): CI4
+(20:14 to 20:56, one ngspice run of a make target beside it) exit 0, 2490 s,
+255.8 CPU-min, rows 2125 s; CI3 (19:17 to 20:11, three more ngspice runs
+beside it) exit 0, 3222 s, 250.8 CPU-min, with three benches over half
+their time-out (clock 16.9 of 30 min, fall 7.5 of 15, model 10.9 of 15),
+which is what a machine loaded beyond CI's own eight runs does to them.
 
 Two decks of the run stopped in ngspice and ran again (their folders keep
 NAME.gear.log and NAME.trap.log): the clock deck at fast, 0 C, 1.08 V stopped
@@ -86,23 +87,22 @@ time summed, read from the run's folders):
 
 | bench | runs | longest run | its wall time, min | time-out, min | share | run-minutes |
 |---|---|---|---|---|---|---|
-| clock | 45 | spec/clock/fast (search, untrimmed and clock decks side by side) | 11.4 | 30 | 38 % | 133 |
-| load | 14 | spec/load/fast | 3.7 | 15 | 25 % | 26 |
-| noload | 11 | spec/noload/tt | 2.7 | 15 | 18 % | 19 |
-| startup | 3 | spec/startup/fast | 4.4 | 15 | 29 % | 13 |
-| startup_slow | 3 | spec/startup_slow/fast | 6.7 | 25 | 27 % | 18 |
-| fall | 13 | spec/fall/slow_sample_8 (run again after a stop) | 6.4 | 15 | 43 % | 64 |
-| model | 2 | spec/model/tt | 7.3 | 15 | 49 % | 13 |
+| clock | 45 | spec/clock/fast (search, untrimmed and clock decks side by side) | 10.4 | 30 | 35 % | 110 |
+| load | 14 | spec/load/fast | 3.4 | 15 | 23 % | 30 |
+| noload | 11 | spec/noload/tt | 2.8 | 15 | 19 % | 16 |
+| startup | 3 | spec/startup/fast | 4.4 | 15 | 29 % | 12 |
+| startup_slow | 3 | spec/startup_slow/fast | 5.7 | 25 | 23 % | 16 |
+| fall | 13 | spec/fall/slow_sample_8 (run again after a stop) | 5.4 | 15 | 36 % | 53 |
+| model | 2 | spec/model/tt | 6.5 | 15 | 43 % | 11 |
 
-The rows' runs add up to 272 run-minutes and the faults' to 13: on 8
-cores the rows alone need 34 minutes, against the specification's aim of 30
-for the whole of CI (signoff/pending, ci-time). The clock bench's crossings
-on a corner's own supply and temperature no longer repeat its search, and a
-corner's own run runs its decks side by side (38 % of its time-out, 42 %
-before), but every run of this CI took longer than in the run on cadbb37
-(load 18 run-minutes against 13, startup 13 against 6), so the total did not
-fall: the benches' decks are as long as the duty loop's settling (the clock
-settles at 37-44 us) and the falling input's record need.
+The rows' runs add up to 237 run-minutes and the faults' to 12: on 8 cores
+the rows alone need 30 minutes, the specification's aim for the whole of CI
+(signoff/pending, ci-time). The clock bench fell from 133 run-minutes (CI on
+cadbb37) to 110: its crossings on a corner's own supply and temperature no
+longer repeat the search, and a corner's own run runs its decks side by side
+(35 % of its time-out, 42 % before). The benches' decks are as long as the
+duty loop's settling (the clock settles at 37-44 us) and the falling input's
+record need.
 
 Signoff marks every row "met on the schematic" (section Commands); the
 load, noload, startup, startup_slow, fall and model rows ran the
