@@ -5,7 +5,7 @@ Seven current-starved inverters (ransc_ring) run from a trimmed bias
 (ransc_bias). The weak side of each stage is one PMOS unit of the VP diode
 (Ip); the strong side is k = 8 times that, from the VN diode. A starved
 two-stage buffer makes CK. The trim code is picked per process corner at
-1.2 V, 27 C, nearest 0.94 MHz (ransc/trim.py, section "Trim target"), and
+1.2 V, 27 C, nearest 0.89 MHz (ransc/trim.py, section "Trim target"), and
 then holds over supply and temperature.
 
 Runs named "scratch" below are design decks outside signoff (ransc_bias alone,
@@ -176,12 +176,12 @@ the NMOS switch threshold), and mismatch and the nearest-code step come on
 top of both ends; the later 3:2 mode runs the fast corner at 1.65 V, where
 the ring-only deck at code 1 read 1.1996 MHz against 1.0109 at 1.2 V, 27 C.
 With the target at 1 MHz the fast corner ran 1.9% under 1.2 MHz and its
-mismatch samples could not all hold. The target is 0.94 MHz
-(ransc/trim.py TARGET_HZ), and the trim diode's 13th unit moves the codes
-down with it, so every process keeps the code it had and its spare codes:
-fast then reads 1.0887 MHz (clock bench, below), and the ring-only deck at
-ff, 1.65 V, 70 C, code 1 (resistors bcs, MIM wcs; ransc.trim's ring_frequency
-outside signoff, commit b08e2b6) reads 1.1303 MHz, under 1.14. The low end pays:
+mismatch samples could not all hold. The target was lowered to 0.94 MHz,
+and the trim diode's 13th unit moved the codes down with it, so every
+process kept the code it had and its spare codes: fast then read 1.0887 MHz
+(clock bench, below), and the ring-only deck at ff, 1.65 V, 70 C, code 1
+(resistors bcs, MIM wcs; ransc.trim's ring_frequency outside signoff,
+commit b08e2b6) read 1.1303 MHz, under 1.14. The low end pays:
 slow, 1.32 V, 0 C is the lowest crossing (table below).
 
 Settled and on the mismatch samples of every corner, 0.94 MHz still left

@@ -38,7 +38,10 @@ Every figure below names its run. The runs are:
 ``SCRATCH``
   Decks outside the project, outside signoff, on the cells of commit
   68ae6dc unless a commit is named: their figures are design estimates
-  (doc/failures/84).
+  (doc/failures/84). Those on commit 9ca56dc (the cells of the CI commit)
+  are whole-converter decks on the extracted core, 5 uA and 10 pF, 50 nA
+  into IBIAS: fixed-seed mismatch samples at 1.32 V, 0 C, and a power
+  cycle to 0 V; they were run once and not repeated for this page.
 ``SWEEP``, ``RECORDS``, ``CROSSINGS``, ``BUDGET``, ``PLOTS``
   ``make sweeps`` (doc/clock_sweep.csv, commit d1b82ac), ``make records``
   (doc/model_load.csv, doc/model_clock.csv, commit 4608639), ``make
@@ -81,11 +84,11 @@ quantity              range             what holds there
 ====================  ================  =====================================================
 VIN                   1.08-1.32 V       every row of the specification (CI)
 temperature           0-70 C            the same
-IBIAS                 49.2-51.0 nA      the clock scales with IBIAS (section Clock and trim)
+IBIAS                 49.2-51.0 nA      the clock scales with IBIAS; this range keeps the mismatch samples in 0.8-1.2 MHz at each corner's own supply and temperature only (section Clock and trim)
 TRIM2..0              the trim table    high at least 0.8 V, low at most 0.1 V, never floating (section Clock and trim)
 load current          0-15 uA           section Output against load; the specification's rows are at 5 uA
 load capacitance      0-100 pF          every figure of section Output against load holds (LOADLINE)
-input ramp            1 us to 1 ms      phases exclusive at both ends, through a dip to 0.5 V and a fall to 0.2 V (section Start-up)
+input ramp            1 us to 1 ms      phases exclusive from a cold start at both ends, through a dip to 0.5 V, and through falls of 20 us or slower (section Start-up); a fall to 0 V in 2 us outruns the lockout (section Falling input)
 ====================  ================  =====================================================
 
 Design
@@ -197,16 +200,16 @@ no-load input current           tt                               0.3626         
 the same, 10 mismatch samples   tt                       0.3441                   0.3971  uA    extracted
 clock, trimmed                  corner's own supply      0.8830  0.8830           1.0375  MHz   schematic
 clock, trimmed                  1.08/1.32 V, 0/70 C      0.8218                   1.0375  MHz   schematic
-clock, 10 mismatch samples      each corner              0.8139                   1.1766  MHz   schematic
+clock, 10 mismatch samples      corner's own supply      0.8139                   1.1766  MHz   schematic
 clock sigma over mean, samples  tt / slow / fast                 6.3 / 7.1 / 6.3          %     schematic
 clock, code 4 (untrimmed)       corner's own supply      0.8088  0.8831           1.1986  MHz   schematic
 dead time at the switch gates   corner's own supply      36.4    44.7             51.5    ns    schematic
 the same, 1.08/1.32 V, 0/70 C   each corner              34.6                     58.3    ns    schematic
-the same, 10 mismatch samples   each corner              31.0                     54.2    ns    schematic
+the same, 10 mismatch samples   corner's own supply      31.0                     54.2    ns    schematic
 phase 1 duty                    corner's own supply      46.2    47.6             47.6    %     schematic
 phase balance (high times)      corner's own supply      1.34    3.21             3.56    %     schematic
 the same, 1.08/1.32 V, 0/70 C   each corner              1.20                     4.58    %     schematic
-the same, 10 mismatch samples   each corner              0.19                     4.88    %     schematic
+the same, 10 mismatch samples   corner's own supply      0.19                     4.88    %     schematic
 model output minus transistors  tt, 1.2 V, 5.26 uA               0.55                     mV    model
 the same, off the fit (worst)   tt, 1.08 V, 1 and 15 uA          1.80                     mV    model
 model ripple over transistors'  tt, 1.2 V, 5.26 uA               1.009                          model
@@ -406,7 +409,7 @@ At its own code each process's ring moves over 1.08-1.32 V and 0-70 C by
 where the ring switches' threshold falls (SWEEP). The
 architecture's target of +-10 % is missed at ff, hot (signoff/pending,
 clock-law); every crossing stays inside 0.8-1.2 MHz with the whole clock path
-(row clock_crossings, CI). The clock runs faster at the lower supply, except
+on nominal devices (row clock_crossings, CI). The clock runs faster at the lower supply, except
 at ff and 70 C, where it is flat within 1.1 %.
 
 The clock scales with IBIAS (IBIAS, the clock path at each corner's code):
@@ -432,7 +435,17 @@ the duty loop's cells; the 50 nA points are the clock bench's own runs in
 CI, within 0.0001 MHz). Inside 0.8-1.2 MHz at each corner's own supply lie
 about 45-60 nA; with the lowest mismatch sample (tt, 0.8139 MHz, row
 clock_mismatch) and the highest (fast, 1.1766 MHz, row clock_samples)
-scaled in proportion, about 49.2-51.0 nA, so IBIAS wants 50 nA within 1.6 %.
+scaled in proportion, about 49.2-51.0 nA, so IBIAS wants 50 nA within 1.6 %
+to keep the samples in the window at each corner's own supply and
+temperature. That is the only place the samples ran in CI. The trimmed
+clock is lowest at 1.32 V, 0 C (0.8218 MHz at slow on nominal devices, row
+clock_crossings), and there samples fall below 0.8 MHz even at exactly
+50 nA (SCRATCH, commit 9ca56dc, each corner's code): 3 of 16 at slow
+(resistors wcs, MIM bcs), the lowest 0.754 MHz, and 3 of 8 at fast
+(resistors bcs, MIM wcs), the lowest 0.763 MHz. Their spread, sigma over
+mean about 5-5.6 %, puts roughly a quarter of slow and fast dies below
+0.8 MHz at that crossing. The specification binds the trimmed clock at the
+corners on nominal devices, so no row is missed.
 
 Start-up and input ramps
 ------------------------
@@ -443,7 +456,9 @@ Start-up and input ramps
 The lockout (ransc_uvlo) holds both phases low until the input has passed two
 PMOS thresholds, rising, with hysteresis, and Is has charged its timer, so no
 series and parallel switch of one branch are driven past half swing together
-at any time once VIN passes 0.4 V, on every ramp and dip that was run. In CI the start-up rows
+at any time once VIN passes 0.4 V, on every ramp, dip and fall of CI and
+RAMPS; a return after a fast fall to 0 V is the exception (section Falling
+input). In CI the start-up rows
 run from a 5 us ramp (bench startup) and a 100 us ramp (bench startup_slow)
 at every corner:
 
@@ -563,6 +578,24 @@ falling input only through S1's drain junction into its well (0.308 V over
 VIN at slow, 0.292-0.317 V on its samples, in CI on commit cadbb37, before
 the keepers; doc/failures/84). The keepers give CT a channel to VIN while
 held (doc/failures/89); the figures above are with them.
+
+A fast power cycle. The bench's falls take 20 us and stop at 0.2 V; through
+them the phases stay exclusive and CT at most 0.3 V over VIN (table above).
+A fall to 0 V in 2 us outruns the lockout: the input is gone before HOLD
+rises, so the keepers stay off and CT rides more than 0.3 V over VIN
+(0.33 V at tt, 0.46-0.47 V at slow, 0.31 V at fast), past the bound of the
+falling input's rows. A return 20 us later, in 5 us, was seen to overlap the
+phases at slow (ss, 1.08 V, 0 C) before the lockout took hold: the lockout's
+and keepers' nodes still hold charge from before the outage, so G1 (phase 1's G net) rises
+toward the rail while the input passes about 0.40-0.51 V, and a keeper and
+branch B's S3 and S4 are driven past half swing together for about 0.54 us,
+every gate below about 0.51 V in that overlap. The converter then restarts
+as from a cold start, the output within 90 % about 15 us after the return
+and the clock as before (SCRATCH, commit 9ca56dc: 10 Ohm source, IBIAS from
+the input with 0.15 V of compliance, and at slow also with the reference
+sagging with the input as on the benches, to the same figures). Neither the
+specification's rows nor the project's run such a cycle, and no row is
+missed by it.
 
 With the IBIAS pin open, from a 100 us ramp on the extracted core (OPEN):
 
@@ -698,8 +731,11 @@ From signoff/pending, which CI prints: the 3:2 mode is later work and not
 designed (mode-3to2); the architecture's targets for the clock's law over
 supply and temperature (+16.6 % at ff, 70 C, against 10 %; clock-law) and
 for its mismatch sigma (6.3-7.1 % against 3-4 %; clock-mismatch-sigma) are
-not met, though every crossing and sample holds the specification's
-0.8-1.2 MHz; ngspice still stops on some decks with the input decoupled
+not met, though every crossing holds the specification's 0.8-1.2 MHz on
+nominal devices, and every mismatch sample at its corner's own supply and
+temperature; at 1.32 V and 0 C, samples of slow and fast were seen to fail,
+below 0.8 MHz (section Clock and trim), where the specification binds no
+mismatch; ngspice still stops on some decks with the input decoupled
 (ngspice-stops: the benches rerun a stopped deck twice, and one point of
 doc/clock_sweep.csv stopped all three ways); and CI takes longer than the
 specification's aim of 30 minutes (ci-time: 2206 s, README). Every row of

@@ -12,11 +12,13 @@ pumps a capacitor from both phases' switch gates and sets the pull-up of the
 ring's CK buffer, so the two phases' widths stay equal whatever the ring's own
 duty (doc/clock.rst, Duty loop). While the undervoltage lockout holds the
 phases, two keepers (ransc_hold) tie each flying capacitor's top plate to the
-input, so that a falling input does not leave it riding over VIN on S1's junction
-(doc/failures/89). Every block is hand-written
-SPICE in sg13_lv devices and cap_cmim; the power core is drawn by a klayout.db
-script (layout/ransc_power.py) and judged on its extracted netlist; a
-real-number SystemVerilog model (model/ransc.sv) is fitted to block simulations.
+input, so that a falling input does not leave it riding over VIN on S1's
+junction while the lockout holds (doc/failures/89); a fall to 0 V in 2 us
+outruns the lockout, and the keepers stay off (datasheet, Falling input).
+Every block is hand-written SPICE in sg13_lv devices and cap_cmim; the power
+core is drawn by a klayout.db script (layout/ransc_power.py) and judged on its
+extracted netlist; a real-number SystemVerilog model (model/ransc.sv) is fitted
+to block simulations.
 RANSC has no logic: the trim is three static pins and every gate of the clock
 path is a current-starved analog gate simulated as transistors, so there is no
 synthesis flow, reset test or logic fault.
