@@ -66,8 +66,9 @@ run signoff/ransc.toml`: **SIGNOFF PASS**, spec 35 of 35 items in 1861 s,
 faults 4 of 4 caught in 284 s. Only SIGNOFF PASS is signed off. What
 signoff/pending still lists, which CI prints, is the 3:2 mode (not
 designed), architecture targets that no row holds, CI's time against the
-specification's aim of 30 minutes, and the ngspice stops (section Runs and
-the datasheet, Not met).
+specification's aim of 30 minutes, the benches' time against half their
+time-outs on a slower machine (below), and the ngspice stops (section Runs
+and the datasheet, Not met).
 
 Two earlier runs of commit 0001e4c, whose cells and benches are the same,
 printed the same figures to the last digit (values.csv identical): CI4
@@ -76,6 +77,14 @@ printed the same figures to the last digit (values.csv identical): CI4
 beside it) exit 0, 3222 s, 250.8 CPU-min, with three benches over half
 their time-out (clock 16.9 of 30 min, fall 7.5 of 15, model 10.9 of 15),
 which is what a machine loaded beyond CI's own eight runs does to them.
+
+A later run, in a fresh clone of commit 482c04a (documents only changed
+since ef18288) with an empty HOME (2026-12-26, 04:34 to 05:32, nothing else
+of the project's running beside it), printed the same figures as the table
+below: exit 0, 3504 s, 408.8 CPU-min, rows 2961 s, faults 4 of 4 in 440 s,
+the same two decks stopped and ran again. The same work took 1.65 times the
+CPU time, and clock (16.4 of 30 min), fall (8.6 of 15) and model (10.3 of
+15) went over half their time-outs (signoff/pending, bench-time).
 
 Two decks of the run stopped in ngspice and ran again (their folders keep
 NAME.gear.log and NAME.trap.log): the clock deck at fast, 0 C, 1.08 V stopped
