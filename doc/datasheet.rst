@@ -738,5 +738,7 @@ below 0.8 MHz (section Clock and trim), where the specification binds no
 mismatch; ngspice still stops on some decks with the input decoupled
 (ngspice-stops: the benches rerun a stopped deck twice, and one point of
 doc/clock_sweep.csv stopped all three ways); and CI takes longer than the
-specification's aim of 30 minutes (ci-time: 2206 s, README). Every row of
+specification's aim of 30 minutes (ci-time: 2206 s, README), and on a
+slower machine three benches ran over half their time-outs (bench-time: CI
+on commit 482c04a, README). Every row of
 the specification, locked and the project's, is met (README, Results).
