@@ -409,8 +409,8 @@ At its own code each process's ring moves over 1.08-1.32 V and 0-70 C by
 where the ring switches' threshold falls (SWEEP). The
 architecture's target of +-10 % is missed at ff, hot (signoff/pending,
 clock-law); every crossing stays inside 0.8-1.2 MHz with the whole clock path
-on nominal devices (row clock_crossings, CI). The clock runs faster at the lower supply, except
-at ff and 70 C, where it is flat within 1.1 %.
+on nominal devices (row clock_crossings, CI). The clock runs faster at the
+lower supply, except at ff and 70 C, where it is flat within 1.1 %.
 
 The clock scales with IBIAS (IBIAS, the clock path at each corner's code):
 
@@ -586,10 +586,11 @@ rises, so the keepers stay off and CT rides more than 0.3 V over VIN
 (0.33 V at tt, 0.46-0.47 V at slow, 0.31 V at fast), past the bound of the
 falling input's rows. A return 20 us later, in 5 us, was seen to overlap the
 phases at slow (ss, 1.08 V, 0 C) before the lockout took hold: the lockout's
-and keepers' nodes still hold charge from before the outage, so G1 (phase 1's G net) rises
-toward the rail while the input passes about 0.40-0.51 V, and a keeper and
-branch B's S3 and S4 are driven past half swing together for about 0.54 us,
-every gate below about 0.51 V in that overlap. The converter then restarts
+and keepers' nodes still hold charge from before the outage, so G1
+(phase 1's G net) rises toward the rail while the input passes about
+0.40-0.51 V, and a keeper and branch B's S3 and S4 are driven past half
+swing together for about 0.54 us, every gate below about 0.51 V in that
+overlap. The converter then restarts
 as from a cold start, the output within 90 % about 15 us after the return
 and the clock as before (SCRATCH, commit 9ca56dc: 10 Ohm source, IBIAS from
 the input with 0.15 V of compliance, and at slow also with the reference
@@ -740,5 +741,5 @@ mismatch; ngspice still stops on some decks with the input decoupled
 doc/clock_sweep.csv stopped all three ways); and CI takes longer than the
 specification's aim of 30 minutes (ci-time: 2206 s, README), and on a
 slower machine three benches ran over half their time-outs (bench-time: CI
-on commit 482c04a, README). Every row of
-the specification, locked and the project's, is met (README, Results).
+on commit 482c04a, README). Every row of the specification, locked and the
+project's, is met (README, Results).

@@ -79,9 +79,9 @@ their time-out (clock 16.9 of 30 min, fall 7.5 of 15, model 10.9 of 15),
 which is what a machine loaded beyond CI's own eight runs does to them.
 
 A later run, in a fresh clone of commit 482c04a (documents only changed
-since ef18288) with an empty HOME (2026-12-26, 04:34 to 05:32, nothing else
-of the project's running beside it), printed the same figures as the table
-below: exit 0, 3504 s, 408.8 CPU-min, rows 2961 s, faults 4 of 4 in 440 s,
+since ef18288) with an empty HOME (2026-12-26, 04:34 to 05:32; beside it
+only a `signoff lock` and a `duplicates` run in its first minutes), printed
+the worst figures of the results table below: exit 0, 3504 s, 408.8 CPU-min, rows 2961 s, faults 4 of 4 in 440 s,
 the same two decks stopped and ran again. The same work took 1.65 times the
 CPU time, and clock (16.4 of 30 min), fall (8.6 of 15) and model (10.3 of
 15) went over half their time-outs (signoff/pending, bench-time).
